@@ -23,6 +23,7 @@ SD = 0.29                # gate to gate, and gate to diffusion end
 GATE_CONTACT_GAP = 0.30  # diffusion edge to poly licon, above 0.235 for pdiff
 IMPLANT = 0.125
 WELL = 0.33              # nwell around thick-oxide diffusion and taps
+WELL_THIN = 0.18
 TAP = 0.29               # guard ring band
 RES_WIDTH = 0.35
 RES_HEAD = 2.16          # licon slot 2.0 um plus 0.08 at each end
@@ -158,6 +159,10 @@ def contact_column(cell, x, y1, y2):
 
 def gate_contact(cell, x1, x2, y):
     """Poly licons along a gate from x1 to x2 at height y (bottom of the licons). Returns the met1 pad."""
+    if x2 - x1 < CONTACT + 0.1:
+        middle = (x1 + x2) / 2
+        x1, x2 = middle - 0.135, middle + 0.135
+        rect(cell, "poly", x1, y - 0.08, x2, y + CONTACT + 0.08)
     licons = cut_positions(x1 + 0.05, x2 - 0.05, CONTACT, LICON_PITCH)
     for x in licons:
         cut(cell, "licon", x, y + 0.085, CONTACT)
@@ -168,8 +173,8 @@ def gate_contact(cell, x1, x2, y):
     return rect(cell, "m1", mcons[0] - 0.145, y + 0.085 - 0.145, mcons[-1] + 0.145, y + 0.085 + 0.145)
 
 
-def mos(cell, kind, w, l, gates, x=0.0, y=0.0, well=True):
-    """Fingers of a g5v0d10v5 on one diffusion whose lower left corner is (x, y).
+def mos(cell, kind, w, l, gates, x=0.0, y=0.0, well=True, thick=True):
+    """Fingers of a g5v0d10v5, or of an 01v8 if not thick, on one diffusion from (x, y) up and right.
 
     kind is "n" or "p"; gates gives each finger's poly contact side, "t" or "b". Returns the met1
     stripes of the sources and drains from the left, the met1 gate pads, the diffusion and the
@@ -177,6 +182,8 @@ def mos(cell, kind, w, l, gates, x=0.0, y=0.0, well=True):
     """
     w, l, x, y = snap(w), snap(l), snap(x), snap(y)
     count = len(gates)
+    if l < CONTACT + 0.1 and any(a == b for a, b in zip(gates, gates[1:])):
+        raise ValueError("short gates need their contacts on alternate sides, to keep the poly heads apart")
     pitch = l + SD
     length = count * l + (count + 1) * SD
     diff = rect(cell, "diff", x, y, x + length, y + w)
@@ -207,10 +214,11 @@ def mos(cell, kind, w, l, gates, x=0.0, y=0.0, well=True):
     for box in columns + pads:
         outline += box
     outline += db.DBox(x, bottom - 0.08 if "b" in gates else y - 0.13, x + length, top + CONTACT + 0.08 if "t" in gates else y + w + 0.13)
-    cover = grow(diff, WELL)
+    cover = grow(diff, WELL if thick else WELL_THIN)
     if kind == "p" and well:
         rect_box(cell, "nwell", cover)
-    rect_box(cell, "hvi", grow(outline, 0.1) + cover)
+    if thick:
+        rect_box(cell, "hvi", grow(outline, 0.1) + cover)
     return {"sd": columns, "gates": pads, "diff": diff, "outline": outline, "pitch": pitch}
 
 
@@ -222,7 +230,7 @@ def strap(cell, pads, layer="li", width=0.27):
 
 # GUARD RINGS
 
-def ring(cell, kind, inner, band=TAP):
+def ring(cell, kind, inner, band=TAP, thick=True):
     """Closed tap ring with its inner edge on inner, contacted to li and met1 all round.
 
     A "p" ring taps the substrate; an "n" ring sits in an nwell that covers the inside too.
@@ -254,11 +262,11 @@ def ring(cell, kind, inner, band=TAP):
     implant = "psdm" if kind == "p" else "nsdm"
     band_region = db.Region(to_box(grow(outer, IMPLANT))) - db.Region(to_box(grow(inner, -IMPLANT)))
     cell.shapes(cell.layout().layer(*LAYERS[implant])).insert(band_region)
+    well = grow(outer, WELL if thick else WELL_THIN)
     if kind == "n":
-        rect_box(cell, "nwell", grow(outer, WELL))
-        rect_box(cell, "hvi", grow(outer, WELL))
-    else:
-        rect_box(cell, "hvi", grow(outer, 0.2))
+        rect_box(cell, "nwell", well)
+    if thick:
+        rect_box(cell, "hvi", well if kind == "n" else grow(outer, 0.2))
     return outer
 
 
@@ -270,24 +278,28 @@ def ring_inner(outline, diff, gap=0.3, diff_gap=0.5):
 
 # POLY RESISTORS
 
-def resistor(cell, x, y, l):
-    """One vertical res_high_po_0p35 segment, centred on x, its lower head starting at y.
+def resistor(cell, x, y, l, width=RES_WIDTH):
+    """One vertical res_high_po segment of the given width (0.35 or 1.41), centred on x, its lower
+    head starting at y.
 
     Returns the met1 pads of the lower and upper heads. resistor_covers draws rpm, psdm and npc
     over a whole group, so that the gaps between segments do not break those masks.
     """
-    l = snap(l)
-    half = RES_WIDTH / 2
+    l, half = snap(l), width / 2
     rect(cell, "poly", x - half, y, x + half, y + 2 * RES_HEAD + l)
     rect(cell, "polyres", x - half, y + RES_HEAD, x + half, y + RES_HEAD + l)
+    slots = cut_positions(x - half + 0.08, x + half - 0.08, 0.19, 0.36)
     pads = []
     for base in (y, y + RES_HEAD + l):
-        rect(cell, "licon", x - 0.095, base + 0.08, x + 0.095, base + RES_HEAD - 0.08)
+        for xs in slots:
+            rect(cell, "licon", xs - 0.095, base + 0.08, xs + 0.095, base + RES_HEAD - 0.08)
         li = rect(cell, "li", x - half, base, x + half, base + RES_HEAD)
-        mcons = cut_positions(li.bottom + 0.06, li.top - 0.06, CONTACT, MCON_PITCH)
-        for yc in mcons:
-            cut(cell, "mcon", x, yc, CONTACT)
-        pads.append(rect(cell, "m1", x - 0.145, mcons[0] - 0.145, x + 0.145, mcons[-1] + 0.145))
+        columns = cut_positions(li.left, li.right, CONTACT, MCON_PITCH)
+        rows = cut_positions(li.bottom + 0.06, li.top - 0.06, CONTACT, MCON_PITCH)
+        for xc in columns:
+            for yc in rows:
+                cut(cell, "mcon", xc, yc, CONTACT)
+        pads.append(rect(cell, "m1", columns[0] - 0.145, rows[0] - 0.145, columns[-1] + 0.145, rows[-1] + 0.145))
     return pads
 
 
@@ -303,17 +315,18 @@ def resistor_covers(cell, boxes):
     return rpm
 
 
-def resistor_string(cell, x, y, lengths, pitch=RES_WIDTH + RES_GAP):
+def resistor_string(cell, x, y, lengths, width=RES_WIDTH, pitch=None):
     """Segments side by side from x, bottoms at y, joined in series by met1 as a meander.
 
     Returns the met1 pads of every node from the first segment's lower head to the last one's
     free head, and the rpm box.
     """
+    pitch = pitch or width + RES_GAP
     polys, nodes = [], []
     for i, l in enumerate(lengths):
         xc = x + i * pitch
-        lower, upper = resistor(cell, xc, y, l)
-        polys.append(db.DBox(xc - RES_WIDTH / 2, y, xc + RES_WIDTH / 2, y + 2 * RES_HEAD + snap(l)))
+        lower, upper = resistor(cell, xc, y, l, width)
+        polys.append(db.DBox(xc - width / 2, y, xc + width / 2, y + 2 * RES_HEAD + snap(l)))
         near, far = (lower, upper) if i % 2 == 0 else (upper, lower)
         if i == 0:
             nodes.append(near)

@@ -132,15 +132,21 @@ def divider():
     nodes, rpm = dv.resistor_string(cell, 0.0, 0.0, [27, 31, 31])
     # a 400 um resistor as four segments, in its own rpm
     long_nodes, long_rpm = dv.resistor_string(cell, rpm.right + 0.84 + 0.8, 0.0, [100, 100, 100, 100])
-    inner = dv.grow(rpm + long_rpm, 0.6)
+    # the trim string of res_high_po_1p41
+    trim_nodes, trim_rpm = dv.resistor_string(cell, long_rpm.right + 0.84 + 1.0, 0.0, [2.6, 5.2, 10.4], width=1.41)
+    inner = dv.grow(rpm + long_rpm + trim_rpm, 0.6)
     dv.ring(cell, "p", inner)
-    for pad, text in ((nodes[0], "a"), (nodes[1], "tap"), (nodes[3], "b"), (long_nodes[0], "c"), (long_nodes[-1], "e")):
+    for pad, text in ((nodes[0], "a"), (nodes[1], "tap"), (nodes[3], "b"), (long_nodes[0], "c"), (long_nodes[-1], "e"),
+                      (trim_nodes[0], "t3"), (trim_nodes[1], "t2"), (trim_nodes[2], "t1"), (trim_nodes[3], "t0")):
         dv.label(cell, "m1", pad.center().x, pad.center().y, text)
     dv.label(cell, "m1", inner.left - 0.145, inner.center().y, "vss")
-    netlist = (f".subckt {name} a tap b c e vss\n"
+    netlist = (f".subckt {name} a tap b c e t3 t2 t1 t0 vss\n"
                "xr1 a tap vss sky130_fd_pr__res_high_po_0p35 l=27\n"
                "xr2 tap b vss sky130_fd_pr__res_high_po_0p35 l=62\n"
                "xr3 c e vss sky130_fd_pr__res_high_po_0p35 l=400\n"
+               "xt0 t3 t2 vss sky130_fd_pr__res_high_po_1p41 l=2.6\n"
+               "xt1 t2 t1 vss sky130_fd_pr__res_high_po_1p41 l=5.2\n"
+               "xt2 t1 t0 vss sky130_fd_pr__res_high_po_1p41 l=10.4\n"
                ".ends\n")
     save(layout, name, netlist)
 
@@ -236,6 +242,41 @@ def sizes():
     save(layout, name, f".subckt {name} d1 g1 d2 g2 d3 g3 d4 g4 vin vss\n" + "".join(lines) + ".ends\n")
 
 
+# 7. THIN-OXIDE TRIM SWITCHES in their own p-tap ring, beside a thick-oxide NMOS
+def thin():
+    name = "test_thin"
+    layout, cell = new(name)
+    single = dv.mos(cell, "n", 10.0, 0.15, ["t"], thick=False)
+    split = dv.mos(cell, "n", 5.0, 0.15, ["t", "b"], x=single["diff"].right + 1.0, thick=False)
+    outline, diff = single["outline"] + split["outline"], single["diff"] + split["diff"]
+    inner = dv.ring_inner(outline, diff)
+    substrate = dv.ring(cell, "p", inner, thick=False)
+    for device, text in ((single, "1"), (split, "2")):
+        source = device["sd"][0]
+        dv.wire(cell, "m1", [(source.center().x, source.center().y), (source.center().x, inner.bottom - 0.145)], 0.23)
+        for pad in device["gates"]:
+            dv.label(cell, "m1", pad.center().x, pad.center().y, "g" + text)
+        dv.label(cell, "m1", device["sd"][1].center().x, device["sd"][1].center().y, "d" + text)
+    top, bottom = split["gates"]
+    for pad in (top, bottom):
+        dv.via(cell, pad.center().x, pad.center().y, "m1", "m2")
+    dv.wire(cell, "m2", [(top.center().x, top.center().y), (top.center().x, bottom.center().y), (bottom.center().x, bottom.center().y)], 0.32)
+    split_source = split["sd"][2]
+    dv.wire(cell, "m1", [(split_source.center().x, split_source.center().y), (split_source.center().x, inner.top + 0.145)], 0.23)
+    thick = dv.mos(cell, "n", 2.0, 0.5, ["t"], x=substrate.right + 2.0)
+    dv.label(cell, "m1", thick["gates"][0].center().x, thick["gates"][0].center().y, "g3")
+    dv.label(cell, "m1", thick["sd"][0].center().x, thick["sd"][0].center().y, "s3")
+    dv.label(cell, "m1", thick["sd"][1].center().x, thick["sd"][1].center().y, "d3")
+    dv.label(cell, "m1", substrate.left + 0.145, substrate.center().y, "vss")
+    dv.finish(cell)
+    nfet = "sky130_fd_pr__nfet_01v8"
+    save(layout, name, f".subckt {name} d1 g1 d2 g2 d3 g3 s3 vss\n"
+         + mosfet_line("xs1", "d1", "g1", "vss", "vss", nfet, 10, 0.15, 1)
+         + mosfet_line("xs2", "d2", "g2", "vss", "vss", nfet, 10, 0.15, 2)
+         + mosfet_line("xn3", "d3", "g3", "s3", "vss", NFET, 2, 0.5, 1)
+         + ".ends\n")
+
+
 CONFIG = """kind = "analog"
 kit = "sky130"
 
@@ -269,7 +310,7 @@ schematic = "build/laytest/{{cell}}.spice"
 
 if __name__ == "__main__":
     builders = {"test_pair": pair, "test_mirror": mirror, "test_divider": divider, "test_mim": capacitor, "test_guard": guard,
-                "test_sizes": sizes}
+                "test_sizes": sizes, "test_thin": thin}
     chosen = sys.argv[1:] or list(builders)
     for cell in chosen:
         builders[cell]()
