@@ -213,7 +213,9 @@ def mos(cell, kind, w, l, gates, x=0.0, y=0.0, well=True, thick=True):
     outline = db.DBox(diff)
     for box in columns + pads:
         outline += box
-    outline += db.DBox(x, bottom - 0.08 if "b" in gates else y - 0.13, x + length, top + CONTACT + 0.08 if "t" in gates else y + w + 0.13)
+    low = bottom - 0.08 if "b" in gates else y - 0.13
+    high = top + CONTACT + 0.08 if "t" in gates else y + w + 0.13
+    outline += db.DBox(x, low, x + length, high)
     cover = grow(diff, WELL if thick else WELL_THIN)
     if kind == "p" and well:
         rect_box(cell, "nwell", cover)
@@ -337,7 +339,8 @@ def resistor_string(cell, x, y, lengths, width=RES_WIDTH, pitch=None):
                 wire(cell, "m1", [(previous.center().x, previous.top - 0.145), (previous.center().x, level),
                                   (near.center().x, level), (near.center().x, near.top - 0.145)], 0.29)
             else:
-                wire(cell, "m1", [(previous.center().x, previous.bottom + 0.145), (near.center().x, near.bottom + 0.145)], 0.29)
+                wire(cell, "m1", [(previous.center().x, previous.bottom + 0.145),
+                                  (near.center().x, near.bottom + 0.145)], 0.29)
         nodes.append(far)
     rpm = resistor_covers(cell, polys)
     return nodes, rpm
