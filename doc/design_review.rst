@@ -88,3 +88,127 @@ row that covers it.
      - minor
      - A switch between vref and R_ss opens while the clamp holds.
      - powerdown bench (vref_load_pd row, 0.1 uA).
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as netlists and waveforms from its sign-off run at
+every corner, with a few single-bench runs to confirm a cause. The loop findings
+changed the plan's loop section, and the second plan was read again (R11 on).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - C1
+     - Every corner. The loop deck included the regulator twice, so ngspice
+       stopped on an unknown subcircuit under an old pending reason.
+     - serious
+     - The loop deck stands alone and reads 0, 0.1, 1, 5 and 10 mA.
+     - loop bench (loop_phase_margin row).
+   * - C2
+     - pd high, ss_cold. The cascode gate floated to 0.35 to 0.49 V and the ea
+       clamp conducted from ea, 13.3 uA in power-down.
+     - serious
+     - Every bias and mirror node of the OTA is held at a rail in power-down,
+       and the clamp stack is off.
+     - powerdown bench at every corner (ipd_every_corner row).
+   * - C3
+     - Wake-up, every corner. en released the gate before the OTA was biased,
+       and vout rose to 0.33 to 1.56 V before ss_rel.
+     - serious
+     - The OTA holds ea at vin until ss_h, so the follower holds the gate.
+     - wakeup bench (vout_pre_ss row, 0.1 V, both loads).
+   * - C4
+     - ota bench at 3.3 and 5.5 V. Channel-length modulation lifted K to about
+       0.95 and 1, a boost of 19 and 74.
+     - serious
+     - The cross-fed mirrors and the detector sinks are cascoded.
+     - ota bench (ota_boost row) and the planted K above one fault.
+   * - C5
+     - No load, ff_hot, 5.5 V. The ea clamp stopped the gate short of off and
+       vout stood at 1.957 V.
+     - serious
+     - The clamp level comes from a replica of the pass device and the
+       follower.
+     - regulation bench at ff_hot (vout_high and its mismatch row).
+   * - C6
+     - Loop bench and load step, every corner. 2 to 36 degrees of margin, and
+       a 243 to 290 mV dip, the ramp-alone figure.
+     - serious
+     - The second cut: small Cc with a load-proportional standing current in
+       the current buffer, load-shared tails, a follower ten times wider, and
+       a class-B dip detector.
+     - loop bench at five loads, load_step at every corner (undershoot row).
+   * - C7
+     - ss_hot. The system bench started its plateaus 14 us after release,
+       before pg could rise.
+     - minor
+     - The plateaus start 20 us after release.
+     - system bench (function_corners, pg_held, cmp_follows rows).
+   * - C8
+     - ss_hot, no load. Wake-up settled in 18.6 us against 20 us, with
+       extraction still to add capacitance.
+     - serious
+     - Aim at 15 us at every corner on the schematic.
+     - wakeup bench (wake_settle_aim and wake_pg_aim rows, 15 us).
+   * - C9
+     - regulation's operating point converged only through the transient
+       fallback, and supply_ramp stopped on a co-simulation time reversal at
+       tt.
+     - minor
+     - Static benches set the shifter latches and print a state check, and
+       supply_ramp is changed until it runs at every corner.
+     - regulation, psrr, quiescent and load_step state checks, supply_ramp
+       (ramp_peak row).
+   * - C10
+     - tt, 10 to 0.1 mA. vout peaked at 1.971 V and was still 1.825 V 6 us
+       later.
+     - minor
+     - The clamp keeps ea near the pass-off point and the vout pull-down acts.
+     - system bench (release_return row, 2 us, and release_peak).
+   * - R11
+     - 10 mA, 1% mismatch between a fixed-tail OTA's current-buffer source and
+       sink: 0.4 V at vout.
+     - serious
+     - The tails and the standing current both follow the sense current, and
+       the standing sink copies a sense mirror whose reference sits at the
+       same drain voltage.
+     - regulation bench at 10 mA with mismatch (vout_low, vout_high and
+       their mismatch rows).
+   * - R12
+     - 0 mA, three 3x separations leave 35 degrees before the detector pole.
+     - serious
+     - A phase budget of 45 degrees for every lag at the local crossover.
+     - loop bench at five loads, every corner.
+   * - R13
+     - 5 mA, 100 kHz, r of 2.4. The first follower needed 1.5 to 1.65 V of
+       VSG at ss_cold.
+     - serious
+     - The follower is ten times wider and the tails carry a load share.
+     - psrr bench at every corner, vout_low at 3.0 V, ss_cold, 10 mA.
+   * - R14
+     - 0.1 to 5 mA in 100 ns. The detector alone leaves about 250 mV.
+     - serious
+     - Charge balance over the local loop and the detector together.
+     - load_step at every corner (undershoot row), and undershoot_extracted
+       on the drawn core.
+   * - R15
+     - Wake-up, then a step 2 us after pg. The detector's source node stays
+       blind for about 18 us after the soft start.
+     - serious
+     - A restore path on every AC-coupled node.
+     - wakeup bench, 0.1 to 5 mA step 1 us after pg (pg_step_dip row).
+   * - S1
+     - Up-shifter at vin 5.5 V with vaon 1.6 V, slow and cold: the pull-down
+       has 0.65 V of overdrive against a PMOS load with 4.3 V.
+     - serious
+     - None needed. The loads are long (L = 1 um), and the shifter switches
+       in 4.4 ns there.
+     - shifters bench at both crossings of vin and vaon, every corner
+       (lsup_switch and lsdown_switch rows).
