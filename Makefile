@@ -4,11 +4,20 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 SYSTEM_RUN = build/signoff/blevreg.sim.system/spec/system/$(CORNER)
 
-.PHONY: all rtl system test pytest signoff clean
+.PHONY: all rtl netlist system test pytest signoff clean
 
 all: system
 
 rtl: build/blevreg_seq.vvp
+
+# the drawn core's schematic in one file, leaves first, for LVS and its own sign-off
+CORE_LEAVES = circuit/blevreg_bias.spice circuit/blevreg_ota.spice circuit/blevreg_buffer.spice circuit/blevreg_divider.spice
+
+netlist: build/netlist/blevreg_core.spice
+
+build/netlist/blevreg_core.spice: $(CORE_LEAVES) circuit/blevreg_core.spice
+	mkdir -p build/netlist
+	cat $^ > $@
 
 build/blevreg_seq.vvp: rtl/blevreg_seq.sv
 	mkdir -p build
@@ -26,7 +35,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/ except the included limits
-signoff: rtl
+signoff: rtl netlist
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		$(SIGNOFF) run $$config -j $$(nproc) || status=$$?; \
 	done; exit $$status
