@@ -1,5 +1,4 @@
-* SUPPLIES AND REFERENCE
-vaon vaon 0 {vaon}
+* REFERENCE
 vrefsrc vrefsrc 0 1.2
 rref vrefsrc vref 10k
 

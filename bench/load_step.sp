@@ -7,8 +7,30 @@ ren en vaon 1k
 rss ss_rel vaon 1k
 iload vout 0 pwl(0 0.1m 10u 0.1m 10.1u 5m)
 
+* The shifters are latches and the bias has a zero-current state: start the operating
+* point from the enabled, regulating state, so it converges without a transient fallback.
+.nodeset v(xdut.en_h)={vdd} v(xdut.en_hb)=0 v(xdut.ss_h)={vdd} v(xdut.ss_hb)=0
+.nodeset v(bok)={vaon} v(cmp)={vaon} v(vout)=1.8
+
 .control
 tran 2n 20u
 wrdata load_step.txt v(vout)
+
+* STATE CHECK
+* 1 only if both shifters are high, the bias is good and vout regulates before the step
+meas tran en_h_low min v(xdut.en_h) from=5u to=10u
+meas tran en_hb_high max v(xdut.en_hb) from=5u to=10u
+meas tran ss_h_low min v(xdut.ss_h) from=5u to=10u
+meas tran ss_hb_high max v(xdut.ss_hb) from=5u to=10u
+meas tran bok_low min v(bok) from=5u to=10u
+meas tran vout_low min v(vout) from=5u to=10u
+meas tran vout_high max v(vout) from=5u to=10u
+let supply = vecmin(v(vin))
+let shifted = (en_h_low gt 0.9*supply) * (en_hb_high lt 0.1*supply)
+let soft_started = (ss_h_low gt 0.9*supply) * (ss_hb_high lt 0.1*supply)
+let biased = bok_low gt 0.5*vecmin(v(vaon))
+let regulating = (vout_low gt 1.62) * (vout_high lt 1.98)
+let enabled = shifted * soft_started * biased * regulating
+print enabled
 .endc
 .end

@@ -6,6 +6,11 @@ blevreg quiescent current at no load
 ren en vaon 1k
 rss ss_rel vaon 1k
 
+* The shifters are latches and the bias has a zero-current state: start the operating
+* point from the enabled, regulating state, so it converges without a transient fallback.
+.nodeset v(xdut.en_h)={vdd} v(xdut.en_hb)=0 v(xdut.ss_h)={vdd} v(xdut.ss_hb)=0
+.nodeset v(bok)={vaon} v(cmp)={vaon} v(vout)=1.8
+
 .control
 tran 10n 30u
 meas tran ivin avg i(vin) from=20u to=30u
@@ -13,5 +18,22 @@ meas tran ivaon avg i(vaon) from=20u to=30u
 let iq_ua = -(ivin + ivaon)*1e6
 print iq_ua
 meas tran vout_end find v(vout) at=30u
+
+* STATE CHECK
+* 1 only if both shifters are high, the bias is good and vout regulates over the window
+meas tran en_h_low min v(xdut.en_h) from=20u to=30u
+meas tran en_hb_high max v(xdut.en_hb) from=20u to=30u
+meas tran ss_h_low min v(xdut.ss_h) from=20u to=30u
+meas tran ss_hb_high max v(xdut.ss_hb) from=20u to=30u
+meas tran bok_low min v(bok) from=20u to=30u
+meas tran vout_low min v(vout) from=20u to=30u
+meas tran vout_high max v(vout) from=20u to=30u
+let supply = vecmin(v(vin))
+let shifted = (en_h_low gt 0.9*supply) * (en_hb_high lt 0.1*supply)
+let soft_started = (ss_h_low gt 0.9*supply) * (ss_hb_high lt 0.1*supply)
+let biased = bok_low gt 0.5*vecmin(v(vaon))
+let regulating = (vout_low gt 1.62) * (vout_high lt 1.98)
+let enabled = shifted * soft_started * biased * regulating
+print enabled
 .endc
 .end

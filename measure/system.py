@@ -39,12 +39,30 @@ def pg_drops(t, pg, after, end, vaon):
     return int(np.count_nonzero((directions < 0) & (times >= after) & (times <= end)))
 
 
+def return_time(t, vout, release, end, level):
+    """Time from the release edge until vout is back below level for good, before end."""
+    waveform.require_window(t, release, end, "release")
+    times, values = waveform.span(t, vout, release, end)
+    if values[-1] >= level:
+        raise MeasureError(f"vout is still at {values[-1]:.4f} V, not below {level:g} V, "
+                           f"{(end - release) * 1e6:g} us after the release")
+    above = np.nonzero(values >= level)[0]
+    if above.size == 0:
+        return 0.0
+    last = above[-1]
+    crossing = times[last] + (level - values[last]) * (times[last + 1] - times[last]) / (values[last + 1] - values[last])
+    return float(crossing) - release
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.system")
     parser.add_argument("--vaon", type=float, help="logic high level (default: $SIGNOFF_VAON)")
     parser.add_argument("--target", type=float, default=1.8)
     parser.add_argument("--plateaus", required=True, help="windows in us, as a:b,c:d")
     parser.add_argument("--after-us", type=float, help="from when pg must stay high (default: first plateau)")
+    parser.add_argument("--release-us", type=float, required=True,
+                        help="start of the 10 to 0.1 mA release edge, inside the last plateau")
+    parser.add_argument("--return-below", type=float, default=1.854, help="level vout must return below (V)")
     parser.add_argument("--file", default="system.txt")
     args = parser.parse_args(argv)
 
@@ -61,6 +79,7 @@ def main(argv=None):
             "pg_drops": pg_drops(t, pg, after, end, vaon),
             "vout_max": float(np.max(waveform.span(t, vout, after, end)[1])),
             "cmp_edges": int(waveform.crossings(t, cmp, vaon / 2)[0].size),
+            "release_return_us": return_time(t, vout, args.release_us * 1e-6, end, args.return_below) * 1e6,
         })
     return 0
 

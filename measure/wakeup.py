@@ -6,30 +6,68 @@ from measure import waveform
 from measure.waveform import MeasureError
 
 FINAL_S = 1e-6
+STEP_DELAY_S = (1e-6, 2e-6)
 
 
-def settle(t, vout, release, band_pct):
-    """Time from release until vout stays within band_pct of its final value."""
-    waveform.require_window(t, t[-1] - FINAL_S, t[-1], "final value")
-    final = waveform.average(t, vout, t[-1] - FINAL_S, t[-1])
+def settle(t, vout, release, band_pct, end):
+    """Time from release until vout stays within band_pct of its value in the last microsecond before end."""
+    waveform.require_window(t, end - FINAL_S, end, "final value")
+    final = waveform.average(t, vout, end - FINAL_S, end)
     band = band_pct / 100 * abs(final)
     if abs(np.interp(release, t, vout) - final) <= band:
         raise MeasureError(f"vout is already at its final {final:.4f} V at release, so there is no wake-up to time")
-    settled = waveform.settle_time(t, vout, final, band, release)
+    keep = t < end
+    settled = waveform.settle_time(np.append(t[keep], end), np.append(vout[keep], np.interp(end, t, vout)),
+                                   final, band, release)
     if settled is None:
-        raise MeasureError(f"vout does not stay within {band_pct:g}% of {final:.4f} V")
+        raise MeasureError(f"vout does not stay within {band_pct:g}% of {final:.4f} V "
+                           f"before {end * 1e6:g} us, where the wake-up window ends")
     return settled - release
 
 
-def power_good(t, pg, release, vaon):
-    """Time from release to the last rise of pg, which must be high at the end."""
-    if pg[-1] < vaon / 2:
-        raise MeasureError(f"pg is low at the end of the file ({pg[-1]:.3f} V against {vaon / 2:.3f} V)")
+def power_good(t, pg, release, vaon, end):
+    """Time from release to the last rise of pg before end, where pg must be high."""
+    if np.interp(end, t, pg) < vaon / 2:
+        raise MeasureError(f"pg is low at {end * 1e6:g} us ({np.interp(end, t, pg):.3f} V against {vaon / 2:.3f} V)")
     times, directions = waveform.crossings(t, pg, vaon / 2)
-    rises = times[(directions > 0) & (times >= release)]
+    rises = times[(directions > 0) & (times >= release) & (times <= end)]
     if rises.size == 0:
         raise MeasureError("pg never rises after the release")
     return float(rises[-1]) - release
+
+
+def soft_start(t, ss_rel, release, vaon):
+    """First rise of ss_rel after release."""
+    times, directions = waveform.crossings(t, ss_rel, vaon / 2)
+    rises = times[(directions > 0) & (times >= release)]
+    if rises.size == 0:
+        raise MeasureError("ss_rel never rises after the release")
+    return float(rises[0])
+
+
+def step_start(t, control, after):
+    """Start of the first rising edge of the step control after a given time, from its 10% and 90% points."""
+    later = t >= after
+    full = float(np.max(control[later])) if np.any(later) else 0.0
+    if full <= 0 or np.interp(after, t, control) > 0.1 * full:
+        raise MeasureError(f"the load step does not start after {after * 1e6:g} us")
+    times, directions = waveform.crossings(t, control, 0.1 * full)
+    low = times[(directions > 0) & (times >= after)][0]
+    times, directions = waveform.crossings(t, control, 0.9 * full)
+    high = times[(directions > 0) & (times >= low)]
+    if high.size == 0:
+        raise MeasureError("the load step does not finish its edge in the data")
+    return float(low - (high[0] - low) / 8)
+
+
+def step_dip(t, vout, start):
+    """Drop of vout below its level at the start of the step, in volts."""
+    waveform.require_window(t, start, t[-1], "load step")
+    level = float(np.interp(start, t, vout))
+    depth = level - float(np.min(waveform.span(t, vout, start, t[-1])[1]))
+    if depth <= 0:
+        raise MeasureError(f"vout never falls below its level of {level:.4f} V after the load step")
+    return depth
 
 
 def main(argv=None):
@@ -37,20 +75,40 @@ def main(argv=None):
     parser.add_argument("--release-us", type=float, required=True, help="power-down release time")
     parser.add_argument("--vaon", type=float, help="logic high level of pg (default: $SIGNOFF_VAON)")
     parser.add_argument("--band-pct", type=float, default=2.0)
+    parser.add_argument("--step", action="store_true",
+                        help="the file also holds the control of a load step after pg, which ends the wake-up")
     parser.add_argument("--file", default="wakeup.txt")
     args = parser.parse_args(argv)
 
     with waveform.checked("wakeup"):
         vaon = waveform.corner_vaon(args.vaon)
-        t, (vout, pg) = waveform.read(waveform.run_folder() / args.file, 2)
+        t, vectors = waveform.read(waveform.run_folder() / args.file, 4 if args.step else 3)
+        vout, pg, ss_rel = vectors[:3]
         waveform.require_time(t)
         release = args.release_us * 1e-6
         waveform.require_window(t, release, t[-1], "wake-up")
-        waveform.report({
-            "settle_us": settle(t, vout, release, args.band_pct) * 1e6,
-            "pg_us": power_good(t, pg, release, vaon) * 1e6,
-            "vout_peak": float(np.max(waveform.span(t, vout, release, t[-1])[1])),
-        })
+
+        figures = {}
+        end = t[-1]
+        if args.step:
+            end = step_start(t, vectors[3], release)
+            pg_rise = release + power_good(t, pg, release, vaon, end)
+            delay = end - pg_rise
+            if not STEP_DELAY_S[0] <= delay <= STEP_DELAY_S[1]:
+                raise MeasureError(f"the load step starts {delay * 1e6:.3f} us after pg rises, "
+                                   f"outside {STEP_DELAY_S[0] * 1e6:g} to {STEP_DELAY_S[1] * 1e6:g} us")
+        ss_rise = soft_start(t, ss_rel, release, vaon)
+        if ss_rise > end:
+            raise MeasureError("ss_rel rises after the wake-up window")
+
+        figures["settle_us"] = settle(t, vout, release, args.band_pct, end) * 1e6
+        figures["pg_us"] = power_good(t, pg, release, vaon, end) * 1e6
+        figures["vout_peak"] = float(np.max(waveform.span(t, vout, release, end)[1]))
+        figures["vout_pre_ss"] = float(np.max(waveform.span(t, vout, release, ss_rise)[1]))
+        if args.step:
+            figures["pg_step_delay_us"] = delay * 1e6
+            figures["pg_step_dip_mv"] = step_dip(t, vout, end) * 1e3
+        waveform.report(figures)
     return 0
 
 

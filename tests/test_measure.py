@@ -130,14 +130,24 @@ def test_load_step_window_past_the_end_fails(folder, capsys):
 
 # WAKE-UP
 
-def wakeup_waves(t, release=2 * US, tau=1 * US, pg_rises=(4 * US, 6 * US), pg_falls=(4.5 * US,)):
-    later = np.clip(t - release, 0, None)
+def wakeup_waves(t, release=2 * US, tau=1 * US, pg_rises=(4 * US, 6 * US), pg_falls=(4.5 * US,), soft_start=0.0):
+    """vout rising from the soft start, pg, and ss_rel rising soft_start after the release."""
+    later = np.clip(t - release - soft_start, 0, None)
     vout = 1.8 * (1 - np.exp(-later / tau))
     pg = np.zeros_like(t)
     for edge in sorted([(time, 1) for time in pg_rises] + [(time, 0) for time in pg_falls]):
         ramp = np.clip((t - release - edge[0]) / (10e-9), 0, 1)
         pg = pg + (ramp if edge[1] else -ramp) * 1.6
-    return vout, pg
+    ss_rel = 1.6 * np.clip((t - release - soft_start) / (10e-9), 0, 1)
+    return vout, pg, ss_rel
+
+
+def bump(t, at, height, width=0.2 * US):
+    return height * np.exp(-(((t - at) / width) ** 2))
+
+
+def step_control(t, start, edge=100e-9):
+    return np.clip((t - start) / edge, 0, 1)
 
 
 def test_wakeup_first_order(folder, capsys):
@@ -147,6 +157,7 @@ def test_wakeup_first_order(folder, capsys):
     assert values["settle_us"] == pytest.approx(math.log(50), abs=0.02)
     assert values["pg_us"] == pytest.approx(6.005, abs=0.01)
     assert values["vout_peak"] == pytest.approx(1.8, abs=1e-3)
+    assert "pg_step_dip_mv" not in values
 
 
 def test_wakeup_band_and_vaon_from_corner(folder, capsys, monkeypatch):
@@ -159,13 +170,42 @@ def test_wakeup_band_and_vaon_from_corner(folder, capsys, monkeypatch):
 
 def test_wakeup_overshoot_sets_peak_and_settling(folder, capsys):
     t = uneven_time(27 * US, step=10e-9)
-    vout, pg = wakeup_waves(t)
+    vout, pg, ss_rel = wakeup_waves(t)
     vout = vout + 0.06 * np.exp(-(((t - 12 * US) / (0.5 * US)) ** 2))
-    write_wrdata(folder / "wakeup.txt", t, vout, pg)
+    write_wrdata(folder / "wakeup.txt", t, vout, pg, ss_rel)
     values = run_figures(wakeup, ["--release-us", "2", "--vaon", "1.6"], capsys)
     assert values["vout_peak"] == pytest.approx(1.86, abs=2e-3)
     expected = 12 + 0.5 * math.sqrt(math.log(0.06 / 0.036)) - 2
     assert values["settle_us"] == pytest.approx(expected, abs=0.02)
+
+
+@pytest.mark.parametrize("heights", [(0.08, 0.03), (0.03, 0.08)])
+def test_wakeup_highest_output_before_the_soft_start(folder, capsys, heights):
+    t = uneven_time(27 * US, step=10e-9)
+    vout, pg, ss_rel = wakeup_waves(t, soft_start=2 * US)
+    vout = vout + bump(t, 2.6 * US, heights[0]) + bump(t, 3.3 * US, heights[1])
+    write_wrdata(folder / "wakeup.txt", t, vout, pg, ss_rel)
+    values = run_figures(wakeup, ["--release-us", "2", "--vaon", "1.6"], capsys)
+    assert values["vout_pre_ss"] == pytest.approx(0.08, abs=1e-3)
+    assert values["settle_us"] == pytest.approx(2 + math.log(50), abs=0.02)
+
+
+def test_wakeup_pre_soft_start_window_ends_at_the_rise_of_ss_rel(folder, capsys):
+    t = uneven_time(27 * US, step=10e-9)
+    vout, pg, ss_rel = wakeup_waves(t, soft_start=2 * US)
+    vout = vout + bump(t, 1.5 * US, 0.5) + bump(t, 3.0 * US, 0.02)
+    ss_rel = ss_rel + 1.6 * ((t > 0.5 * US) & (t < 1.0 * US))
+    write_wrdata(folder / "wakeup.txt", t, vout, pg, ss_rel)
+    values = run_figures(wakeup, ["--release-us", "2", "--vaon", "1.6"], capsys)
+    # the bump before the release and the pulse of ss_rel before it are outside the window
+    assert values["vout_pre_ss"] == pytest.approx(0.02, abs=1e-3)
+
+
+def test_wakeup_ss_rel_that_never_rises_fails(folder, capsys):
+    t = uneven_time(27 * US, step=10e-9)
+    vout, pg, _ = wakeup_waves(t)
+    write_wrdata(folder / "wakeup.txt", t, vout, pg, np.zeros_like(t))
+    fails(wakeup, ["--release-us", "2", "--vaon", "1.6"], capsys, "ss_rel never rises")
 
 
 def test_wakeup_pg_low_at_end_fails(folder, capsys):
@@ -182,9 +222,69 @@ def test_wakeup_without_vaon_fails(folder, capsys):
 
 def test_wakeup_output_that_never_rises_fails(folder, capsys):
     t = uneven_time(27 * US, step=10e-9)
-    _, pg = wakeup_waves(t)
-    write_wrdata(folder / "wakeup.txt", t, np.zeros_like(t), pg)
+    _, pg, ss_rel = wakeup_waves(t)
+    write_wrdata(folder / "wakeup.txt", t, np.zeros_like(t), pg, ss_rel)
     fails(wakeup, ["--release-us", "2", "--vaon", "1.6"], capsys, "no wake-up")
+
+
+# LOAD STEP AFTER POWER-GOOD
+
+PG_RISE = 8.005 * US
+
+
+def step_time(stop, delay=1.101 * US):
+    """An uneven time axis that holds the start of the step, as the simulator's breakpoint there does."""
+    return np.union1d(uneven_time(stop, step=10e-9), [PG_RISE + delay])
+
+
+def wakeup_with_step(t, delay=1.101 * US, depths=(0.120,), offset=0.05):
+    """Wake-up waves, then a load step delay after pg's last rise (8.005 us) that leaves vout offset lower."""
+    vout, pg, ss_rel = wakeup_waves(t, tau=0.5 * US)
+    start = PG_RISE + delay
+    for index, depth in enumerate(depths):
+        vout = vout - dip(t, start + 3 * US * index, depth, 0.3 * US)
+    vout = vout - offset * np.clip((t - start) / (2 * US), 0, 1)
+    return vout, pg, ss_rel, step_control(t, start)
+
+
+def test_wakeup_step_after_pg(folder, capsys):
+    t = step_time(15 * US)
+    write_wrdata(folder / "wakeup.txt", t, *wakeup_with_step(t))
+    values = run_figures(wakeup, ["--release-us", "2", "--vaon", "1.6", "--step"], capsys)
+    assert values["pg_step_delay_us"] == pytest.approx(1.101, abs=5e-3)
+    assert values["pg_step_dip_mv"] == pytest.approx(120 + 50 * 0.3 / 2, abs=1)
+    # settling and pg are taken before the step, which leaves vout 50 mV lower at the end
+    assert values["settle_us"] == pytest.approx(0.5 * math.log(50), abs=0.01)
+    assert values["pg_us"] == pytest.approx(6.005, abs=0.01)
+    assert values["vout_peak"] == pytest.approx(1.8, abs=1e-3)
+
+
+@pytest.mark.parametrize("depths", [(0.150, 0.060), (0.060, 0.150)])
+def test_wakeup_step_deepest_dip_in_either_order(folder, capsys, depths):
+    t = step_time(15 * US)
+    write_wrdata(folder / "wakeup.txt", t, *wakeup_with_step(t, depths=depths, offset=0.0))
+    values = run_figures(wakeup, ["--release-us", "2", "--vaon", "1.6", "--step"], capsys)
+    assert values["pg_step_dip_mv"] == pytest.approx(150, abs=1)
+
+
+@pytest.mark.parametrize("delay", [0.5 * US, 2.5 * US])
+def test_wakeup_step_outside_its_delay_fails(folder, capsys, delay):
+    t = step_time(15 * US, delay)
+    write_wrdata(folder / "wakeup.txt", t, *wakeup_with_step(t, delay=delay))
+    fails(wakeup, ["--release-us", "2", "--vaon", "1.6", "--step"], capsys, "after pg rises")
+
+
+def test_wakeup_missing_step_fails(folder, capsys):
+    t = uneven_time(15 * US, step=10e-9)
+    vout, pg, ss_rel, _ = wakeup_with_step(t)
+    write_wrdata(folder / "wakeup.txt", t, vout, pg, ss_rel, np.zeros_like(t))
+    fails(wakeup, ["--release-us", "2", "--vaon", "1.6", "--step"], capsys, "does not start")
+
+
+def test_wakeup_step_without_its_column_fails(folder, capsys):
+    t = uneven_time(15 * US, step=10e-9)
+    write_wrdata(folder / "wakeup.txt", t, *wakeup_waves(t))
+    fails(wakeup, ["--release-us", "2", "--vaon", "1.6", "--step"], capsys, "columns")
 
 
 # SYSTEM
@@ -216,18 +316,19 @@ def system_waves(t, errors=(0.010, -0.030, 0.0, 0.005)):
 def test_system_known_answer(folder, capsys):
     t = uneven_time(52 * US, step=20e-9)
     write_wrdata(folder / "system.txt", t, *system_waves(t))
-    values = run_figures(system, ["--vaon", "1.6", "--plateaus", PLATEAUS, "--after-us", "5"], capsys)
+    values = run_figures(system, ["--vaon", "1.6", "--plateaus", PLATEAUS, "--release-us", "40", "--after-us", "5"], capsys)
     assert values["vout_err_pct"] == pytest.approx(100 * 0.030 / 1.8, rel=1e-3)
     assert values["pg_drops"] == 1
     assert values["vout_max"] == pytest.approx(1.95, abs=1e-6)
     assert values["cmp_edges"] == 3
+    assert values["release_return_us"] == pytest.approx(2.1, abs=0.03)
 
 
 @pytest.mark.parametrize("errors", [(0.010, -0.030, 0.0, 0.005), (0.005, 0.0, -0.030, 0.010), (-0.030, 0.010, 0.0, 0.005)])
 def test_system_worst_plateau_in_any_order(folder, capsys, errors):
     t = uneven_time(52 * US, step=20e-9)
     write_wrdata(folder / "system.txt", t, *system_waves(t, errors))
-    values = run_figures(system, ["--vaon", "1.6", "--plateaus", PLATEAUS, "--after-us", "5"], capsys)
+    values = run_figures(system, ["--vaon", "1.6", "--plateaus", PLATEAUS, "--release-us", "40", "--after-us", "5"], capsys)
     assert values["vout_err_pct"] == pytest.approx(100 * 0.030 / 1.8, rel=1e-3)
 
 
@@ -236,9 +337,9 @@ def test_system_pg_from_first_plateau_by_default(folder, capsys):
     vout, pg, cmp = system_waves(t)
     pg[(t > 8 * US) & (t < 9 * US)] = 0
     write_wrdata(folder / "system.txt", t, vout, pg, cmp)
-    values = run_figures(system, ["--vaon", "1.6", "--plateaus", PLATEAUS], capsys)
+    values = run_figures(system, ["--vaon", "1.6", "--plateaus", PLATEAUS, "--release-us", "40"], capsys)
     assert values["pg_drops"] == 1
-    values = run_figures(system, ["--vaon", "1.6", "--plateaus", PLATEAUS, "--after-us", "5"], capsys)
+    values = run_figures(system, ["--vaon", "1.6", "--plateaus", PLATEAUS, "--release-us", "40", "--after-us", "5"], capsys)
     assert values["pg_drops"] == 2
 
 
@@ -247,14 +348,65 @@ def test_system_pg_low_when_it_must_be_high_fails(folder, capsys):
     vout, pg, cmp = system_waves(t)
     pg[t < 12 * US] = 0
     write_wrdata(folder / "system.txt", t, vout, pg, cmp)
-    fails(system, ["--vaon", "1.6", "--plateaus", PLATEAUS], capsys, "pg is low")
+    fails(system, ["--vaon", "1.6", "--plateaus", PLATEAUS, "--release-us", "40"], capsys, "pg is low")
 
 
 def test_system_bad_plateau_fails(folder, capsys):
     t = uneven_time(52 * US, step=20e-9)
     write_wrdata(folder / "system.txt", t, *system_waves(t))
-    fails(system, ["--vaon", "1.6", "--plateaus", "10:20,30:25"], capsys, "ends before")
-    fails(system, ["--vaon", "1.6", "--plateaus", "10:20,40:60"], capsys, "outside the data")
+    fails(system, ["--vaon", "1.6", "--plateaus", "10:20,30:25", "--release-us", "15"], capsys, "ends before")
+    fails(system, ["--vaon", "1.6", "--plateaus", "10:20,40:60", "--release-us", "45"], capsys, "outside the data")
+
+
+def release_waves(t, excursions):
+    """System waves with a flat last plateau and vout excursions (start, stop, peak) after the 40 us release."""
+    vout, pg, cmp = system_waves(t)
+    vout[t >= 40 * US] = 1.8
+    for start, stop, peak in excursions:
+        inside = (t >= start) & (t < stop)
+        vout[inside] = peak
+    return vout, pg, cmp
+
+
+def test_system_release_return_exponential(folder, capsys):
+    t = uneven_time(52 * US, step=20e-9)
+    vout, pg, cmp = system_waves(t)
+    later = t >= 40.1 * US
+    vout[later] = 1.8 + 0.15 * np.exp(-(t[later] - 40.1 * US) / (0.5 * US))
+    write_wrdata(folder / "system.txt", t, vout, pg, cmp)
+    values = run_figures(system, ["--vaon", "1.6", "--plateaus", PLATEAUS, "--release-us", "40"], capsys)
+    assert values["release_return_us"] == pytest.approx(0.1 + 0.5 * math.log(0.15 / 0.054), abs=0.005)
+    values = run_figures(system, ["--vaon", "1.6", "--plateaus", PLATEAUS, "--release-us", "40",
+                                  "--return-below", "1.9"], capsys)
+    assert values["release_return_us"] == pytest.approx(0.1 + 0.5 * math.log(0.15 / 0.1), abs=0.005)
+
+
+@pytest.mark.parametrize("peaks", [(1.90, 1.86), (1.86, 1.90)])
+def test_system_release_return_waits_for_the_last_excursion(folder, capsys, peaks):
+    t = uneven_time(52 * US, step=20e-9)
+    write_wrdata(folder / "system.txt", t, *release_waves(t, [(40.1 * US, 40.5 * US, peaks[0]),
+                                                                (43.0 * US, 43.4 * US, peaks[1])]))
+    values = run_figures(system, ["--vaon", "1.6", "--plateaus", PLATEAUS, "--release-us", "40"], capsys)
+    assert values["release_return_us"] == pytest.approx(3.4, abs=0.03)
+
+
+def test_system_release_that_stays_below_returns_at_once(folder, capsys):
+    t = uneven_time(52 * US, step=20e-9)
+    write_wrdata(folder / "system.txt", t, *release_waves(t, [(40.1 * US, 40.5 * US, 1.85)]))
+    values = run_figures(system, ["--vaon", "1.6", "--plateaus", PLATEAUS, "--release-us", "40"], capsys)
+    assert values["release_return_us"] == 0
+
+
+def test_system_release_that_never_returns_fails(folder, capsys):
+    t = uneven_time(52 * US, step=20e-9)
+    write_wrdata(folder / "system.txt", t, *release_waves(t, [(40.1 * US, 60 * US, 1.87)]))
+    fails(system, ["--vaon", "1.6", "--plateaus", PLATEAUS, "--release-us", "40"], capsys, "not below 1.854")
+
+
+def test_system_release_outside_the_plateaus_fails(folder, capsys):
+    t = uneven_time(52 * US, step=20e-9)
+    write_wrdata(folder / "system.txt", t, *system_waves(t))
+    fails(system, ["--vaon", "1.6", "--plateaus", PLATEAUS, "--release-us", "55"], capsys, "outside the data")
 
 
 # PSRR
@@ -414,7 +566,7 @@ def valid_files(module, folder):
     if module is system:
         t = uneven_time(52 * US, step=20e-9)
         write_wrdata(folder / "system.txt", t, *system_waves(t))
-        return "system.txt", ["--vaon", "1.6", "--plateaus", PLATEAUS]
+        return "system.txt", ["--vaon", "1.6", "--plateaus", PLATEAUS, "--release-us", "40"]
     if module is psrr:
         write_wrdata(folder / "psrr.txt", f, *psrr_waves(f))
         return "psrr.txt", []
