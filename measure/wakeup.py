@@ -9,19 +9,16 @@ FINAL_S = 1e-6
 STEP_DELAY_S = (1e-6, 2e-6)
 
 
-def settle(t, vout, release, band_pct, end):
-    """Time from release until vout stays within band_pct of its value in the last microsecond before end."""
-    waveform.require_window(t, end - FINAL_S, end, "final value")
-    final = waveform.average(t, vout, end - FINAL_S, end)
+def settle(t, vout, release, band_pct):
+    """Time from release until vout stays within band_pct of its final value."""
+    waveform.require_window(t, t[-1] - FINAL_S, t[-1], "final value")
+    final = waveform.average(t, vout, t[-1] - FINAL_S, t[-1])
     band = band_pct / 100 * abs(final)
     if abs(np.interp(release, t, vout) - final) <= band:
         raise MeasureError(f"vout is already at its final {final:.4f} V at release, so there is no wake-up to time")
-    keep = t < end
-    settled = waveform.settle_time(np.append(t[keep], end), np.append(vout[keep], np.interp(end, t, vout)),
-                                   final, band, release)
+    settled = waveform.settle_time(t, vout, final, band, release)
     if settled is None:
-        raise MeasureError(f"vout does not stay within {band_pct:g}% of {final:.4f} V "
-                           f"before {end * 1e6:g} us, where the wake-up window ends")
+        raise MeasureError(f"vout does not stay within {band_pct:g}% of {final:.4f} V")
     return settled - release
 
 
@@ -75,39 +72,40 @@ def main(argv=None):
     parser.add_argument("--release-us", type=float, required=True, help="power-down release time")
     parser.add_argument("--vaon", type=float, help="logic high level of pg (default: $SIGNOFF_VAON)")
     parser.add_argument("--band-pct", type=float, default=2.0)
-    parser.add_argument("--step", action="store_true",
-                        help="the file also holds the control of a load step after pg, which ends the wake-up")
     parser.add_argument("--file", default="wakeup.txt")
+    parser.add_argument("--step-file", default="wakeup_step.txt",
+                        help="written instead of --file by a run with a load step after pg, which ends the wake-up")
     args = parser.parse_args(argv)
 
     with waveform.checked("wakeup"):
         vaon = waveform.corner_vaon(args.vaon)
-        t, vectors = waveform.read(waveform.run_folder() / args.file, 4 if args.step else 3)
+        folder = waveform.run_folder()
+        plain, stepped = folder / args.file, folder / args.step_file
+        if plain.exists() and stepped.exists():
+            raise MeasureError(f"both {plain.name} and {stepped.name} are there, so the run's kind is unclear")
+        has_step = stepped.exists()
+        t, vectors = waveform.read(stepped if has_step else plain, 4 if has_step else 3)
         vout, pg, ss_rel = vectors[:3]
         waveform.require_time(t)
         release = args.release_us * 1e-6
         waveform.require_window(t, release, t[-1], "wake-up")
 
-        figures = {}
-        end = t[-1]
-        if args.step:
-            end = step_start(t, vectors[3], release)
-            pg_rise = release + power_good(t, pg, release, vaon, end)
-            delay = end - pg_rise
+        if has_step:
+            start = step_start(t, vectors[3], release)
+            delay = start - release - power_good(t, pg, release, vaon, start)
             if not STEP_DELAY_S[0] <= delay <= STEP_DELAY_S[1]:
                 raise MeasureError(f"the load step starts {delay * 1e6:.3f} us after pg rises, "
                                    f"outside {STEP_DELAY_S[0] * 1e6:g} to {STEP_DELAY_S[1] * 1e6:g} us")
-        ss_rise = soft_start(t, ss_rel, release, vaon)
-        if ss_rise > end:
-            raise MeasureError("ss_rel rises after the wake-up window")
-
-        figures["settle_us"] = settle(t, vout, release, args.band_pct, end) * 1e6
-        figures["pg_us"] = power_good(t, pg, release, vaon, end) * 1e6
-        figures["vout_peak"] = float(np.max(waveform.span(t, vout, release, end)[1]))
-        figures["vout_pre_ss"] = float(np.max(waveform.span(t, vout, release, ss_rise)[1]))
-        if args.step:
-            figures["pg_step_delay_us"] = delay * 1e6
-            figures["pg_step_dip_mv"] = step_dip(t, vout, end) * 1e3
+            figures = {"pg_step_delay_us": delay * 1e6, "pg_step_dip_mv": step_dip(t, vout, start) * 1e3}
+        else:
+            end = t[-1]
+            ss_rise = soft_start(t, ss_rel, release, vaon)
+            figures = {
+                "settle_us": settle(t, vout, release, args.band_pct) * 1e6,
+                "pg_us": power_good(t, pg, release, vaon, end) * 1e6,
+                "vout_peak": float(np.max(waveform.span(t, vout, release, end)[1])),
+                "vout_pre_ss": float(np.max(waveform.span(t, vout, release, ss_rise)[1])),
+            }
         waveform.report(figures)
     return 0
 

@@ -249,42 +249,47 @@ def wakeup_with_step(t, delay=1.101 * US, depths=(0.120,), offset=0.05):
 
 def test_wakeup_step_after_pg(folder, capsys):
     t = step_time(15 * US)
-    write_wrdata(folder / "wakeup.txt", t, *wakeup_with_step(t))
-    values = run_figures(wakeup, ["--release-us", "2", "--vaon", "1.6", "--step"], capsys)
+    write_wrdata(folder / "wakeup_step.txt", t, *wakeup_with_step(t))
+    values = run_figures(wakeup, ["--release-us", "2", "--vaon", "1.6"], capsys)
     assert values["pg_step_delay_us"] == pytest.approx(1.101, abs=5e-3)
     assert values["pg_step_dip_mv"] == pytest.approx(120 + 50 * 0.3 / 2, abs=1)
-    # settling and pg are taken before the step, which leaves vout 50 mV lower at the end
-    assert values["settle_us"] == pytest.approx(0.5 * math.log(50), abs=0.01)
-    assert values["pg_us"] == pytest.approx(6.005, abs=0.01)
-    assert values["vout_peak"] == pytest.approx(1.8, abs=1e-3)
+    # the wake-up figures come from the runs without the step
+    assert sorted(values) == ["pg_step_delay_us", "pg_step_dip_mv"]
 
 
 @pytest.mark.parametrize("depths", [(0.150, 0.060), (0.060, 0.150)])
 def test_wakeup_step_deepest_dip_in_either_order(folder, capsys, depths):
     t = step_time(15 * US)
-    write_wrdata(folder / "wakeup.txt", t, *wakeup_with_step(t, depths=depths, offset=0.0))
-    values = run_figures(wakeup, ["--release-us", "2", "--vaon", "1.6", "--step"], capsys)
+    write_wrdata(folder / "wakeup_step.txt", t, *wakeup_with_step(t, depths=depths, offset=0.0))
+    values = run_figures(wakeup, ["--release-us", "2", "--vaon", "1.6"], capsys)
     assert values["pg_step_dip_mv"] == pytest.approx(150, abs=1)
 
 
 @pytest.mark.parametrize("delay", [0.5 * US, 2.5 * US])
 def test_wakeup_step_outside_its_delay_fails(folder, capsys, delay):
     t = step_time(15 * US, delay)
-    write_wrdata(folder / "wakeup.txt", t, *wakeup_with_step(t, delay=delay))
-    fails(wakeup, ["--release-us", "2", "--vaon", "1.6", "--step"], capsys, "after pg rises")
+    write_wrdata(folder / "wakeup_step.txt", t, *wakeup_with_step(t, delay=delay))
+    fails(wakeup, ["--release-us", "2", "--vaon", "1.6"], capsys, "after pg rises")
 
 
 def test_wakeup_missing_step_fails(folder, capsys):
     t = uneven_time(15 * US, step=10e-9)
     vout, pg, ss_rel, _ = wakeup_with_step(t)
-    write_wrdata(folder / "wakeup.txt", t, vout, pg, ss_rel, np.zeros_like(t))
-    fails(wakeup, ["--release-us", "2", "--vaon", "1.6", "--step"], capsys, "does not start")
+    write_wrdata(folder / "wakeup_step.txt", t, vout, pg, ss_rel, np.zeros_like(t))
+    fails(wakeup, ["--release-us", "2", "--vaon", "1.6"], capsys, "does not start")
 
 
 def test_wakeup_step_without_its_column_fails(folder, capsys):
     t = uneven_time(15 * US, step=10e-9)
+    write_wrdata(folder / "wakeup_step.txt", t, *wakeup_waves(t))
+    fails(wakeup, ["--release-us", "2", "--vaon", "1.6"], capsys, "columns")
+
+
+def test_wakeup_with_both_files_fails(folder, capsys):
+    t = step_time(15 * US)
+    write_wrdata(folder / "wakeup_step.txt", t, *wakeup_with_step(t))
     write_wrdata(folder / "wakeup.txt", t, *wakeup_waves(t))
-    fails(wakeup, ["--release-us", "2", "--vaon", "1.6", "--step"], capsys, "columns")
+    fails(wakeup, ["--release-us", "2", "--vaon", "1.6"], capsys, "unclear")
 
 
 # SYSTEM
