@@ -123,7 +123,7 @@ changed the plan's loop section, and the second plan was read again (R11 on).
        and vout rose to 0.33 to 1.56 V before ss_rel.
      - serious
      - The OTA holds ea at vin until ss_h, so the follower holds the gate.
-     - wakeup bench (vout_pre_ss row, 0.1 V, both loads).
+     - wakeup bench (wake_pre_soft_start row, 0.1 V, both loads).
    * - C4
      - ota bench at 3.3 and 5.5 V. Channel-length modulation lifted K to about
        0.95 and 1, a boost of 19 and 74.
@@ -164,7 +164,8 @@ changed the plan's loop section, and the second plan was read again (R11 on).
      - minor
      - Static benches set the shifter latches and print a state check, and
        supply_ramp is changed until it runs at every corner.
-     - regulation, psrr, quiescent and load_step state checks, supply_ramp
+     - regulation_state, psrr_state, quiescent_state and load_step_state
+       rows, supply_ramp at every corner
        (ramp_peak row).
    * - C10
      - tt, 10 to 0.1 mA. vout peaked at 1.971 V and was still 1.825 V 6 us
