@@ -18,10 +18,17 @@ xta sa tref vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1
 xtb sb tref vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * CROSS-FED BOOST, K = 0.9 from each detector of one pair into the other tail
-xka1 sb qa1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4.5 l=2 ad=1.3 as=1.3 pd=9.58 ps=9.58
-xka2 sb qa2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4.5 l=2 ad=1.3 as=1.3 pd=9.58 ps=9.58
-xkb1 sa qb1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4.5 l=2 ad=1.3 as=1.3 pd=9.58 ps=9.58
-xkb2 sa qb2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4.5 l=2 ad=1.3 as=1.3 pd=9.58 ps=9.58
+* Each mirror output has its own cascode on vcp, matched in density to the one on its diode, so
+* both bottom devices see the same drain voltage whatever the tail node does. Uncascoded, the
+* 2 to 4 V between diode and tail lifted K to 0.95 at 3.3 V and to 0.98 at 5.5 V.
+xka1 nka1 qa1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4.5 l=2 ad=1.3 as=1.3 pd=9.58 ps=9.58
+xka2 nka2 qa2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4.5 l=2 ad=1.3 as=1.3 pd=9.58 ps=9.58
+xkb1 nkb1 qb1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4.5 l=2 ad=1.3 as=1.3 pd=9.58 ps=9.58
+xkb2 nkb2 qb2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4.5 l=2 ad=1.3 as=1.3 pd=9.58 ps=9.58
+xkca1 sb vcp nka1 vin sky130_fd_pr__pfet_g5v0d10v5 w=4.5 l=1 ad=1.3 as=1.3 pd=9.58 ps=9.58
+xkca2 sb vcp nka2 vin sky130_fd_pr__pfet_g5v0d10v5 w=4.5 l=1 ad=1.3 as=1.3 pd=9.58 ps=9.58
+xkcb1 sa vcp nkb1 vin sky130_fd_pr__pfet_g5v0d10v5 w=4.5 l=1 ad=1.3 as=1.3 pd=9.58 ps=9.58
+xkcb2 sa vcp nkb2 vin sky130_fd_pr__pfet_g5v0d10v5 w=4.5 l=1 ad=1.3 as=1.3 pd=9.58 ps=9.58
 
 * INPUT PAIRS, weak inversion, wells tied to their tails
 xa1 a1 ref_ss sa sa sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -49,18 +56,37 @@ xpb2 pb2 pb2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.
 * q*1 carries (I1 - I2) when positive, q*2 carries (I2 - I1); each node is pulled down by one branch
 * and up by a copy of the other, and its diode takes only the excess. The copies are 30% large, so the
 * detectors stay off at balance and the boost sleeps whatever the systematic offset.
-xsa1 qa1 a1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The sinks are cascoded on vbn, which holds their drains near the pair diodes' voltage.
+xsa1 nsa1 a1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsca1 qa1 vbn nsa1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xua1 qa1 pa2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=2 ad=1.9 as=1.9 pd=13.58 ps=13.58
-xqa1 qa1 qa1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsa2 qa2 a2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqa1 nqa1 qa1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xqca1 qa1 vcp nqa1 vin sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsa2 nsa2 a2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsca2 qa2 vbn nsa2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xua2 qa2 pa1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=2 ad=1.9 as=1.9 pd=13.58 ps=13.58
-xqa2 qa2 qa2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsb1 qb1 b1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqa2 nqa2 qa2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xqca2 qa2 vcp nqa2 vin sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsb1 nsb1 b1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xscb1 qb1 vbn nsb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xub1 qb1 pb2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=2 ad=1.9 as=1.9 pd=13.58 ps=13.58
-xqb1 qb1 qb1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsb2 qb2 b2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqb1 nqb1 qb1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xqcb1 qb1 vcp nqb1 vin sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsb2 nsb2 b2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xscb2 qb2 vbn nsb2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xub2 qb2 pb1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=2 ad=1.9 as=1.9 pd=13.58 ps=13.58
-xqb2 qb2 qb2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xqb2 nqb2 qb2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xqcb2 qb2 vcp nqb2 vin sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* CASCODE BIAS
+* vbn is two NMOS diodes high. vcp sits one PMOS diode and 0.15 V below vin, which leaves the
+* tails 0.4 V of swing at 3.0 V.
+xbp vbn ib_ota vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbn2 vbn vbn nbm vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbn1 nbm nbm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcpd ncp ncp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrcp ncp vcp vss sky130_fd_pr__res_high_po_0p35 l=300
+xcps vcp nbm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OUTPUT BRANCH
 * pull-up from the ref_ss side, pull-down from the fb side, twice each pair
@@ -76,12 +102,19 @@ xcb vcn ib_ota vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2
 xcn vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * EA CLAMP
-* Holds ea about one threshold below vin, just past where the pass device is off, so the OTA never
-* has to slew back from the rail after a load release.
-xcl1 ncl1 ncl1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcl2 vcl vcl ncl1 ncl1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcl3 vcl vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xclp vss vcl ea ea sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Stops ea where the pass device is off, so the OTA never has to slew back from the rail after a
+* load release. The reference is a replica stack at 0.12 uA. The pass replica is 1/20 of the pass
+* width, 2.5 uA of pass current at its own drain voltage; at 5.5 V the pass drain sits 3 V lower and
+* draws 4 to 5 times that, so the margin comes from the follower replica, held at about a tenth of
+* the follower's current density (some 80 mV, a decade of pass current). The clamp and its replica
+* are long, so ea's own drain voltage does not move the clamp level.
+xrep_pass nrp nrp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=58 as=58 pd=206 ps=206
+xrep_fol nrf nrf nrp nrp sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xrep_clp vcl vcl nrf nrf sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrep_sink vcl nbm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclp vss vcl ea ea sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* At 3.0 V and slow-cold the stack runs out of headroom, vcl bottoms at ground and the clamp
+* level only rises, which is the safe side.
 
 * FOLLOWER BOOST COPY
 * one tail's worth of current, drawn from the buffer's reference
@@ -97,10 +130,27 @@ xpd2 pdn pdn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.5
 xpd3 vout pdn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=1 nf=5 ad=14.5 as=14.5 pd=60 ps=60
 xpdoff pdn en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* POWER-DOWN DISCHARGE
-* ea is held high as well, so the follower cannot fight the gate pull-up
-xeaoff ea en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* HOLD BEFORE SOFT START
+* ea stays at vin until ss_h rises, so the follower keeps the pass gate at vin while the bias and
+* the OTA come up. The clamp is held off for as long, since it would fight the hold.
+xeaoff ea ss_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcloff vcl ss_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* POWER-DOWN
 xdis vout en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* bias and mirror gates to the rails
+xcnoff vcn en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbnoff vbn en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbmoff nbm en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcpoff vcp en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xa1off a1 en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xa2off a2 en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb1off b1 en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb2off b2 en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xqa1off qa1 en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xqa2off qa2 en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xqb1off qb1 en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xqb2off qb2 en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * SOFT START
 * the switch opens whenever the clamp holds, so vref sees no load in power-down

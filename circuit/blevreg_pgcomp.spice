@@ -37,6 +37,8 @@ xnout cmp_h stage2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.14
 * DISABLE
 * mirror gate to vin, tail and load off
 xpoffbias ib_cmp en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* mirror gate to ground
+xnoffdiode diode en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * first stage output to ground
 xnoffstage1 stage1 en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * inverter input high, cmp_h low
