@@ -20,7 +20,7 @@ xtb sb tref vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1
 * CROSS-FED BOOST, K = 0.9 from each detector of one pair into the other tail
 * Each mirror output has its own cascode on vcp, matched in density to the one on its diode, so
 * both bottom devices see the same drain voltage whatever the tail node does. Uncascoded, the
-* 2 to 4 V between diode and tail lifted K to 0.95 at 3.3 V and to 0.98 at 5.5 V.
+* 2 to 4 V between diode and tail lifted K to about 0.94 at 3.3 V and 0.98 at 5.5 V.
 xka1 nka1 qa1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4.5 l=2 ad=1.3 as=1.3 pd=9.58 ps=9.58
 xka2 nka2 qa2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4.5 l=2 ad=1.3 as=1.3 pd=9.58 ps=9.58
 xkb1 nkb1 qb1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4.5 l=2 ad=1.3 as=1.3 pd=9.58 ps=9.58
@@ -79,8 +79,8 @@ xqb2 nqb2 qb2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10
 xqcb2 qb2 vcp nqb2 vin sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * CASCODE BIAS
-* vbn is two NMOS diodes high. vcp sits one PMOS diode and 0.15 V below vin, which leaves the
-* tails 0.4 V of swing at 3.0 V.
+* vbn is two NMOS diodes high. vcp sits one PMOS diode and 0.15 V below vin, so the K mirrors keep
+* 0.15 V or more across their bottom devices and the tail nodes keep their room at 3.0 V.
 xbp vbn ib_ota vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbn2 vbn vbn nbm vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbn1 nbm nbm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -103,11 +103,11 @@ xcn vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 ad=0.15 as=0.15 pd=1.
 
 * EA CLAMP
 * Stops ea where the pass device is off, so the OTA never has to slew back from the rail after a
-* load release. The reference is a replica stack at 0.12 uA. The pass replica is 1/20 of the pass
-* width, 2.5 uA of pass current at its own drain voltage; at 5.5 V the pass drain sits 3 V lower and
-* draws 4 to 5 times that, so the margin comes from the follower replica, held at about a tenth of
-* the follower's current density (some 80 mV, a decade of pass current). The clamp and its replica
-* are long, so ea's own drain voltage does not move the clamp level.
+* load release. The reference is a replica stack at about 0.05 uA. The pass replica is 1/20 of the
+* pass width, so it stands for about 1 uA of pass current at its own drain voltage. At 5.5 V the
+* pass drain sits 3 V lower and draws 4 to 5 times that, so the follower replica runs at about a
+* twentieth of the follower's current density for margin. The clamp and its replica are long to
+* keep ea's drain voltage from moving the clamp level.
 xrep_pass nrp nrp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=58 as=58 pd=206 ps=206
 xrep_fol nrf nrf nrp nrp sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xrep_clp vcl vcl nrf nrf sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
