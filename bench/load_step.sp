@@ -13,6 +13,9 @@ iload vout 0 pwl(0 0.1m 10u 0.1m 10.1u 5m)
 .nodeset v(bok)={vaon} v(cmp)={vaon} v(vout)=1.8
 
 .control
+* Where Newton, gmin and source stepping all fail, the operating point comes from a transient. The
+* default 10 us of it leaves the 1 nF output still slewing, so it runs for 300 us.
+optran 1 1 1 100n 300u 0
 tran 2n 20u
 wrdata load_step.txt v(vout)
 

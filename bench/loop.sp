@@ -33,6 +33,9 @@ iprobe 0 gate_pass dc 0 ac 0
 .nodeset v(en_h)={vdd} v(en_hb)=0 v(ss_h)={vdd} v(ss_hb)=0 v(vout)=1.8
 
 .control
+* Where Newton, gmin and source stepping all fail, the operating point comes from a transient. The
+* default 10 us of it leaves the 1 nF output still slewing, so it runs for 300 us.
+optran 1 1 1 100n 300u 0
 foreach load 0 1e-4 1e-3 5e-3 1e-2
   alter iload dc = $load
   alter vprobe ac = 1

@@ -12,7 +12,7 @@ xls_ss vin vaon 0 vaon ss_h ss_hb blevreg_lsup
 xbias vin 0 en_h en_hb ib_ota ib_buf ib_cmp bok_h blevreg_bias
 xota vin 0 vref ref_ss fb ea vout ib_ota isense ib_fol en_h en_hb ss_h ss_hb blevreg_ota
 vfol ib_fol ib_fol_buf 0
-xbuffer vin 0 ea gate ib_buf ib_fol_buf en_h en_hb blevreg_buffer
+xbuffer vin 0 ea gate vout ib_buf ib_fol_buf en_h en_hb blevreg_buffer
 xpass vin gate vout isense_pass blevreg_pass
 vsense isense_pass 0 0
 vout vout 0 1.8

@@ -2,8 +2,9 @@
 
 * FOLLOWER BIAS FROM VIN
 xdb ib_buf ib_buf vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* unit copy, the floor when the OTA tail and the sense share are small
-xsb gate ib_buf vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* five copies, the floor when the OTA tail and the sense share are small; a 5 uA floor keeps the
+* follower's own VSG change small while it sinks the gate charge of a load step
+xsb gate ib_buf vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdf ib_fol ib_fol vin vin sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * Lag of about 200 ns on the boost. Without it the pull-up rises with isense inside a load edge
 * and cancels most of the gate drive from the follower and the dip detector.
@@ -18,8 +19,8 @@ xsf gate fol_gate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=35 l=1 nf=7 ad=5.8 as=5
 xfol vss ea gate gate sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=58 as=63.8 pd=412 ps=453.2
 
 * DIP DETECTOR BIAS
-* 0.1 uA from ib_buf into a two-diode replica of the detector column
-xdr vb ib_buf vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=3.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 0.16 uA from ib_buf into a two-diode replica of the detector column
+xdr vb ib_buf vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.67 l=3.5 ad=0.19 as=0.19 pd=1.92 ps=1.92
 xra vb vb vm vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrb vm vm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * holds the common-gate and cascode gates still while their sources jump
@@ -32,8 +33,8 @@ xcg dd vb ds vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 p
 * with the source node and returns the coupled charge.
 xsk dsk dsk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsksw ds en_h dsk vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Cd, top plate on the detector node
-xcd ds vout sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* Cd of 4 pF, top plate on the detector node
+xcd ds vout sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 * turn-around mirror 1:1, then 1:10 onto the pass gate
 xpm1 dd dd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpm2 dn dd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,21 +1,30 @@
 .subckt blevreg_ota vin vss vref ref_ss fb ea vout ib_ota isense ib_fol en_h en_hb ss_h ss_hb
 
-* TAIL REFERENCE
+* FIXED BIAS
 * ib_ota sets the fixed bias only, so the common-gate bias does not move with load
 xpb ib_ota ib_ota vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpboff ib_ota en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* tail diode, 1 uA plus the sense current
-xpt tref tref vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xptoff tref en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* fixed share, two copies of the cascode bias diode
-xnt tref vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xns isense isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnsm tref isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnsoff isense en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* TAILS, Ib = 0.5 uA each at no load
-xta sa tref vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtb sb tref vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* LOAD SHARE
+* The sense current plus a fixed 1.2 uA sets the tails and the current buffer's standing current,
+* so the main loop and the current-buffer pole both follow the pass device's gm.
+xfixi isense ib_ota vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4.8 l=4 ad=1.39 as=1.39 pd=10.18 ps=10.18
+* The reference diode is a wide-swing pair: xcr copies the common-gate device's current density,
+* so xns sits at the common-gate source voltage, as the standing sink xcgsns does. A plain diode
+* put 1 V across the reference against 0.2 V across the sink and lost 9% of the standing current.
+xcr isense vcn xr vss sky130_fd_pr__nfet_g5v0d10v5 w=108 l=0.5 ad=31.3 as=31.3 pd=216.6 ps=216.6
+xns xr isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=64 l=2 ad=18.6 as=18.6 pd=128.6 ps=128.6
+* half of it into the tail diode, cascoded the same way
+xnsmc tref vcn ynsm vss sky130_fd_pr__nfet_g5v0d10v5 w=54 l=0.5 ad=15.7 as=15.7 pd=108.6 ps=108.6
+xnsm ynsm isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 ad=9.3 as=9.3 pd=64.6 ps=64.6
+xnsoff isense en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpt tref tref vin vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xptoff tref en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* TAILS
+* 1/8 of the tail diode, about 0.08 uA each at no load and 3 uA at 10 mA
+xta sa tref vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtb sb tref vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CROSS-FED BOOST, K = 0.9 from each detector of one pair into the other tail
 * Each mirror output has its own cascode on vcp, matched in density to the one on its diode, so
@@ -94,9 +103,14 @@ xoua ea pa1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=2.9 as=2.9 pd=20.58 
 xoub ea pb1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xoda x a2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xodb x b2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* current buffer, Cc of 9.8 pF enters at its source
-xcas ea vcn x vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcc vout x sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* CURRENT BUFFER
+* Cc of 1.6 pF enters at the common-gate source. With the ea capacitance of about 0.7 pF the local
+* loop gains r near 2.3, and the standing current keeps its pole above the local crossover.
+xcas ea vcn x vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xcc vout x sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* standing current, half the sense reference: matched source into ea and sink at x
+xcgsrc ea tref vin vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcgsns x isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 ad=9.3 as=9.3 pd=64.6 ps=64.6
 xcb vcn ib_ota vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode gate bias, long diode
 xcn vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -117,11 +131,11 @@ xclp nclp vcl ea ea sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58
 * level only rises, which is the safe side.
 
 * FOLLOWER BOOST COPY
-* one tail's worth of current, drawn from the buffer's reference
+* one tail's worth of current plus the sense reference, drawn from the buffer's mirror
 xfa1 ib_fol a1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfa2 ib_fol a2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * plus the sense current, so the follower pole stays above the local loop at full load
-xfs ib_fol isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfs ib_fol isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=64 l=2 ad=18.6 as=18.6 pd=128.6 ps=128.6
 
 * VOUT PULL-DOWN ON RELEASE
 * fed by the excess of the ref_ss side of pair B, 50 times
@@ -163,8 +177,8 @@ xclamp ref_ss ss_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.
 
 * WIRE LOADS
 cw_ea ea vss 10f
-* ea shunt, 0.8 pF; Cc/C1 near 12 lets ea slew back from the clamp as vout returns
-xc1 ea vin sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* ea shunt to vin, 0.4 pF, so ea follows vin for supply rejection
+xc1 ea vin sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 cw_fb fb vss 10f
 cw_x x vss 5f
 cw_ib ib_ota vss 10f
