@@ -33,9 +33,10 @@ iprobe 0 gate_pass dc 0 ac 0
 .nodeset v(en_h)={vdd} v(en_hb)=0 v(ss_h)={vdd} v(ss_hb)=0 v(vout)=1.8
 
 .control
-* Where Newton, gmin and source stepping all fail, the operating point comes from a transient. The
-* default 10 us of it leaves the 1 nF output still slewing, so it runs for 300 us.
-optran 1 1 1 100n 300u 0
+* Newton, gmin and source stepping fail at most points of this circuit, and ngspice's 10 us
+* transient fallback leaves the 1 nF output still slewing, so the operating point comes from a
+* 100 us transient alone. 50 and 300 us gave the same output within 0.1 mV (ff_cold, ss_hot).
+optran 0 0 0 100n 100u 0
 foreach load 0 1e-4 1e-3 5e-3 1e-2
   alter iload dc = $load
   alter vprobe ac = 1

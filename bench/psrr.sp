@@ -13,9 +13,10 @@ iload vout 0 5m
 .nodeset v(bok)={vaon} v(cmp)={vaon} v(vout)=1.8
 
 .control
-* Where Newton, gmin and source stepping all fail, the operating point comes from a transient. The
-* default 10 us of it leaves the 1 nF output still slewing, so it runs for 300 us.
-optran 1 1 1 100n 300u 0
+* Newton, gmin and source stepping fail at most points of this circuit, and ngspice's 10 us
+* transient fallback leaves the 1 nF output still slewing, so the operating point comes from a
+* 100 us transient alone. 50 and 300 us gave the same output within 0.1 mV (ff_cold, ss_hot).
+optran 0 0 0 100n 100u 0
 op
 
 * STATE CHECK

@@ -61,10 +61,187 @@ Loop
   read while designing came from a break between the divider and the OTA,
   which leaves the loop through Cc and the pass device closed. The loop bench
   opens the pass gate wire instead, so both loops are open, and reads 17.8
-  degrees at tt and 2.1 degrees at ss_hot. No fix yet; the row is pending.
+  degrees at tt and 2.1 degrees at ss_hot. The second cut below fixed it.
 - **Crossover on the no-load output pole.** With twice the fixed tail share the
   no-load crossover was 79 kHz, on top of the output pole, and the phase margin
   31 degrees (fb break, tt). The share was halved and Cc raised, giving 40 kHz.
+
+Loop, second cut
+----------------
+
+The second cut keeps one linear loop, opened at the pass gate, and adds a
+class-B dip detector in the buffer for the load step. The local loop through
+Cc crosses near f_L = r gm_p/(2 pi C_L) with r = Cc/C_ea, the main loop adds
+a zero at f_m = beta gm1/(2 pi Cc), and the gate and current-buffer poles sit
+at gm_f/(2 pi C_g) and gm_c/(2 pi Cc).
+
+The table gives these from hand equations with each device's gm and the pass
+device's gate capacitance taken from an ngspice operating point of the loop
+deck at tt (a hand run with the kit's tt models, not part of CI), with
+Cc = 1.57 pF, C_ea = 0.69 pF (0.39 pF drawn, 0.3 pF estimated from the
+follower and the devices on ea), so r = 2.28, beta = 2/3, C_L = 1 nF, and
+C_g the pass device's cgg plus 0.5 pF. The last two columns are the loop
+bench's own crossing and margin at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load (mA)
+     - gm_p (mS)
+     - f_L (MHz)
+     - f_m (MHz)
+     - Gate pole (MHz)
+     - CB pole (MHz)
+     - Bench crossing (MHz)
+     - Bench margin (deg)
+   * - 0
+     - 0.38
+     - 0.14
+     - 0.18
+     - 16
+     - 1.7
+     - LOOP_0_F
+     - LOOP_0_M
+   * - 0.1
+     - 2.3
+     - 0.83
+     - 0.27
+     - 22
+     - 2.6
+     - LOOP_1_F
+     - LOOP_1_M
+   * - 1
+     - 17
+     - 6.2
+     - 0.81
+     - 65
+     - 9.7
+     - LOOP_2_F
+     - LOOP_2_M
+   * - 5
+     - 60
+     - 22
+     - 2.4
+     - 179
+     - 36
+     - LOOP_3_F
+     - LOOP_3_M
+   * - 10
+     - 90
+     - 33
+     - 3.9
+     - 265
+     - 64
+     - LOOP_4_F
+     - LOOP_4_M
+
+- At no load f_m sits above f_L, which the plan's rule (f_m at most f_L/5)
+  forbids. The crossing moves up to about 1.3 f_L there, and the lag of the
+  main-loop term is then about 45 degrees. The bench still reads about 50
+  degrees because the current-buffer pole is 12 times higher and the follower
+  pole over 100 times. Lowering f_m by a smaller fixed tail share cost the 1 mA
+  margin, where the current-buffer pole binds (9.7 against 6.2 MHz).
+- From 1 mA up the hand f_L is higher than the bench's crossing. We read the
+  transfer from vout to ea and from ea to the gate at 10 mA in a hand AC run:
+  ea moves 1.85 times vout between 10 and 30 MHz, not 2.28, so C_ea is nearer
+  0.85 pF, and the follower's gain falls to 0.8 at 30 MHz. RATIO_NOTE
+- The pass device's gate capacitance is 2 to 3.4 pF, not the 8 to 10 pF the
+  plan assumed, so the gate pole is never the binding lag.
+
+Design failures met while sizing it:
+
+- **Standing current lost 9% in its sink.** The current buffer's standing
+  current is a matched PMOS source into ea and NMOS sink at x, both copies of
+  the sense reference. With a plain diode as reference, its copy sat at 1 V
+  and the sink at 0.2 V, the sink carried 9% less, and the OTA spent its
+  offset on it: 1.725 V at 10 mA, ss_cold. The reference is now a wide-swing
+  pair whose cascode copies the common-gate device's current density, so the
+  reference device sits at x, and the tail diode's copy is cascoded the same
+  way (1.783 V).
+- **Tails in triode at 3.0 V.** A 4/4 um tail diode at 30 uA needed 2.28 V of
+  VSG, which left the tails' drains 0.76 V and put them in triode (ss_cold,
+  10 mA). The diode is 16/4 um.
+- **A long tail diode made the loop ring.** Doubling every L of the tail
+  reference to 8 um, to cut the PMOS source's channel-length error, slowed the
+  reference node enough that the standing current lagged the sense current,
+  and the margin at 5 and 10 mA went negative at every corner. The devices
+  stay at L = 4 um.
+- **Standing current doubled broke the headroom.** Twice the standing
+  current at 10 mA pulled x down into the sinks' triode region and the output
+  fell to 1.49 V (ss_cold). It stays at half the sense reference.
+- **Detector into ea.** Sinking the detector's current from ea instead of
+  the gate made the detector's small-signal gain part of the local loop, and
+  the loop oscillated at 0 and 0.1 mA (ss_hot).
+- **A Miller capacitor from vout to ea** of 0.1 to 0.4 pF beside the current
+  buffer changed the ss_hot dip by less than 1 mV.
+- **Operating points failed at the fast corners.** Newton, gmin and source
+  stepping all failed at ff_cold and ff_hot, and ngspice's 10 us transient
+  fallback stopped with vout at 2.14 V and still slewing, so the AC analysis
+  ran about a state that does not exist. The static benches set the
+  fallback to 300 us.
+- **Cc and C_ea against the undershoot.** Smaller Cc and C_ea at about the
+  same r shortened the current buffer's turn-on, but the 10 mA margin fell
+  with them (24.5 and 12.2 um plates: 199 mV at ss_hot, 29 degrees at
+  ff_cold). 28 and 14 um plates with a 1.2 uA fixed share of the standing
+  current keep 48 degrees and 191 mV (hand decks, doc/attempts/undershoot.md).
+
+Buffer and dip detector
+-----------------------
+
+- **Short-channel detector mirrors drew 12.9 uA.** 0.5 um copies in
+  subthreshold carried 3.6 times (NMOS) and 2.5 times (PMOS) their diode's
+  current at 3.3 V. Every detector mirror is L = 1 um.
+- **One wide output copy mirrored 9 to 15 times.** The kit's threshold
+  depends on drawn width, so a 10 um copy of a 1 um diode drifted over the
+  corners. The output is ten separate 1 um copies.
+- **The output copy drew substrate current.** With its drain near vin it
+  added 0.6 uA at 5.5 V. A cascode on vb holds it at the diode's drain
+  voltage.
+- **A detector node held at ground pulled the gate down after enable.** Cd
+  charged through the common-gate device and the mirror and pulled the gate
+  0.15 V below vin (ff_hot). The node is parked at vin with its sink open in
+  power-down, so it settles from above.
+- **The isense-fed pull-up cancelled the gate drive inside the edge.** It
+  reached 430 uA 40 ns after the load ramp ended, so the detector only moved
+  the follower's VSG. About 200 ns of RC on the ib_fol mirror gate delays it.
+
+OTA repairs
+-----------
+
+- **Power-down current up to 54.5 uA (ff_cold).** The cascode gate vcn and the
+  clamp reference floated, and the clamp conducted from ea, which is held at
+  vin. Switches put every bias and mirror gate at a rail, and the clamp path
+  is open while en_h or ss_h is low. ipd is 0.02 uA or less at every corner.
+- **The output jumped before the soft start.** ea was released with en,
+  before the OTA was biased. ea is now held at vin until ss_h, so the
+  follower keeps the pass gate at vin.
+- **Boost of 19 at 3.3 V and 74 at 5.5 V.** Channel-length modulation moved
+  the K mirrors to 0.942 and the detector sinks to 1.04 at 5.5 V. Both are
+  cascoded, on vcp and vbn.
+- **The first replica clamp still stood vout at 1.916 V** (tt, 5.5 V). At
+  L = 0.5 um the pass device and the clamp shift 4 to 5 times in current
+  between a diode's drain voltage and 3 to 4 V. The pass replica stands for
+  about 1 uA of pass current, the follower replica runs at about a twentieth
+  of the follower's density, and the clamp and its replica are L = 4 um.
+- **The clamp reference took microseconds to settle after release.** The
+  stack stays biased during the hold, and a series switch opens only the
+  clamp's drain.
+
+Layout drawing
+--------------
+
+These were met while proving layout/devices.py on small test cells through
+signoff's DRC, LVS and extraction.
+
+- **No PMOS was extracted.** The ring rebuilt the whole psdm layer less its
+  opening and erased the device's own implant. The ring adds only its band.
+- **met1 notches.** A 0.23 um tie wire on a 0.29 um pad left a 0.025 um
+  notch, and a tie wire ending beside a via pad a 0.04 um one. Both tools
+  flag them as spacing errors, so widenings overlap the stripe fully.
+- **hvi gaps.** Neighbouring devices left hvi 0.47 um apart (hvi.2a).
+  Gaps under 0.7 um are filled once a cell is drawn.
+- **Short gates.** A 0.15 um gate's poly head must be 0.27 um wide and reach
+  0.08 um past the contact at both ends (Magic licon.8a).
 
 Bias
 ----
@@ -109,8 +286,21 @@ Sequencer
 - **Stimulus edges on clock edges** made results depend on event order. The
   bench clock is delayed by 100 ns.
 - **Time reversal in the co-simulation during a supply ramp.** At tt the
-  supply_ramp bench stops with ngspice reporting a time reversal in the Icarus
-  shim of d_cosim. The other four corners run. No fix yet; the row is pending.
+  supply_ramp bench stopped with ngspice reporting a time reversal in the
+  Icarus shim of d_cosim. d_cosim advances Icarus only after ngspice accepts a
+  step, and when an output changed more than the model delay (then 1 ns)
+  before the end of the step it shortened the step. ngspice then rejected the
+  shortened step and retried at a time Icarus had already passed. The
+  d_cosim delay is now 6 ns and every deck that includes the sequencer sets a
+  5 ns largest step, so d_cosim never shortens a step. Limiting the step alone
+  hid the error at some settings and kept it at others.
+- **The bias-good shifter came up high with vin absent** in the supply_ramp
+  operating point at tt. vaon now ramps in over the first 0.2 us of that
+  bench.
+- **A load step 1 us after power-good could not share a run with the wake-up
+  timing.** At no load vout is still about 5% low when pg rises (tt and
+  ss_hot), so the settle figure was lost. The step runs as its own case
+  (load_step = 1), driven from pg through a 1.1 us bench delay.
 - **Comparisons in ngspice control scripts.** ``<`` and ``>`` in ``let`` are
   taken as file redirections, so the bench uses ``lt`` and ``gt``.
 

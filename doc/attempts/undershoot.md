@@ -9,3 +9,15 @@ Each attempt was run with the transient sequence 0.1, 5, 0.1, 10, 0 mA (100 ns e
 | 3 | Cascode bias held at 1.16 V at every load, separate tail reference, Cc 9.8 pF, 0.8 pF on ea | 242 mV (ss_hot 291 mV, ff_cold 176 mV) | ea now moves about twelve times as far as vout, but the follower and the 4000 um pass gate still need about 50 mV more drive than the current buffer gives in the first 150 ns. |
 
 The best figure is attempt 3. A smaller ea capacitor and a fast path onto the pass gate were not tried.
+
+## Second cut
+
+Attempts 4 to 6 were run on the second cut with the same step, 0.1 to 5 mA in 100 ns at 10 us with static enables and the sign-off's models, as hand decks at all five corners (each step read from the settled 0.1 mA level). The loop bench's worst margin of the same circuit is given beside it.
+
+| Attempt | What was changed | Undershoot (mV): tt, ss_cold, ss_hot, ff_cold, ff_hot | Worst margin | Why it missed |
+| --- | --- | --- | --- | --- |
+| 4 | Second cut as first assembled: Cc 2.0 pF, 0.9 pF drawn on ea, load-shared standing current in the current buffer, 400 um follower with a 1 uA floor, dip detector of 2 pF times 10 at 0.1 uA | 206, 176, 243, 161, 222 | 59.1 deg (ff_hot, 10 mA) | The current buffer turns on only after x has fallen about 90 mV, and the detector after about 130 mV, so little happens in the first half of the ramp. |
+| 5 | Detector Cd 4 pF with its rest current raised to 0.16 uA (within 2 uA in all), follower floor 5 uA | 185, 156, 221, 136, 189 | 59.1 deg (ff_hot, 10 mA) | Each threshold fell by only n UT ln of the current ratio; ss_hot, where n UT is largest, still missed. |
+| 6 | Cc 1.6 pF and 0.4 pF drawn on ea, a fixed 1.2 uA in the sense reference (standing current 0.6 uA at no load), tails at 1/8 of the tail diode | 158, 136, 191, 117, 160 | 48.2 deg (tt and ss_hot, 1 mA) | Met at every corner in the hand decks. The 1 mA margin is the price: the current-buffer pole there sits at 1.6 times the local crossover. |
+
+Attempt 6 is the circuit now in circuit/. Its sign-off figures are in the README.
