@@ -81,7 +81,7 @@ deck at tt (a hand run with the kit's tt models, not part of CI), with
 Cc = 1.57 pF, C_ea = 0.69 pF (0.39 pF drawn, 0.3 pF estimated from the
 follower and the devices on ea), so r = 2.28, beta = 2/3, C_L = 1 nF, and
 C_g the pass device's cgg plus 0.5 pF. The last two columns are the loop
-bench's own crossing and margin at tt.
+bench's own crossing and margin at tt, from the sign-off run of commit 49df4f7.
 
 .. list-table::
    :header-rows: 1
@@ -100,40 +100,40 @@ bench's own crossing and margin at tt.
      - 0.18
      - 16
      - 1.7
-     - LOOP_0_F
-     - LOOP_0_M
+     - 0.18
+     - 50.7
    * - 0.1
      - 2.3
      - 0.83
      - 0.27
      - 22
      - 2.6
-     - LOOP_1_F
-     - LOOP_1_M
+     - 1.35
+     - 94.9
    * - 1
      - 17
      - 6.2
      - 0.81
      - 65
      - 9.7
-     - LOOP_2_F
-     - LOOP_2_M
+     - 11.6
+     - 48.2
    * - 5
      - 60
      - 22
      - 2.4
      - 179
      - 36
-     - LOOP_3_F
-     - LOOP_3_M
+     - 22.9
+     - 58.6
    * - 10
      - 90
      - 33
      - 3.9
      - 265
      - 64
-     - LOOP_4_F
-     - LOOP_4_M
+     - 26.4
+     - 58.9
 
 - At no load f_m sits above f_L, which the plan's rule (f_m at most f_L/5)
   forbids. The crossing moves up to about 1.3 f_L there, and the lag of the
@@ -141,10 +141,14 @@ bench's own crossing and margin at tt.
   degrees because the current-buffer pole is 12 times higher and the follower
   pole over 100 times. Lowering f_m by a smaller fixed tail share cost the 1 mA
   margin, where the current-buffer pole binds (9.7 against 6.2 MHz).
-- From 1 mA up the hand f_L is higher than the bench's crossing. We read the
-  transfer from vout to ea and from ea to the gate at 10 mA in a hand AC run:
-  ea moves 1.85 times vout between 10 and 30 MHz, not 2.28, so C_ea is nearer
-  0.85 pF, and the follower's gain falls to 0.8 at 30 MHz. RATIO_NOTE
+- Hand and bench agree within a factor of 2 at every load. At 0.1 and 1 mA
+  the bench crosses 1.6 and 1.9 times higher than f_L. A hand AC run at 1 mA
+  read the transfer from vout to ea: 2.2 at 3 MHz, as r predicts, but 4.1 at
+  10 MHz, because Cc and the common-gate node's own capacitance peak just
+  below the current-buffer pole. The peaking lifts the crossing and costs
+  phase, which is why 1 mA holds the worst margin.
+- At 10 mA the bench crosses at 26 MHz against 33 MHz by hand. The same hand
+  run read r as 1.85 there, so C_ea is nearer 0.85 pF than 0.69 pF.
 - The pass device's gate capacitance is 2 to 3.4 pF, not the 8 to 10 pF the
   plan assumed, so the gate pole is never the binding lag.
 

@@ -2,7 +2,7 @@
 
 blevreg is a low-dropout regulator hard macro for SKY130. It delivers a 1.8 V rail, 0 to 10 mA, to the crypto core of a secure microcontroller from an external 3.0 to 5.5 V supply over -25 to 85 C. It needs no external capacitor: the core's 1 nF of on-chip decoupling (cap_mim_m3_1) is its only load. A power-down pin and a clocked wake-up sequence on the always-on 1.8 V domain bring it up with a soft start and a power-good flag.
 
-Its error amplifier uses adaptive biasing. Two PMOS differential pairs share the inputs, and the current difference of each pair is mirrored with gain K = 0.9 into the tail of the other, so the tail current rises with the error toward Ib/(1-K) and never latches. A 1:200 sense copy of the pass device adds a share of the load current to Ib, so the loop bandwidth follows the load. Compensation is a current buffer: Cc runs from vout into the source of a common-gate device in the OTA's output branch.
+Its error amplifier uses adaptive biasing. Two PMOS differential pairs share the inputs, and the current difference of each pair is mirrored with gain K = 0.9 into the tail of the other, so the tail current rises with the error toward Ib/(1-K) and never latches. A 1:200 sense copy of the pass device biases the tails, the current buffer and the follower in proportion to the load, so the loop's poles follow the pass device's transconductance. Compensation is a current buffer: Cc runs from vout into the source of a common-gate device in the OTA's output branch, whose standing current follows the sense current. A class-B dip detector in the buffer (Cd from vout into a common-gate device at 0.16 uA, mirrored ten times onto the pass gate) acts within the 100 ns edge of a load step, which no linear loop stable at 10 mA can do with 1 nF.
 
 ## Block diagram
 
@@ -94,7 +94,8 @@ The sequencer (rtl/blevreg_seq.sv) has the ports clk, rst_n, pd, bok, cmp, en, s
 | bench/ | ngspice testbenches, one a figure group, and the sequencer's co-simulation wrapper |
 | measure/ | Python measurements that the benches run after ngspice |
 | tests/ | pytest tests of the measurements, and planted faults under tests/faults/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the whole regulator, and the drawn core of kind analog), the locked limits and the pending list |
+| layout/ | klayout.db drawing of the core's devices, and a script of small test cells that proves them |
 | doc/ | design review table, design notes and attempt records |
 
 ## Tools
