@@ -1,0 +1,244 @@
+import os
+import re
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import devices as dv  # noqa: E402
+
+GDS = "build/gds"
+TESTS = "build/laytest"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+
+RISER = 0.14        # met2 from a pin up to its track
+TRACK = 0.3         # met3 track width
+TRACK_PITCH = 0.8   # clears a via2 landing beside a neighbouring track
+GROUP_GAP = 2.5     # ring to ring, clears the 2.0 um nwell spacing of thick-oxide wells
+SPINE_PITCH = 0.8
+
+
+class Block:
+    """A block cell drawn as rows of ringed device groups, each row with a met3 channel above it.
+
+    Every pin rises in met2 to the track of its net in the channel of its row. Nets found in
+    more than one channel are joined by met2 risers in a spine to the right of all rows.
+    """
+
+    def __init__(self, name):
+        self.name = name
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.rows = []
+        self.start_row(0.0)
+
+    # ROWS AND GROUPS
+
+    def start_row(self, y):
+        self.row = {"y": y, "x": 0.0, "pins": [], "top": y}
+        self.rows.append(self.row)
+        self.open_group()
+
+    def open_group(self):
+        self.group = {"outline": None, "pins": []}
+
+    def extend(self, box):
+        box = db.DBox(box)
+        self.group["outline"] = box if self.group["outline"] is None else self.group["outline"] + box
+        self.row["x"] = max(self.row["x"], box.right)
+
+    def pin(self, net, x, y):
+        pad = dv.via(self.cell, x, y, "m1", "m2")
+        self.extend(pad)
+        self.group["pins"].append((net, dv.snap(x), dv.snap(y)))
+
+    def close_group(self, kind, net, thick=True, margin=0.6):
+        """Ring the group, tie the ring to net at its upper left corner, and move on."""
+        inner = dv.grow(self.group["outline"], margin)
+        inner = db.DBox(dv.snap(inner.left), dv.snap(inner.bottom), dv.snap(inner.right), dv.snap(inner.top))
+        outer = dv.ring(self.cell, kind, inner, thick=thick)
+        self.row["pins"] += self.group["pins"]
+        tie = (outer.left + 0.145, outer.top - 0.145)
+        dv.via(self.cell, tie[0], tie[1], "m1", "m2")
+        self.row["pins"].append((net, dv.snap(tie[0]), dv.snap(tie[1])))
+        self.row["top"] = max(self.row["top"], outer.top)
+        self.row["x"] = outer.right + GROUP_GAP + 0.6 + dv.TAP
+        self.open_group()
+        return outer
+
+    # DEVICES
+
+    def mosfet(self, kind, w, l, d, g, s, fingers=1, thick=True, gap=1.0):
+        """fingers of w / fingers on one diffusion, sources on the even columns, gates on top."""
+        x, y = self.row["x"], self.row["y"]
+        if self.group["outline"] is not None:
+            x += gap
+        if l < 0.5:
+            if fingers > 1:
+                raise ValueError("short gates are drawn single")
+            x += 0.6
+        device = dv.mos(self.cell, kind, w / fingers, l, ["t"] * fingers, x, y, thick=thick)
+        self.extend(device["outline"])
+        for i, column in enumerate(device["sd"]):
+            # short gates put the columns 0.44 apart, so alternate landings are staggered
+            drop = 0.5 if l < 0.5 and i % 2 else 0.0
+            self.pin(s if i % 2 == 0 else d, column.center().x, column.top - 0.16 - drop)
+        for pad in device["gates"]:
+            xc, yc = pad.center().x, pad.center().y
+            if l < 0.5:
+                # the gate sits too close to its columns for a riser, so it is taken out to the left in met1
+                left = device["diff"].left - 0.45
+                dv.wire(self.cell, "m1", [(xc, yc), (left, yc)], 0.29)
+                xc = left
+            self.pin(g, xc, yc)
+        return device
+
+    def resistor(self, w, l, a, b, gap=1.0):
+        """One vertical res_high_po segment, a on the upper head, b on the lower head.
+
+        The lower head is taken in met1 into the gap on the right and rises there.
+        """
+        x = self.row["x"] + (gap if self.group["outline"] is not None else 0) + w / 2
+        y = self.row["y"]
+        lower, upper = dv.resistor(self.cell, x, y, l, w)
+        poly = db.DBox(x - w / 2, y, x + w / 2, y + 2 * dv.RES_HEAD + dv.snap(l))
+        self.group.setdefault("polys", []).append(poly)
+        self.extend(poly)
+        self.pin(a, upper.center().x, upper.center().y)
+        side = dv.snap(x + w / 2 + gap / 2)
+        yc = lower.center().y
+        dv.wire(self.cell, "m1", [(lower.center().x, yc), (side, yc)], 0.29)
+        self.pin(b, side, yc)
+        self.row["x"] = x + w / 2
+        return poly
+
+    def cover_resistors(self):
+        polys = self.group.pop("polys")
+        rpm = dv.resistor_covers(self.cell, polys)
+        self.extend(rpm)
+        self.group["polys"] = []
+        return rpm
+
+    # ROUTING
+
+    def route(self, ports):
+        """Channels above every row, the spine, and the port labels on met3."""
+        cell = self.cell
+        channels = []
+        for index, row in enumerate(self.rows):
+            if not row["pins"]:
+                continue
+            base = row["top"] + 1.0
+            nets = []
+            for net, _, _ in row["pins"]:
+                if net not in nets:
+                    nets.append(net)
+            tracks = {net: dv.snap(base + k * TRACK_PITCH) for k, net in enumerate(nets)}
+            spans = {}
+            for net, x, y in row["pins"]:
+                ty = tracks[net]
+                dv.wire(cell, "m2", [(x, y), (x, ty)], RISER)
+                dv.via(cell, x, ty, "m2", "m3")
+                low, high = spans.get(net, (x, x))
+                spans[net] = (min(low, x), max(high, x))
+            channels.append((tracks, spans, base + len(nets) * TRACK_PITCH))
+
+        shared = []
+        for net in ports + [n for tracks, _, _ in channels for n in tracks]:
+            if net not in shared and sum(net in tracks for tracks, _, _ in channels) > 1:
+                shared.append(net)
+        right = max(high for _, spans, _ in channels for _, high in spans.values()) + 1.5
+        spine = {net: dv.snap(right + k * SPINE_PITCH) for k, net in enumerate(shared)}
+        for tracks, spans, _ in channels:
+            for net, (low, high) in spans.items():
+                if net in spine:
+                    high = spine[net]
+                    dv.via(cell, high, tracks[net], "m2", "m3")
+                if high > low:
+                    dv.wire(cell, "m3", [(low, tracks[net]), (high, tracks[net])], TRACK)
+        for net, x in spine.items():
+            levels = [tracks[net] for tracks, _, _ in channels if net in tracks]
+            dv.wire(cell, "m2", [(x, min(levels)), (x, max(levels))], RISER)
+
+        for net in ports:
+            for tracks, spans, _ in channels:
+                if net in tracks:
+                    dv.label(cell, "m3", spans[net][0], tracks[net], net)
+                    break
+            else:
+                raise ValueError(f"port {net} has no pin")
+        dv.finish(cell)
+        self.top = channels[-1][2]
+
+    def save(self):
+        os.makedirs(GDS, exist_ok=True)
+        self.layout.write(f"{GDS}/{self.name}.gds")
+
+
+# 1. DIVIDER
+def divider():
+    block = Block("blevreg_divider")
+
+    # string, rbot rtop rbot rmid rbot rtop rbot about the centre so both taps track
+    segments = [
+        (15.5, "fb", "nb1"), (13.5, "vout", "nt1"), (15.5, "nb1", "nb2"), (4.7, "pgtap", "fb"),
+        (15.5, "nb2", "nb3"), (13.5, "nt1", "pgtap"), (15.5, "nb3", "t3"),
+    ]
+    for length, a, b in segments:
+        block.resistor(0.35, length, a, b)
+    rpm = block.cover_resistors()
+    block.row["x"] = rpm.right + 1.5
+
+    # trim, 1p41
+    for length, a, b in ((2.6, "t3", "t2"), (5.2, "t2", "t1"), (10.4, "t1", "vss")):
+        block.resistor(1.41, length, a, b)
+    rpm = block.cover_resistors()
+    block.row["x"] = rpm.right + 2.0
+
+    # trim switches, thin oxide
+    for d, g, s in (("t3", "trim0", "t2"), ("t2", "trim1", "t1"), ("t1", "trim2", "vss")):
+        block.mosfet("n", 10, 0.15, d, g, s, thick=False, gap=1.5)
+    block.close_group("p", "vss", thick=False, margin=0.9)
+
+    block.route(["vout", "vss", "fb", "pgtap", "trim0", "trim1", "trim2"])
+    return block
+
+
+# TEST CONFIGURATION
+CONFIG = """kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
+
+[library]
+cells = [{cells}]
+layout = "{gds}/{{cell}}.gds"
+schematic = "{tests}/{{cell}}.spice"
+"""
+
+
+def test_netlist(name):
+    """The block's own circuit file without its wire loads, which LVS refuses as ideal elements."""
+    with open(f"circuit/{name}.spice") as file:
+        lines = [line for line in file if not re.match(r"\s*cw_", line, re.IGNORECASE)]
+    os.makedirs(TESTS, exist_ok=True)
+    with open(f"{TESTS}/{name}.spice", "w") as file:
+        file.writelines(lines)
+
+
+BUILDERS = {"blevreg_divider": divider}
+
+if __name__ == "__main__":
+    chosen = sys.argv[1:] or list(BUILDERS)
+    for name in chosen:
+        BUILDERS[name]().save()
+        test_netlist(name)
+    os.makedirs(TESTS, exist_ok=True)
+    with open(f"{TESTS}/core.toml", "w") as file:
+        file.write(CONFIG.format(cells=", ".join(f'"{c}"' for c in BUILDERS), gds=GDS, tests=TESTS))
