@@ -36,7 +36,11 @@ class Block:
 
     # ROWS AND GROUPS
 
-    def start_row(self, y):
+    def start_row(self, y=None):
+        """A new row above the last one and its channel."""
+        if y is None:
+            nets = {net for net, _, _ in self.row["pins"]}
+            y = self.row["top"] + 1.0 + len(nets) * TRACK_PITCH + 3.0
         self.row = {"y": y, "x": 0.0, "pins": [], "top": y}
         self.rows.append(self.row)
         self.open_group()
@@ -45,7 +49,6 @@ class Block:
         self.group = {"outline": None, "pins": []}
 
     def extend(self, box):
-        box = db.DBox(box)
         self.group["outline"] = box if self.group["outline"] is None else self.group["outline"] + box
         self.row["x"] = max(self.row["x"], box.right)
 
@@ -80,7 +83,12 @@ class Block:
                 raise ValueError("short gates are drawn single")
             x += 0.6
         device = dv.mos(self.cell, kind, w / fingers, l, ["t"] * fingers, x, y, thick=thick)
-        self.extend(device["outline"])
+        # the outline that mos returns is rounded to whole um, so the extent is taken from the parts
+        diff = device["diff"]
+        extent = db.DBox(diff.left, diff.bottom - 0.13, diff.right, diff.top + 0.13)
+        for box in device["sd"] + device["gates"]:
+            extent += box
+        self.extend(extent)
         for i, column in enumerate(device["sd"]):
             # short gates put the columns 0.44 apart, so alternate landings are staggered
             drop = 0.5 if l < 0.5 and i % 2 else 0.0
@@ -113,6 +121,24 @@ class Block:
         self.pin(b, side, yc)
         self.row["x"] = x + w / 2
         return poly
+
+    def string(self, w, lengths, a, b, gap=1.7):
+        """Segments in series as a meander, a on the first segment's lower head and b on the last
+        segment's free head. Lower heads are taken in met1 into the gap on their right."""
+        pitch = w + dv.RES_GAP
+        x = self.row["x"] + (gap if self.group["outline"] is not None else 0) + w / 2
+        nodes, rpm = dv.resistor_string(self.cell, x, self.row["y"], lengths, w)
+        self.extend(rpm)
+        ends = [(a, nodes[0], x, True), (b, nodes[-1], x + (len(lengths) - 1) * pitch, len(lengths) % 2 == 0)]
+        for net, pad, xc, lower in ends:
+            yc = pad.center().y
+            if lower:
+                side = dv.snap(xc + pitch / 2)
+                dv.wire(self.cell, "m1", [(pad.center().x, yc), (side, yc)], 0.29)
+                self.pin(net, side, yc)
+            else:
+                self.pin(net, pad.center().x, yc)
+        return rpm
 
     def cover_resistors(self):
         polys = self.group.pop("polys")
@@ -206,6 +232,73 @@ def divider():
     return block
 
 
+# 2. BIAS
+def bias():
+    block = Block("blevreg_bias")
+
+    # beta multiplier core and the output copies, NMOS
+    block.mosfet("n", 4, 4, "nmir1", "ngate", "vss")
+    block.mosfet("n", 4, 4, "ngate", "ncasc", "nmir1")
+    block.mosfet("n", 16, 4, "nmir2", "ngate", "degen", fingers=4)
+    block.mosfet("n", 16, 4, "pcasc", "ncasc", "nmir2", fingers=4)
+    for out in ("ota", "buf", "cmp"):
+        block.mosfet("n", 4, 4, f"{out}_src", "ngate", "vss")
+        block.mosfet("n", 4, 4, f"ib_{out}", "ncasc", f"{out}_src")
+    block.close_group("p", "vss")
+
+    # start-up, sense, gate and disable, NMOS
+    block.start_row()
+    block.mosfet("n", 4, 4, "start", "ngate", "vss")
+    block.mosfet("n", 1, 1, "pcasc", "start", "vss")
+    block.mosfet("n", 4, 4, "sense", "ngate", "vss")
+    block.mosfet("n", 1, 0.5, "sense_tap", "bok_h", "sense")
+    block.mosfet("n", 1, 0.5, "sense", "start", "vss")
+    block.mosfet("n", 4, 4, "vin_low", "sense", "vss")
+    block.mosfet("n", 2, 0.5, "good", "vin_low", "vss")
+    block.mosfet("n", 2, 0.5, "good", "start", "vss")
+    block.mosfet("n", 0.42, 0.5, "good_b", "good", "vss")
+    block.mosfet("n", 0.42, 0.5, "bok_h", "good_b", "vss")
+    block.mosfet("n", 1, 0.5, "ngate", "en_hb", "vss")
+    block.mosfet("n", 1, 0.5, "start", "en_hb", "vss")
+    block.mosfet("n", 1, 0.5, "sense", "en_hb", "vss")
+    block.close_group("p", "vss")
+
+    # mirrors, sense, detector, gate and disable, PMOS
+    block.mosfet("p", 4, 4, "pmir1", "pgate", "vin")
+    block.mosfet("p", 4, 4, "pgate", "pcasc", "pmir1")
+    block.mosfet("p", 4, 4, "pmir2", "pgate", "vin")
+    block.mosfet("p", 4, 4, "ncasc", "pcasc", "pmir2")
+    block.mosfet("p", 8, 4, "sense_top", "pgate", "vin", fingers=2)
+    block.mosfet("p", 4, 4, "sense_drop", "sense_drop", "sense_top")
+    block.mosfet("p", 1, 4, "vin_low", "pgate", "vin")
+    block.mosfet("p", 1, 4, "good", "pgate", "vin")
+    block.mosfet("p", 1, 0.5, "good_b", "good", "vin")
+    block.mosfet("p", 1, 0.5, "bok_h", "good_b", "vin")
+    block.mosfet("p", 1, 0.5, "pgate", "en_h", "vin")
+    block.mosfet("p", 1, 0.5, "vin_low", "en_h", "vin")
+    block.close_group("n", "vin")
+
+    # weak start-up pull-up, PMOS
+    block.start_row()
+    block.mosfet("p", 0.42, 1, "weak0", "en_hb", "vin")
+    chain = ["weak0", "weak1", "weak2", "weak3", "weak4", "start"]
+    for source, drain in zip(chain, chain[1:]):
+        block.mosfet("p", 0.42, 20, drain, "ngate", source)
+    block.close_group("n", "vin")
+
+    # resistors
+    block.start_row()
+    block.string(0.35, [30] * 10, "pgate", "pcasc")
+    block.string(0.35, [30] * 10, "ncasc", "ngate")
+    block.string(0.35, [33.5] * 2, "degen", "vss")
+    block.string(0.35, [400 / 14] * 14, "sense_drop", "sense_tap")
+    block.string(0.35, [30] * 4, "sense_tap", "sense")
+    block.close_group("p", "vss", thick=False, margin=0.9)
+
+    block.route(["vin", "vss", "en_h", "en_hb", "ib_ota", "ib_buf", "ib_cmp", "bok_h"])
+    return block
+
+
 # TEST CONFIGURATION
 CONFIG = """kind = "analog"
 kit = "sky130"
@@ -232,7 +325,7 @@ def test_netlist(name):
         file.writelines(lines)
 
 
-BUILDERS = {"blevreg_divider": divider}
+BUILDERS = {"blevreg_divider": divider, "blevreg_bias": bias}
 
 if __name__ == "__main__":
     chosen = sys.argv[1:] or list(BUILDERS)
