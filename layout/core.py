@@ -13,9 +13,9 @@ PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 
 RISER = 0.14        # met2 from a pin up to its track
-TRACK = 0.3         # met3 track width
+TRACK = 0.5         # met3 track, as wide as a via2 landing to leave no notches
 TRACK_PITCH = 0.8   # clears a via2 landing beside a neighbouring track
-GROUP_GAP = 2.5     # ring to ring, clears the 2.0 um nwell spacing of thick-oxide wells
+GROUP_GAP = 3.0     # ring to ring, clears the 2.0 um spacing of two thick-oxide wells
 SPINE_PITCH = 0.8
 
 
@@ -53,6 +53,7 @@ class Block:
         self.row["x"] = max(self.row["x"], box.right)
 
     def pin(self, net, x, y):
+        x, y = dv.snap(x), dv.snap(y)
         pad = dv.via(self.cell, x, y, "m1", "m2")
         self.extend(pad)
         self.group["pins"].append((net, dv.snap(x), dv.snap(y)))
@@ -146,6 +147,30 @@ class Block:
         self.extend(rpm)
         self.group["polys"] = []
         return rpm
+
+    def capacitor(self, w, l, top, bottom, gap=2.0):
+        """cap_mim_m3_1 with both plates brought out on tabs above it, clear of the bottom plate."""
+        x = self.row["x"] + (gap if self.group["outline"] is not None else 0) + dv.CAP_MARGIN
+        y = self.row["y"]
+        plate, base = dv.mim(self.cell, x, y, w, l)
+        self.extend(base)
+        # 1.34 um from capm and 1.2 um from the bottom plate to the top plate's met3 landing
+        level = plate.top + 2.2
+        left = plate.left + 1.0
+        dv.rect(self.cell, "m4", left - 0.5, plate.top - 0.5, left + 0.5, level + 0.25)
+        self.extend(dv.via(self.cell, left, level, "m2", "m4"))
+        self.group["pins"].append((top, dv.snap(left), dv.snap(level)))
+        right = plate.right - 1.0
+        self.extend(dv.rect(self.cell, "m3", right - 0.5, base.top - 0.5, right + 0.5, level + 0.25))
+        dv.via(self.cell, right, level, "m2", "m3")
+        self.group["pins"].append((bottom, dv.snap(right), dv.snap(level)))
+
+    def close_plain(self):
+        """End a group that needs no ring, such as capacitors."""
+        self.row["pins"] += self.group["pins"]
+        self.row["top"] = max(self.row["top"], self.group["outline"].top)
+        self.row["x"] = self.group["outline"].right + GROUP_GAP
+        self.open_group()
 
     # ROUTING
 
@@ -299,6 +324,61 @@ def bias():
     return block
 
 
+# 3. BUFFER
+def buffer():
+    block = Block("blevreg_buffer")
+
+    # follower bias, dip detector mirror and power-down, PMOS on vin
+    block.mosfet("p", 2, 1, "ib_buf", "ib_buf", "vin")
+    block.mosfet("p", 10, 1, "gate", "ib_buf", "vin")
+    block.mosfet("p", 5, 1, "ib_fol", "ib_fol", "vin")
+    block.mosfet("p", 35, 1, "gate", "fol_gate", "vin", fingers=7)
+    block.mosfet("p", 0.67, 3.5, "vb", "ib_buf", "vin")
+    block.mosfet("p", 4, 1, "dd", "dd", "vin")
+    block.mosfet("p", 4, 1, "dn", "dd", "vin")
+    block.mosfet("p", 1, 0.5, "ib_buf", "en_h", "vin")
+    block.mosfet("p", 1, 0.5, "ib_fol", "en_h", "vin")
+    block.mosfet("p", 4, 0.5, "gate", "en_h", "vin")
+    block.mosfet("p", 1, 0.5, "dd", "en_h", "vin")
+    block.mosfet("p", 1, 0.5, "ds", "en_h", "vin")
+    block.close_group("n", "vin")
+
+    # source follower in its own well on its source, drains on the inner columns
+    block.mosfet("p", 400, 0.5, "vss", "ea", "gate", fingers=20)
+    block.close_group("n", "gate")
+
+    # dip detector, replica, pass-gate mirror and power-down, NMOS
+    block.start_row()
+    block.mosfet("n", 8, 1, "vb", "vb", "vm")
+    block.mosfet("n", 4, 1, "vm", "vm", "vss")
+    block.mosfet("n", 8, 1, "dd", "vb", "ds")
+    block.mosfet("n", 4, 1, "dsk", "dsk", "vss")
+    block.mosfet("n", 2, 0.5, "ds", "en_h", "dsk")
+    block.mosfet("n", 1, 1, "dn", "dn", "vss")
+    for _ in range(10):
+        block.mosfet("n", 1, 1, "dc", "dn", "vss")
+    block.mosfet("n", 10, 0.5, "gate", "vb", "dc", fingers=2)
+    block.mosfet("n", 1, 0.5, "vb", "en_hb", "vss")
+    block.mosfet("n", 1, 0.5, "vm", "en_hb", "vss")
+    block.mosfet("n", 1, 0.5, "dsk", "en_hb", "vss")
+    block.mosfet("n", 1, 0.5, "dn", "en_hb", "vss")
+    block.close_group("p", "vss")
+
+    # boost lag resistor
+    block.string(0.35, [20] * 10, "ib_fol", "fol_gate")
+    block.close_group("p", "vss", thick=False, margin=0.9)
+
+    # capacitors, lag, vb hold and Cd
+    block.start_row()
+    block.capacitor(22, 22, "fol_gate", "vin")
+    block.capacitor(10, 10, "vb", "vss")
+    block.capacitor(45, 45, "ds", "vout")
+    block.close_plain()
+
+    block.route(["vin", "vss", "ea", "gate", "vout", "ib_buf", "ib_fol", "en_h", "en_hb"])
+    return block
+
+
 # TEST CONFIGURATION
 CONFIG = """kind = "analog"
 kit = "sky130"
@@ -325,7 +405,7 @@ def test_netlist(name):
         file.writelines(lines)
 
 
-BUILDERS = {"blevreg_divider": divider, "blevreg_bias": bias}
+BUILDERS = {"blevreg_divider": divider, "blevreg_bias": bias, "blevreg_buffer": buffer}
 
 if __name__ == "__main__":
     chosen = sys.argv[1:] or list(BUILDERS)
