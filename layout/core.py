@@ -75,33 +75,38 @@ class Block:
     # DEVICES
 
     def mosfet(self, kind, w, l, d, g, s, fingers=1, thick=True, gap=1.0):
-        """fingers of w / fingers on one diffusion, sources on the even columns, gates on top."""
+        """fingers of w / fingers on one diffusion, sources on the even columns."""
+        columns = [s if i % 2 == 0 else d for i in range(fingers + 1)]
+        return self.array(kind, w / fingers, l, columns, [g] * fingers, thick, gap)
+
+    def array(self, kind, w, l, columns, gates, thick=True, gap=1.0):
+        """Fingers of width w on one diffusion, a net for every column and every gate, gates on top."""
         x, y = self.row["x"], self.row["y"]
         if self.group["outline"] is not None:
             x += gap
         if l < 0.5:
-            if fingers > 1:
+            if len(gates) > 1:
                 raise ValueError("short gates are drawn single")
             x += 0.6
-        device = dv.mos(self.cell, kind, w / fingers, l, ["t"] * fingers, x, y, thick=thick)
+        device = dv.mos(self.cell, kind, w, l, ["t"] * len(gates), x, y, thick=thick)
         # the outline that mos returns is rounded to whole um, so the extent is taken from the parts
         diff = device["diff"]
         extent = db.DBox(diff.left, diff.bottom - 0.13, diff.right, diff.top + 0.13)
         for box in device["sd"] + device["gates"]:
             extent += box
         self.extend(extent)
-        for i, column in enumerate(device["sd"]):
+        for i, (column, net) in enumerate(zip(device["sd"], columns)):
             # short gates put the columns 0.44 apart, so alternate landings are staggered
             drop = 0.5 if l < 0.5 and i % 2 else 0.0
-            self.pin(s if i % 2 == 0 else d, column.center().x, column.top - 0.16 - drop)
-        for pad in device["gates"]:
+            self.pin(net, column.center().x, column.top - 0.16 - drop)
+        for pad, net in zip(device["gates"], gates):
             xc, yc = pad.center().x, pad.center().y
             if l < 0.5:
                 # the gate sits too close to its columns for a riser, so it is taken out to the left in met1
-                left = device["diff"].left - 0.45
+                left = diff.left - 0.45
                 dv.wire(self.cell, "m1", [(xc, yc), (left, yc)], 0.29)
                 xc = left
-            self.pin(g, xc, yc)
+            self.pin(net, xc, yc)
         return device
 
     def resistor(self, w, l, a, b, gap=1.0):
@@ -187,11 +192,17 @@ class Block:
                 if net not in nets:
                     nets.append(net)
             tracks = {net: dv.snap(base + k * TRACK_PITCH) for k, net in enumerate(nets)}
-            spans = {}
-            for net, x, y in row["pins"]:
+            spans, landed = {}, {}
+            for net, x, y in sorted(row["pins"], key=lambda pin: pin[1]):
                 ty = tracks[net]
                 dv.wire(cell, "m2", [(x, y), (x, ty)], RISER)
-                dv.via(cell, x, ty, "m2", "m3")
+                last = landed.get(net)
+                if last is not None and x - last < 0.7:
+                    # a diode's gate and drain sit 0.395 um apart, too close for two via2 cuts
+                    dv.rect(cell, "m2", last, ty - 0.185, x + 0.07, ty + 0.185)
+                else:
+                    dv.via(cell, x, ty, "m2", "m3")
+                    landed[net] = x
                 low, high = spans.get(net, (x, x))
                 spans[net] = (min(low, x), max(high, x))
             channels.append((tracks, spans, base + len(nets) * TRACK_PITCH))
@@ -379,6 +390,125 @@ def buffer():
     return block
 
 
+# 4. OTA
+def ota():
+    block = Block("blevreg_ota")
+    n, p = "n", "p"
+
+    # pair loads and their copies, interleaved a and b with dummies at the ends
+    block.mosfet(n, 2, 2, "vss", "vss", "vss")
+    for d, g in (("a1", "a1"), ("b1", "b1"), ("a2", "a2"), ("b2", "b2"), ("pa1", "a1"), ("pb1", "b1"),
+                 ("pa2", "a2"), ("pb2", "b2"), ("nsa1", "a1"), ("nsb1", "b1"), ("nsa2", "a2"), ("nsb2", "b2"),
+                 ("ib_fol", "a1"), ("x", "b2"), ("x", "a2"), ("ib_fol", "a2")):
+        block.mosfet(n, 2, 2, d, g, "vss")
+    block.mosfet(n, 2, 2, "vss", "vss", "vss")
+    block.close_group("p", "vss")
+
+    # K mirror sink cascodes and the bias chain
+    for d, s in (("qa1", "nsa1"), ("qb1", "nsb1"), ("qa2", "nsa2"), ("qb2", "nsb2")):
+        block.mosfet(n, 2, 1, d, "vbn", s)
+    block.mosfet(n, 2, 4, "vbn", "vbn", "nbm")
+    block.mosfet(n, 2, 4, "nbm", "nbm", "vss")
+    block.mosfet(n, 4, 4, "vcp", "nbm", "vss")
+    block.mosfet(n, 0.5, 8, "vcn", "vcn", "vss")
+    block.mosfet(n, 1, 16, "vcl", "nbm", "vss")
+    block.close_group("p", "vss")
+
+    # sense mirror, cascode, follower boost and pull-down, NMOS
+    block.start_row()
+    block.mosfet(n, 108, 0.5, "isense", "vcn", "xr", fingers=6)
+    block.mosfet(n, 64, 2, "xr", "isense", "vss", fingers=4)
+    block.mosfet(n, 54, 0.5, "tref", "vcn", "ynsm", fingers=3)
+    block.mosfet(n, 32, 2, "ynsm", "isense", "vss", fingers=2)
+    block.mosfet(n, 60, 0.5, "ea", "vcn", "x", fingers=4)
+    block.mosfet(n, 32, 2, "x", "isense", "vss", fingers=2)
+    block.mosfet(n, 64, 2, "ib_fol", "isense", "vss", fingers=4)
+    block.mosfet(n, 50, 1, "vout", "pdn", "vss", fingers=5)
+    block.mosfet(n, 1, 1, "pdn", "pdn", "vss")
+    block.close_group("p", "vss")
+
+    # switches, NMOS
+    block.mosfet(n, 1, 0.5, "isense", "en_hb", "vss")
+    block.mosfet(n, 1, 0.5, "pdn", "en_hb", "vss")
+    block.mosfet(n, 1, 0.5, "nclp", "ss_h", "vss")
+    block.mosfet(n, 10, 0.5, "vout", "en_hb", "vss")
+    for d in ("vcn", "vbn", "nbm", "a1", "a2", "b1", "b2"):
+        block.mosfet(n, 0.42, 0.5, d, "en_hb", "vss")
+    block.mosfet(n, 2, 0.5, "vref", "ss_h", "rs")
+    block.mosfet(n, 1, 0.5, "ref_ss", "ss_hb", "vss")
+    block.close_group("p", "vss")
+
+    # K mirrors interleaved, then their cascodes
+    block.start_row()
+    block.mosfet(p, 4.5, 2, "vin", "vin", "vin")
+    for d, g in (("nka1", "qa1"), ("nkb1", "qb1"), ("nka2", "qa2"), ("nkb2", "qb2")):
+        block.mosfet(p, 4.5, 2, d, g, "vin")
+    block.mosfet(p, 4.5, 2, "vin", "vin", "vin")
+    block.array(p, 4.5, 1, ["nka1", "sb", "nka2"], ["vcp", "vcp"])
+    block.array(p, 4.5, 1, ["nkb1", "sa", "nkb2"], ["vcp", "vcp"])
+
+    # pair-load mirrors and the cross-fed K legs
+    for d in ("pa1", "pb1", "pa2", "pb2"):
+        block.mosfet(p, 5, 2, d, d, "vin")
+    for q, u in (("qa1", "pa2"), ("qa2", "pa1"), ("qb1", "pb2"), ("qb2", "pb1")):
+        block.mosfet(p, 6.5, 2, q, u, "vin")
+        block.mosfet(p, 5, 2, "n" + q, q, "vin")
+        block.mosfet(p, 5, 1, q, "vcp", "n" + q)
+    block.close_group("n", "vin")
+
+    # bias, tails, output pull-ups and switches, PMOS
+    block.start_row()
+    block.mosfet(p, 4, 4, "ib_ota", "ib_ota", "vin")
+    block.mosfet(p, 4.8, 4, "isense", "ib_ota", "vin")
+    block.mosfet(p, 16, 4, "tref", "tref", "vin", fingers=4)
+    block.mosfet(p, 2, 4, "sa", "tref", "vin")
+    block.mosfet(p, 2, 4, "sb", "tref", "vin")
+    block.mosfet(p, 16, 4, "ea", "tref", "vin", fingers=4)
+    block.mosfet(p, 1, 4, "vbn", "ib_ota", "vin")
+    block.mosfet(p, 1, 4, "vcn", "ib_ota", "vin")
+    block.mosfet(p, 1, 1, "ncp", "ncp", "vin")
+    block.mosfet(p, 5, 2, "ea", "pa1", "vin")
+    block.mosfet(p, 5, 2, "ea", "pb1", "vin")
+    block.mosfet(p, 5, 2, "pdn", "qb1", "vin")
+    block.mosfet(p, 200, 0.5, "nrp", "nrp", "vin", fingers=10)
+    block.mosfet(p, 1, 0.5, "ib_ota", "en_h", "vin")
+    block.mosfet(p, 1, 0.5, "tref", "en_h", "vin")
+    block.mosfet(p, 1, 0.5, "ea", "ss_h", "vin")
+    for d in ("vcl", "vcp", "qa1", "qa2", "qb1", "qb2"):
+        block.mosfet(p, 0.42, 0.5, d, "en_h", "vin")
+    block.close_group("n", "vin")
+
+    # input pairs in common centroid, each in its own well on its tail
+    block.start_row()
+    for tail, first, second in (("sa", "a1", "a2"), ("sb", "b1", "b2")):
+        columns = [tail, tail, first, tail, second, tail, second, tail, first, tail, tail]
+        gates = [tail, "ref_ss", "ref_ss", "fb", "fb", "fb", "fb", "ref_ss", "ref_ss", tail]
+        block.array(p, 2.5, 1, columns, gates)
+        block.close_group("n", tail)
+
+    # replica of the pass device and follower, and the clamp, each in its own well
+    block.mosfet(p, 12, 0.5, "nrf", "nrf", "nrp", fingers=2)
+    block.close_group("n", "nrp")
+    block.mosfet(p, 4, 4, "vcl", "vcl", "nrf")
+    block.close_group("n", "nrf")
+    block.mosfet(p, 1, 4, "nclp", "vcl", "ea")
+    block.close_group("n", "ea")
+
+    # resistors and capacitors, Cc, C_ss and the ea capacitor
+    block.start_row()
+    block.string(0.35, [30] * 10, "ncp", "vcp")
+    block.string(0.35, [30] * 11, "rs", "ref_ss")
+    block.close_group("p", "vss", thick=False, margin=0.9)
+    block.capacitor(28, 28, "vout", "x")
+    block.capacitor(50, 50, "ref_ss", "vss")
+    block.capacitor(14, 14, "ea", "vin")
+    block.close_plain()
+
+    block.route(["vin", "vss", "vref", "ref_ss", "fb", "ea", "vout", "ib_ota", "isense", "ib_fol",
+                 "en_h", "en_hb", "ss_h", "ss_hb"])
+    return block
+
+
 # TEST CONFIGURATION
 CONFIG = """kind = "analog"
 kit = "sky130"
@@ -405,7 +535,7 @@ def test_netlist(name):
         file.writelines(lines)
 
 
-BUILDERS = {"blevreg_divider": divider, "blevreg_bias": bias, "blevreg_buffer": buffer}
+BUILDERS = {"blevreg_divider": divider, "blevreg_bias": bias, "blevreg_buffer": buffer, "blevreg_ota": ota}
 
 if __name__ == "__main__":
     chosen = sys.argv[1:] or list(BUILDERS)
