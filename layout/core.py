@@ -224,15 +224,19 @@ class Block:
             levels = [tracks[net] for tracks, _, _ in channels if net in tracks]
             dv.wire(cell, "m2", [(x, min(levels)), (x, max(levels))], RISER)
 
+        # port tracks run out to the right edge, where the level above picks them up
+        edge = dv.snap(cell.dbbox().right + 0.5)
+        self.ports = {}
         for net in ports:
             for tracks, spans, _ in channels:
                 if net in tracks:
+                    dv.wire(cell, "m3", [(spans[net][0], tracks[net]), (edge, tracks[net])], TRACK)
                     dv.label(cell, "m3", spans[net][0], tracks[net], net)
+                    self.ports[net] = (edge, tracks[net])
                     break
             else:
                 raise ValueError(f"port {net} has no pin")
         dv.finish(cell)
-        self.top = channels[-1][2]
 
     def save(self):
         os.makedirs(GDS, exist_ok=True)
@@ -509,6 +513,54 @@ def ota():
     return block
 
 
+# 5. CORE
+CORE_PORTS = ["vin", "vss", "vref", "vout", "gate", "isense", "pgtap", "ib_cmp", "bok_h", "en_h", "en_hb", "ss_h",
+              "ss_hb", "trim0", "trim1", "trim2"]
+INTERNAL = ["ib_ota", "ib_buf", "ib_fol", "ea", "fb"]
+
+
+def core(blocks):
+    """The four blocks side by side, each port stub rising in met2 beside its block to a met3 bus above."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("blevreg_core")
+    nets = CORE_PORTS + INTERNAL
+    x, stubs = 0.0, []
+    for block in blocks:
+        child = layout.create_cell(block.name)
+        child.copy_tree(block.cell)
+        box = block.cell.dbbox()
+        dx = dv.snap(x - box.left)
+        top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(dx, 0.0)))
+        riser = dv.snap(box.right + dx + 1.0)
+        for net, (edge, y) in block.ports.items():
+            if net not in nets:
+                continue
+            dv.wire(top, "m3", [(edge + dx, y), (riser, y)], TRACK)
+            dv.via(top, riser, y, "m2", "m3")
+            stubs.append((net, riser, y))
+            riser = dv.snap(riser + TRACK_PITCH)
+        x = riser + 1.5
+
+    height = max(block.cell.dbbox().top for block in blocks) + 2.0
+    used = [net for net in nets if any(stub[0] == net for stub in stubs)]
+    tracks = {net: dv.snap(height + k * TRACK_PITCH) for k, net in enumerate(used)}
+    for net, xs, y in stubs:
+        dv.wire(top, "m2", [(xs, y), (xs, tracks[net])], RISER)
+        dv.via(top, xs, tracks[net], "m2", "m3")
+    for net in used:
+        xs = [stub[1] for stub in stubs if stub[0] == net]
+        if len(xs) > 1:
+            dv.wire(top, "m3", [(min(xs), tracks[net]), (max(xs), tracks[net])], TRACK)
+        if net in CORE_PORTS:
+            dv.label(top, "m3", min(xs), tracks[net], net)
+    missing = [net for net in CORE_PORTS if net not in used]
+    if missing:
+        raise ValueError(f"core ports with no pin: {missing}")
+    os.makedirs(GDS, exist_ok=True)
+    layout.write(f"{GDS}/blevreg_core.gds")
+
+
 # TEST CONFIGURATION
 CONFIG = """kind = "analog"
 kit = "sky130"
@@ -526,10 +578,12 @@ schematic = "{tests}/{{cell}}.spice"
 """
 
 
-def test_netlist(name):
-    """The block's own circuit file without its wire loads, which LVS refuses as ideal elements."""
-    with open(f"circuit/{name}.spice") as file:
-        lines = [line for line in file if not re.match(r"\s*cw_", line, re.IGNORECASE)]
+def test_netlist(name, parts=()):
+    """The circuit files without their wire loads, which LVS refuses as ideal elements."""
+    lines = []
+    for part in (name,) + tuple(parts):
+        with open(f"circuit/{part}.spice") as file:
+            lines += [line for line in file if not re.match(r"\s*cw_", line, re.IGNORECASE)]
     os.makedirs(TESTS, exist_ok=True)
     with open(f"{TESTS}/{name}.spice", "w") as file:
         file.writelines(lines)
@@ -538,10 +592,14 @@ def test_netlist(name):
 BUILDERS = {"blevreg_divider": divider, "blevreg_bias": bias, "blevreg_buffer": buffer, "blevreg_ota": ota}
 
 if __name__ == "__main__":
-    chosen = sys.argv[1:] or list(BUILDERS)
-    for name in chosen:
-        BUILDERS[name]().save()
+    blocks = []
+    for name, builder in BUILDERS.items():
+        block = builder()
+        block.save()
         test_netlist(name)
-    os.makedirs(TESTS, exist_ok=True)
+        blocks.append(block)
+    core([blocks[1], blocks[2], blocks[3], blocks[0]])
+    test_netlist("blevreg_core", list(BUILDERS))
     with open(f"{TESTS}/core.toml", "w") as file:
-        file.write(CONFIG.format(cells=", ".join(f'"{c}"' for c in BUILDERS), gds=GDS, tests=TESTS))
+        file.write(CONFIG.format(cells=", ".join(f'"{c}"' for c in list(BUILDERS) + ["blevreg_core"]), gds=GDS,
+                                 tests=TESTS))
