@@ -26,8 +26,9 @@ class Block:
     more than one channel are joined by met2 risers in a spine to the right of all rows.
     """
 
-    def __init__(self, name):
+    def __init__(self, name, heights=None):
         self.name = name
+        self.planned = heights
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
@@ -39,8 +40,11 @@ class Block:
     def start_row(self, y=None):
         """A new row above the last one and its channel."""
         if y is None:
-            nets = {net for net, _, _ in self.row["pins"]}
-            y = self.row["top"] + 1.0 + len(nets) * TRACK_PITCH + 3.0
+            if self.planned:
+                count = self.planned[len(self.rows) - 1]
+            else:
+                count = len({net for net, _, _ in self.row["pins"]})
+            y = self.row["top"] + 1.0 + count * TRACK_PITCH + 3.0
         self.row = {"y": y, "x": 0.0, "pins": [], "top": y}
         self.rows.append(self.row)
         self.open_group()
@@ -179,19 +183,51 @@ class Block:
 
     # ROUTING
 
+    def plan(self, ports):
+        """Tracks for every row, by the left-edge rule: nets whose spans do not meet share a track.
+
+        Nets that leave the channel (to the spine, or to the right edge as ports) run to its end.
+        Only x positions are used, so the plan of a first build sets the channel heights of a second.
+        """
+        spans = []
+        for row in self.rows:
+            extent = {}
+            for net, x, _ in row["pins"]:
+                low, high = extent.get(net, (x, x))
+                extent[net] = (min(low, x), max(high, x))
+            spans.append(extent)
+        shared = {net for extent in spans for net in extent if sum(net in other for other in spans) > 1}
+        exits = []
+        for extent in spans:
+            leaving = {net for net in extent if net in shared}
+            leaving |= {net for net in ports if net in extent and not any(net in e for e in exits)}
+            exits.append(leaving)
+        plans = []
+        for extent, leaving in zip(spans, exits):
+            ends, tracks = [], {}
+            for net in sorted(extent, key=lambda n: (extent[n][0], n)):
+                low = extent[net][0]
+                high = float("inf") if net in leaving else extent[net][1]
+                for k, end in enumerate(ends):
+                    if low - end >= 1.0:
+                        break
+                else:
+                    k = len(ends)
+                    ends.append(None)
+                ends[k] = high
+                tracks[net] = k
+            plans.append(tracks)
+        return plans, shared, exits
+
     def route(self, ports):
         """Channels above every row, the spine, and the port labels on met3."""
         cell = self.cell
+        plans, shared, exits = self.plan(ports)
+        self.heights = [len(set(tracks.values())) for tracks in plans]
         channels = []
-        for index, row in enumerate(self.rows):
-            if not row["pins"]:
-                continue
+        for row, plan in zip(self.rows, plans):
             base = row["top"] + 1.0
-            nets = []
-            for net, _, _ in row["pins"]:
-                if net not in nets:
-                    nets.append(net)
-            tracks = {net: dv.snap(base + k * TRACK_PITCH) for k, net in enumerate(nets)}
+            tracks = {net: dv.snap(base + k * TRACK_PITCH) for net, k in plan.items()}
             spans, landed = {}, {}
             for net, x, y in sorted(row["pins"], key=lambda pin: pin[1]):
                 ty = tracks[net]
@@ -205,15 +241,13 @@ class Block:
                     landed[net] = x
                 low, high = spans.get(net, (x, x))
                 spans[net] = (min(low, x), max(high, x))
-            channels.append((tracks, spans, base + len(nets) * TRACK_PITCH))
+            channels.append((tracks, spans))
 
-        shared = []
-        for net in ports + [n for tracks, _, _ in channels for n in tracks]:
-            if net not in shared and sum(net in tracks for tracks, _, _ in channels) > 1:
-                shared.append(net)
-        right = max(high for _, spans, _ in channels for _, high in spans.values()) + 1.5
-        spine = {net: dv.snap(right + k * SPINE_PITCH) for k, net in enumerate(shared)}
-        for tracks, spans, _ in channels:
+        ordered = [net for tracks, _ in channels for net in tracks if net in shared]
+        ordered = sorted(set(ordered), key=ordered.index)
+        right = max(high for _, spans in channels for _, high in spans.values()) + 1.5
+        spine = {net: dv.snap(right + k * SPINE_PITCH) for k, net in enumerate(ordered)}
+        for tracks, spans in channels:
             for net, (low, high) in spans.items():
                 if net in spine:
                     high = spine[net]
@@ -221,21 +255,20 @@ class Block:
                 if high > low:
                     dv.wire(cell, "m3", [(low, tracks[net]), (high, tracks[net])], TRACK)
         for net, x in spine.items():
-            levels = [tracks[net] for tracks, _, _ in channels if net in tracks]
+            levels = [tracks[net] for tracks, _ in channels if net in tracks]
             dv.wire(cell, "m2", [(x, min(levels)), (x, max(levels))], RISER)
 
         # port tracks run out to the right edge, where the level above picks them up
         edge = dv.snap(cell.dbbox().right + 0.5)
         self.ports = {}
         for net in ports:
-            for tracks, spans, _ in channels:
-                if net in tracks:
-                    dv.wire(cell, "m3", [(spans[net][0], tracks[net]), (edge, tracks[net])], TRACK)
-                    dv.label(cell, "m3", spans[net][0], tracks[net], net)
-                    self.ports[net] = (edge, tracks[net])
-                    break
-            else:
+            index = next((i for i, leaving in enumerate(exits) if net in leaving and net in channels[i][0]), None)
+            if index is None:
                 raise ValueError(f"port {net} has no pin")
+            tracks, spans = channels[index]
+            dv.wire(cell, "m3", [(spans[net][0], tracks[net]), (edge, tracks[net])], TRACK)
+            dv.label(cell, "m3", spans[net][0], tracks[net], net)
+            self.ports[net] = (edge, tracks[net])
         dv.finish(cell)
 
     def save(self):
@@ -244,8 +277,8 @@ class Block:
 
 
 # 1. DIVIDER
-def divider():
-    block = Block("blevreg_divider")
+def divider(heights=None):
+    block = Block("blevreg_divider", heights)
 
     # string, rbot rtop rbot rmid rbot rtop rbot about the centre so both taps track
     segments = [
@@ -273,8 +306,8 @@ def divider():
 
 
 # 2. BIAS
-def bias():
-    block = Block("blevreg_bias")
+def bias(heights=None):
+    block = Block("blevreg_bias", heights)
 
     # beta multiplier core and the output copies, NMOS
     block.mosfet("n", 4, 4, "nmir1", "ngate", "vss")
@@ -340,8 +373,8 @@ def bias():
 
 
 # 3. BUFFER
-def buffer():
-    block = Block("blevreg_buffer")
+def buffer(heights=None):
+    block = Block("blevreg_buffer", heights)
 
     # follower bias, dip detector mirror and power-down, PMOS on vin
     block.mosfet("p", 2, 1, "ib_buf", "ib_buf", "vin")
@@ -395,8 +428,8 @@ def buffer():
 
 
 # 4. OTA
-def ota():
-    block = Block("blevreg_ota")
+def ota(heights=None):
+    block = Block("blevreg_ota", heights)
     n, p = "n", "p"
 
     # pair loads and their copies, interleaved a and b with dummies at the ends
@@ -594,7 +627,8 @@ BUILDERS = {"blevreg_divider": divider, "blevreg_bias": bias, "blevreg_buffer": 
 if __name__ == "__main__":
     blocks = []
     for name, builder in BUILDERS.items():
-        block = builder()
+        # a first build plans the channels, a second one is drawn with their heights
+        block = builder(builder().heights)
         block.save()
         test_netlist(name)
         blocks.append(block)
