@@ -552,30 +552,36 @@ CORE_PORTS = ["vin", "vss", "vref", "vout", "gate", "isense", "pgtap", "ib_cmp",
 INTERNAL = ["ib_ota", "ib_buf", "ib_fol", "ea", "fb"]
 
 
-def core(blocks):
-    """The four blocks side by side, each port stub rising in met2 beside its block to a met3 bus above."""
+def core(columns):
+    """Columns of stacked blocks, each port stub rising in met2 to the right of its column to a met3
+    bus above all of them."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("blevreg_core")
     nets = CORE_PORTS + INTERNAL
-    x, stubs = 0.0, []
-    for block in blocks:
-        child = layout.create_cell(block.name)
-        child.copy_tree(block.cell)
-        box = block.cell.dbbox()
-        dx = dv.snap(x - box.left)
-        top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(dx, 0.0)))
-        riser = dv.snap(box.right + dx + 1.0)
-        for net, (edge, y) in block.ports.items():
-            if net not in nets:
-                continue
-            dv.wire(top, "m3", [(edge + dx, y), (riser, y)], TRACK)
-            dv.via(top, riser, y, "m2", "m3")
-            stubs.append((net, riser, y))
-            riser = dv.snap(riser + TRACK_PITCH)
+    x, stubs, height = 0.0, [], 0.0
+    for column in columns:
+        y, placed = 0.0, []
+        for block in column:
+            child = layout.create_cell(block.name)
+            child.copy_tree(block.cell)
+            box = block.cell.dbbox()
+            dx, dy = dv.snap(x - box.left), dv.snap(y - box.bottom)
+            top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(dx, dy)))
+            placed.append((block, dx, dy))
+            y = box.top + dy + 3.0
+        height = max(height, y)
+        riser = dv.snap(max(block.cell.dbbox().right + dx for block, dx, _ in placed) + 1.0)
+        for block, dx, dy in placed:
+            for net, (edge, ty) in block.ports.items():
+                if net not in nets:
+                    continue
+                dv.wire(top, "m3", [(edge + dx, ty + dy), (riser, ty + dy)], TRACK)
+                dv.via(top, riser, ty + dy, "m2", "m3")
+                stubs.append((net, riser, ty + dy))
+                riser = dv.snap(riser + TRACK_PITCH)
         x = riser + 1.5
 
-    height = max(block.cell.dbbox().top for block in blocks) + 2.0
     used = [net for net in nets if any(stub[0] == net for stub in stubs)]
     tracks = {net: dv.snap(height + k * TRACK_PITCH) for k, net in enumerate(used)}
     for net, xs, y in stubs:
@@ -632,7 +638,7 @@ if __name__ == "__main__":
         block.save()
         test_netlist(name)
         blocks.append(block)
-    core([blocks[1], blocks[2], blocks[3], blocks[0]])
+    core([[blocks[1], blocks[2]], [blocks[3]], [blocks[0]]])
     test_netlist("blevreg_core", list(BUILDERS))
     with open(f"{TESTS}/core.toml", "w") as file:
         file.write(CONFIG.format(cells=", ".join(f'"{c}"' for c in list(BUILDERS) + ["blevreg_core"]), gds=GDS,
