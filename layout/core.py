@@ -9,8 +9,6 @@ import devices as dv  # noqa: E402
 
 GDS = "build/gds"
 TESTS = "build/laytest"
-PFET = "sky130_fd_pr__pfet_g5v0d10v5"
-NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 
 RISER = 0.14        # met2 from a pin up to its track
 TRACK = 0.5         # met3 track, as wide as a via2 landing to leave no notches
@@ -58,9 +56,8 @@ class Block:
 
     def pin(self, net, x, y):
         x, y = dv.snap(x), dv.snap(y)
-        pad = dv.via(self.cell, x, y, "m1", "m2")
-        self.extend(pad)
-        self.group["pins"].append((net, dv.snap(x), dv.snap(y)))
+        self.extend(dv.via(self.cell, x, y, "m1", "m2"))
+        self.group["pins"].append((net, x, y))
 
     def close_group(self, kind, net, thick=True, margin=0.6):
         """Ring the group, tie the ring to net at its upper left corner, and move on."""
@@ -151,10 +148,8 @@ class Block:
         return rpm
 
     def cover_resistors(self):
-        polys = self.group.pop("polys")
-        rpm = dv.resistor_covers(self.cell, polys)
+        rpm = dv.resistor_covers(self.cell, self.group.pop("polys"))
         self.extend(rpm)
-        self.group["polys"] = []
         return rpm
 
     def capacitor(self, w, l, top, bottom, gap=2.0):
