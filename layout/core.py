@@ -275,10 +275,12 @@ class Block:
 def divider(heights=None):
     block = Block("blevreg_divider", heights)
 
-    # string, rbot rtop rbot rmid rbot rtop rbot about the centre so both taps track
+    # string, rmid then rbot and rtop interleaved about one centre
+    # Every segment adds its own head resistance (about 1 um of body at tt), so rtop is cut in two
+    # and rbot in three: the extra heads then split like the fb ratio and leave it where it was.
     segments = [
-        (15.5, "fb", "nb1"), (13.5, "vout", "nt1"), (15.5, "nb1", "nb2"), (4.7, "pgtap", "fb"),
-        (15.5, "nb2", "nb3"), (13.5, "nt1", "pgtap"), (15.5, "nb3", "t3"),
+        (4.7, "pgtap", "fb"), (62 / 3, "fb", "nb1"), (13.5, "vout", "nt1"), (62 / 3, "nb1", "nb2"),
+        (13.5, "nt1", "pgtap"), (62 / 3, "nb2", "t3"),
     ]
     for length, a, b in segments:
         block.resistor(0.35, length, a, b)
