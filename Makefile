@@ -1,10 +1,12 @@
 IVERILOG ?= iverilog
 PYTHON ?= python3
+# the layout needs the klayout module, which $(PYTHON_EXE) has on the build machine
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 SYSTEM_RUN = build/signoff/blevreg.sim.system/spec/system/$(CORNER)
 
-.PHONY: all rtl netlist system test pytest signoff clean
+.PHONY: all rtl netlist layout system test pytest signoff clean
 
 all: system
 
@@ -18,6 +20,12 @@ netlist: build/netlist/blevreg_core.spice
 build/netlist/blevreg_core.spice: $(CORE_LEAVES) circuit/blevreg_core.spice
 	mkdir -p build/netlist
 	cat $^ > $@
+
+# the drawn core, generated from layout/core.py
+layout: build/gds/blevreg_core.gds
+
+build/gds/blevreg_core.gds: layout/core.py layout/devices.py
+	$(PYTHON_EXE) layout/core.py
 
 build/blevreg_seq.vvp: rtl/blevreg_seq.sv
 	mkdir -p build
@@ -35,7 +43,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/ except the included limits
-signoff: rtl netlist
+signoff: rtl netlist layout
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		$(SIGNOFF) run $$config -j $$(nproc) || status=$$?; \
 	done; exit $$status

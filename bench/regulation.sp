@@ -15,8 +15,8 @@ iload vout 0 0
 .control
 * Newton, gmin and source stepping fail at most points of this circuit, and ngspice's 10 us
 * transient fallback leaves the 1 nF output still slewing, so the operating point comes from a
-* 100 us transient alone. 50 and 300 us gave the same output within 0.1 mV (ff_cold, ss_hot).
-optran 0 0 0 100n 100u 0
+* 50 us transient alone. 50 and 300 us gave the same output within 0.1 mV (ff_cold, ss_hot).
+optran 0 0 0 100n 50u 0
 dc iload 0 10m 2.5m
 meas dc vout_min min v(vout)
 meas dc vout_max max v(vout)

@@ -96,16 +96,4 @@ xnoffsense sense en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.
 * vin_low high, so bok_h low
 xpoffdetect vin_low en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRE LOADS
-cw_pgate pgate vss 10f
-cw_pcasc pcasc vss 5f
-cw_ngate ngate vss 15f
-cw_ncasc ncasc vss 15f
-cw_start start vss 5f
-cw_sense sense vss 5f
-cw_ib_ota ib_ota vss 20f
-cw_ib_buf ib_buf vss 20f
-cw_ib_cmp ib_cmp vss 20f
-cw_bok_h bok_h vss 10f
-
 .ends blevreg_bias

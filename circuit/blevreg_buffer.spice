@@ -70,13 +70,4 @@ xoffds ds en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd
 xoffdsk dsk en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffdn dn en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRE LOADS
-cw_gate gate vss 50f
-* follower n-well to substrate
-cw_well gate vss 150f
-cw_ds ds vss 10f
-cw_dd dd vss 5f
-cw_dn dn vss 5f
-cw_dc dc vss 5f
-cw_ib_fol ib_fol vss 10f
 .ends blevreg_buffer

@@ -15,7 +15,4 @@ xs0 t3 trim0 t2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 p
 xs1 t2 trim1 t1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xs2 t1 trim2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* WIRE LOADS
-cw_fb fb vss 10f
-cw_pgtap pgtap vss 10f
 .ends blevreg_divider

@@ -22,9 +22,10 @@ xpt tref tref vin vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=3
 xptoff tref en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TAILS
-* 1/8 of the tail diode, about 0.08 uA each at no load and 3 uA at 10 mA
-xta sa tref vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtb sb tref vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.075 of the tail diode, about 0.05 uA each at no load and 2 uA at 10 mA. Wider tails put the
+* main loop's zero above the local crossover at no load once the core was extracted.
+xta sa tref vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=4 ad=0.35 as=0.35 pd=3.38 ps=3.38
+xtb sb tref vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=4 ad=0.35 as=0.35 pd=3.38 ps=3.38
 
 * CROSS-FED BOOST, K = 0.9 from each detector of one pair into the other tail
 * Each mirror output has its own cascode on vcp, matched in density to the one on its diode, so
@@ -175,12 +176,7 @@ xrss rs ref_ss vss sky130_fd_pr__res_high_po_0p35 l=330
 xcss ref_ss vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xclamp ref_ss ss_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRE LOADS
-cw_ea ea vss 10f
-* ea shunt to vin, 0.4 pF, so ea follows vin for supply rejection
+* EA SHUNT
+* to vin, 0.4 pF, so ea follows vin for supply rejection
 xc1 ea vin sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-cw_fb fb vss 10f
-cw_x x vss 5f
-cw_ib ib_ota vss 10f
-cw_tref tref vss 10f
 .ends blevreg_ota
