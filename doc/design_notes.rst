@@ -247,6 +247,35 @@ signoff's DRC, LVS and extraction.
 - **Short gates.** A 0.15 um gate's poly head must be 0.27 um wide and reach
   0.08 um past the contact at both ends (Magic licon.8a).
 
+- **Divider ratio moved in the drawing.** Each res_high_po_0p35 device adds
+  about 964 ohm of head resistance, so drawing the 27 and 62 um segments as
+  one piece each moved fb by +0.51% (vout -10.6 mV, tt). The top segment is
+  cut in two and the bottom one in three, so the extra heads split like the
+  ratio (fb +0.025%).
+- **Outlines rounded to whole micrometres.** In the installed klayout, a
+  DBox copied from a DBox rounds to whole um, so device outlines came out up
+  to 0.5 um short and neighbours broke nsdm spacing. core.py builds each
+  extent from its parts.
+- **MIM top-plate landing.** The top plate's met3 landing sat too close to
+  the bottom plate (capm.2b_a, capm.11). It sits 2.2 um above capm.
+
+Extracted core
+--------------
+
+- **The extracted core lost the no-load margin.** Extraction put 154 fF on
+  ea and 188 fF on x against the 10 and 5 fF estimated, so r fell and the
+  main loop's zero sat higher against the local crossover. The loop bench read
+  42.6 degrees at 0 mA and 44.6 at 10 mA (tt) on the extracted core against
+  50.7 and 58.9 on the schematic. Tails of 0.075 of the tail diode instead of
+  1/8 lower f_m at every load and give 46.2 and 49.3 degrees (tt, extracted).
+  A smaller ea capacitor raised the no-load margin to 50 degrees but took the
+  10 mA margin to 40.
+- **Estimated wire loads were far low.** Besides ea and x, extraction gave
+  119 fF on tref (10 estimated), 177 fF on the bias block's ngate (15) and
+  248 fF on the detector node ds, 177 fF of it fringe to vout beside Cd. The
+  leaves carry no estimated loads now; every figure of the regulator comes from
+  the extracted core.
+
 Bias
 ----
 

@@ -20,4 +20,8 @@ Attempts 4 to 6 were run on the second cut with the same step, 0.1 to 5 mA in 10
 | 5 | Detector Cd 4 pF with its rest current raised to 0.16 uA (within 2 uA in all), follower floor 5 uA | 185, 156, 221, 136, 189 | 59.1 deg (ff_hot, 10 mA) | Each threshold fell by only n UT ln of the current ratio; ss_hot, where n UT is largest, still missed. |
 | 6 | Cc 1.6 pF and 0.4 pF drawn on ea, a fixed 1.2 uA in the sense reference (standing current 0.6 uA at no load), tails at 1/8 of the tail diode | 158, 136, 191, 117, 160 | 48.2 deg (tt and ss_hot, 1 mA) | Met at every corner in the hand decks. The 1 mA margin is the price: the current-buffer pole there sits at 1.6 times the local crossover. |
 
-Attempt 6 is the circuit now in circuit/. Its sign-off figures are in the README.
+Attempt 6 met 200 mV at every corner on the schematic (signoff run on commit 49df4f7: 157.8, 136.3, 190.9, 117.2, 160.2 mV).
+
+## Drawn core
+
+Once the core was drawn and extracted (layout/core.py), the same circuit with the tails cut to 0.075 of the tail diode, which the extracted loop needed for its no-load margin, read 195.7, 166.6, 231.0, 147.1 and 203.9 mV (tt, ss_cold, ss_hot, ff_cold, ff_hot; signoff run of signoff/blevreg_core.toml on commit 42331a1). It misses at ss_hot and ff_hot. Extraction put 154 fF on ea and 188 fF on the common-gate node x against the 10 and 5 fF estimated, which slows the current buffer's turn-on, and the smaller tails take a little of the main loop's help. The row stays pending with 195.7 mV at tt and 231.0 mV at ss_hot as its figures. The next things to try are a tighter OTA floor plan around ea and x, and a detector whose rest current tracks its corner (its rest spreads 1.6 to 2.9 uA over the corners, which caps its bias at the slow corners).
