@@ -71,6 +71,12 @@ The figures below come from `signoff run signoff/blevreg.toml` on commit 8f95310
 | Up-shifter output while vin arrives without vaon | at most 0.1 | 1.3067e-07 | V | ss_hot | schematic | met |
 | Down-shifter output while vaon arrives without vin | at most 0.1 | 3.5127e-08 | V | ss_hot | schematic | met |
 
+## Drawn core
+
+The OTA, bias, buffer and divider are drawn by layout/core.py from layers with klayout.db. The core is 343 by 243 um (83,193 um2, figure blevreg_core.area_um2 of the sign-off run), clean in KLayout's and Magic's DRC and matched in LVS. Both OTA input pairs are common centroid with dummies, the mirrors are interleaved with end dummies, the divider string is interleaved and cut so that its segment heads keep the fb ratio, and every device group has its own guard ring. The pass device, the comparator and the level shifters stay schematic. The picture is doc/layout.png (scripts/plot_layout.py).
+
+![Drawn core](doc/layout.png)
+
 ## Pins
 
 | Pin | Domain | Function |
@@ -100,11 +106,12 @@ The sequencer (rtl/blevreg_seq.sv) has the ports clk, rst_n, pd, bok, cmp, en, s
 
 ## Tools
 
-The project needs the `signoff` command, installed on the build machine, which judges every row of the specification at its corners. It is the project's sign-off. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints. Besides signoff, the flow uses ngspice, Icarus Verilog (for the sequencer through ngspice's d_cosim), the SKY130 PDK under PDK_ROOT, and Python 3 with numpy, pytest and matplotlib.
+The project needs the `signoff` command, installed on the build machine, which judges every row of the specification at its corners. It is the project's sign-off. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints. Besides signoff, the flow uses ngspice, Icarus Verilog (for the sequencer through ngspice's d_cosim), the SKY130 PDK under PDK_ROOT, Python 3 with numpy, pytest and matplotlib, and a Python with the klayout module ($PYTHON_EXE on the build machine) for the layout. signoff runs KLayout, Magic and netgen for the drawn core's DRC, LVS and extraction.
 
 ## Use
 
     make          # the whole regulator at tt: wake-up and load plateaus, plot in build/system_tt.png
+    make layout   # the drawn core, build/gds/blevreg_core.gds, from layout/core.py
     make test     # the measurement tests and the whole sign-off on every configuration in signoff/
 
 `make system CORNER=ss_hot` runs the same bench at another corner. `signoff sim signoff/blevreg.toml BENCH --corner tt` runs one bench while designing.
