@@ -1,4 +1,6 @@
 blevreg buffer: follower gate pole, headroom, dip detector and its restore path
+* the drawn core's leaf, as its schematic: its own rows judge the block alone
+.include ../circuit/blevreg_buffer.spice
 .csparam vsupply = {vdd}
 
 * SUPPLY AND ENABLES

@@ -1,5 +1,8 @@
 blevreg OTA tail current against input error
-.include ../circuit/blevreg_core.spice
+* the drawn core's leaves, as their schematics: its own rows judge the OTA alone
+.include ../circuit/blevreg_bias.spice
+.include ../circuit/blevreg_ota.spice
+.include ../circuit/blevreg_buffer.spice
 
 vin vin 0 {vdd}
 vaon vaon 0 {vaon}
@@ -19,12 +22,15 @@ vout vout 0 1.8
 xcmpload vin ib_cmp ib_cmp vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cbok bok_h 0 5f
 
-* fb sits at ref_ss plus the swept error; the tail copy into ib_fol is the measure
+* fb sits at ref_ss plus the swept error
 verr fb ref_ss 0
 
 .control
+* Pair A's tail current is the sum of its two branches, read from their copies into ib_fol. The
+* ib_fol total is no measure, because it also carries a copy of the sense reference.
+save @m.xota.xfa1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xota.xfa2.msky130_fd_pr__nfet_g5v0d10v5[id]
 dc verr -0.4 0.4 5m
-let i_tail = i(vfol)
+let i_tail = @m.xota.xfa1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xota.xfa2.msky130_fd_pr__nfet_g5v0d10v5[id]
 wrdata ota.txt i_tail
 .endc
 .end

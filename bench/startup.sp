@@ -1,4 +1,6 @@
 bias start-up after enable and after a supply ramp
+* the drawn core's leaf, as its schematic: its own rows judge the block alone
+.include ../circuit/blevreg_bias.spice
 
 * ENABLE CASE
 vvin1 vin1 0 {vdd}
