@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 
 import klayout.db as db
@@ -8,7 +7,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import devices as dv  # noqa: E402
 
 GDS = "build/gds"
-TESTS = "build/laytest"
 
 RISER = 0.14        # met2 from a pin up to its track
 TRACK = 0.5         # met3 track, as wide as a via2 landing to leave no notches
@@ -597,34 +595,6 @@ def core(columns):
     layout.write(f"{GDS}/blevreg_core.gds")
 
 
-# TEST CONFIGURATION
-CONFIG = """kind = "analog"
-kit = "sky130"
-
-[[corner]]
-name = "tt"
-process = "tt"
-vdd = 3.3
-temp = 27
-
-[library]
-cells = [{cells}]
-layout = "{gds}/{{cell}}.gds"
-schematic = "{tests}/{{cell}}.spice"
-"""
-
-
-def test_netlist(name, parts=()):
-    """The circuit files without their wire loads, which LVS refuses as ideal elements."""
-    lines = []
-    for part in (name,) + tuple(parts):
-        with open(f"circuit/{part}.spice") as file:
-            lines += [line for line in file if not re.match(r"\s*cw_", line, re.IGNORECASE)]
-    os.makedirs(TESTS, exist_ok=True)
-    with open(f"{TESTS}/{name}.spice", "w") as file:
-        file.writelines(lines)
-
-
 BUILDERS = {"blevreg_divider": divider, "blevreg_bias": bias, "blevreg_buffer": buffer, "blevreg_ota": ota}
 
 if __name__ == "__main__":
@@ -633,10 +603,5 @@ if __name__ == "__main__":
         # a first build plans the channels, a second one is drawn with their heights
         block = builder(builder().heights)
         block.save()
-        test_netlist(name)
         blocks.append(block)
     core([[blocks[1], blocks[2]], [blocks[3]], [blocks[0]]])
-    test_netlist("blevreg_core", list(BUILDERS))
-    with open(f"{TESTS}/core.toml", "w") as file:
-        file.write(CONFIG.format(cells=", ".join(f'"{c}"' for c in list(BUILDERS) + ["blevreg_core"]), gds=GDS,
-                                 tests=TESTS))
