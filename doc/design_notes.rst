@@ -276,6 +276,15 @@ Extracted core
   leaves carry no estimated loads now; every figure of the regulator comes from
   the extracted core.
 
+- **The OTA bench read a boost of 2.** The bench took the OTA's tail from
+  the ib_fol total, which now also carries a copy of the 1.3 uA sense
+  reference, so the quiescent value was swamped. It reads pair A's tail as the
+  sum of its two branch copies (boost 12.6 to 14.3 over the corners).
+- **Block benches lost their blocks.** Once the core became one drawn cell in
+  the sign-off, its leaves were no longer cells, and the ota, startup and
+  buffer benches stopped on unknown subcircuits. They include their leaves'
+  schematics themselves.
+
 Bias
 ----
 
