@@ -30,28 +30,28 @@ Its error amplifier uses adaptive biasing. Two PMOS differential pairs share the
 
 ## Results
 
-The figures below come from `signoff run signoff/blevreg.toml` on commit 8f95310 (the table that signoff writes to spec/table.md), all from the schematic with estimated wire loads. Rows that are not measured have no bench yet, or their bench gave no figure at some corner, and each stands in signoff/pending with its reason.
+The figures below come from `signoff run signoff/blevreg.toml` in CI's fresh clone of commit 89cd4ae (the table that signoff writes to spec/table.md). Every row of the whole regulator simulates the drawn core from its Magic extraction, with the pass device, comparator and shifters as schematics; the rows of the OTA, bias, buffer and shifter benches judge those blocks alone, as schematics. The drawn core's own configuration, signoff/blevreg_core.toml, reads the same undershoot on the extracted core (195.7, 166.6, 231.0, 147.1 and 203.9 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot). Rows that are missed or not measured stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Corner | Source | Status |
 | --- | --- | --- | --- | --- | --- | --- |
-| Lowest output over line, load and corners | at least 1.746 | 1.7895 | V | ss_cold vdd=5.5 | schematic | met |
-| Highest output over line, load and corners | at most 1.854 | 1.9567 | V | ff_hot vdd=5.5 | schematic | missed |
-| Lowest output, mean less three sigma of mismatch | at least 1.746 | 1.761 | V | ss_cold vdd=5.5, 3sigma of 30 samples | schematic | met |
-| Highest output, mean plus three sigma of mismatch | at most 1.854 | 2.0038 | V | ff_hot vdd=5.5, 3sigma of 30 samples | schematic | missed |
-| Whole regulator wakes, raises power-good and regulates 0 to 10 mA, typical | at most 3 | 0.84149 | % | tt | schematic | met |
-| Whole regulator wakes, raises power-good and regulates 0 to 10 mA | at most 3 |  | % |  |  | not measured |
-| Undershoot for a 0.1 to 5 mA step with 100 ns edges | at most 200 |  | mV |  |  | not measured |
-| Undershoot for a 0.1 to 5 mA step, stretch goal | at most 120 |  | mV |  |  | not measured (stretch) |
-| Supply rejection at 100 kHz, 5 mA, 3.3 V | at least 26 | 39.951 | dB | ss_hot vdd=3.3 | schematic | met |
-| Supply rejection at 1 MHz, 5 mA, 3.3 V, stretch goal | at least 20 | 16.829 | dB | ss_cold vdd=3.3 | schematic | missed (stretch) |
-| Quiescent current at no load with divider, comparator and level shifters | at most 60 | 32.541 | uA | tt | schematic | met |
-| Power-down current | at most 2 | 1.739 | uA | ff_hot | schematic | met |
-| Power-down release to output within 2% | at most 20 | 18.621 | us | ss_hot load_ma=0 | schematic | met |
-| Power-down release to power-good high | at most 20 | 15.107 | us | ss_hot load_ma=0 | schematic | met |
-| Highest output during wake-up | at most 1.9 | 1.9565 | V | ff_hot load_ma=0 | schematic | missed |
-| Worst regulation-loop phase margin from 0 to 10 mA with 1 nF | at least 45 | 2.1431 | deg | ss_hot | schematic | missed |
-| Adaptive tail current at full error over its quiescent value (bounded, never latched) | at least 5, at most 20 | 74.771 |  | ff_cold | schematic | missed |
-| Bias reaches 95% of its final current after enable or supply ramp, within the 8-clock wait | at most 2 | 0.65299 | us | ss_hot | schematic | met |
+| Lowest output over line, load and corners | at least 1.746 | 1.7782 | V | ss_cold vdd=3.0 | extracted core | met |
+| Highest output over line, load and corners | at most 1.854 | 1.8087 | V | ff_hot vdd=5.5 | extracted core | met |
+| Lowest output, mean less three sigma of mismatch | at least 1.746 | 1.7242 | V | ss_cold vdd=3.0, 3sigma of 30 samples | extracted core | missed |
+| Highest output, mean plus three sigma of mismatch | at most 1.854 | 1.8609 | V | ff_hot vdd=5.5, 3sigma of 30 samples | extracted core | missed |
+| Whole regulator wakes, raises power-good and regulates 0 to 10 mA, typical | at most 3 | 0.36004 | % | tt | extracted core | met |
+| Whole regulator wakes, raises power-good and regulates 0 to 10 mA | at most 3 | 1.2095 | % | ss_cold | extracted core | met |
+| Undershoot for a 0.1 to 5 mA step with 100 ns edges | at most 200 | 230.97 | mV | ss_hot | extracted core | missed |
+| Undershoot for a 0.1 to 5 mA step, stretch goal | at most 120 | 230.97 | mV | ss_hot | extracted core | missed (stretch) |
+| Supply rejection at 100 kHz, 5 mA, 3.3 V | at least 26 | 35.971 | dB | ff_hot vdd=3.3 | extracted core | met |
+| Supply rejection at 1 MHz, 5 mA, 3.3 V, stretch goal | at least 20 | 10.185 | dB | ss_hot vdd=3.3 | extracted core | missed (stretch) |
+| Quiescent current at no load with divider, comparator and level shifters | at most 60 | 44.774 | uA | tt | extracted core | met |
+| Power-down current | at most 2 | 0.021747 | uA | ff_hot | extracted core | met |
+| Power-down release to output within 2% | at most 20 | 14.933 | us | ss_hot load_ma=10 | extracted core | met |
+| Power-down release to power-good high | at most 20 | 15.612 | us | ss_cold load_ma=0 | extracted core | met |
+| Highest output during wake-up | at most 1.9 | 1.8114 | V | ff_hot load_ma=0 | extracted core | met |
+| Worst regulation-loop phase margin from 0 to 10 mA with 1 nF | at least 45 | 43.404 | deg | ff_cold | extracted core | missed |
+| Adaptive tail current at full error over its quiescent value (bounded, never latched) | at least 5, at most 20 | 14.301 |  | ff_cold | schematic | met |
+| Bias reaches 95% of its final current after enable or supply ramp, within the 8-clock wait | at most 2 | 3.995 | us | ff_cold | schematic | missed |
 | Model undershoot against transistors, same step and corner | at most 20 |  | % |  |  | not measured |
 | Self-checking sequencer bench failures | at most 0 |  |  |  |  | not measured |
 | Outputs unknown after reset in Icarus | at most 0 |  |  |  |  | not measured |
@@ -60,16 +60,32 @@ The figures below come from `signoff run signoff/blevreg.toml` on commit 8f95310
 | Routed sequencer setup slack, fast library, 5% derate | at least 0 |  | ns |  |  | not measured |
 | Routed sequencer hold slack, fast library, 5% derate | at least 0 |  | ns |  |  | not measured |
 | Routing DRC and antenna violations of the routed sequencer | at most 0 |  |  |  |  | not measured |
-| Power-good stays high across the load plateaus | at most 0 |  |  |  |  | not measured |
-| Highest output across the plateaus, including the 10 to 0.1 mA release | at most 1.98 |  | V |  |  | not measured |
-| cmp rises at wake-up and falls at power-down through the down-shifter | at least 2 |  |  |  |  | not measured |
-| Highest output while vin arrives with pd low | at most 1.9 |  | V |  |  | not measured |
-| Current drawn from the vref pin in power-down | at most 0.1 | 0.00011509 | uA | ff_hot | schematic | met |
-| Release after a 1 us power-down pulse to output within 2% | at most 20 | 19.779 | us | ss_hot load_ma=0 | schematic | met |
-| Release after a 1 us power-down pulse to power-good high | at most 20 | 16.607 | us | ss_hot load_ma=0 | schematic | met |
-| Highest output during the wake-up after a 1 us power-down pulse | at most 1.9 | 1.9564 | V | ff_hot load_ma=0 | schematic | missed |
+| Power-good stays high across the load plateaus | at most 0 | 0 |  | tt | extracted core | met |
+| Highest output across the plateaus, including the 10 to 0.1 mA release | at most 1.98 | 1.9573 | V | ss_hot | extracted core | met |
+| cmp rises at wake-up and falls at power-down through the down-shifter | at least 2 | 2 |  | ss_cold | extracted core | met |
+| Highest output while vin arrives with pd low | at most 1.9 | 1.8109 | V | ff_hot | extracted core | met |
+| Current drawn from the vref pin in power-down | at most 0.1 | 0.00011509 | uA | ff_hot | extracted core | met |
+| Release after a 1 us power-down pulse to output within 2% | at most 20 | 15.325 | us | ss_hot load_ma=10 | extracted core | met |
+| Release after a 1 us power-down pulse to power-good high | at most 20 | 16.612 | us | ss_hot load_ma=0 | extracted core | met |
+| Highest output during the wake-up after a 1 us power-down pulse | at most 1.9 | 1.8111 | V | ff_hot load_ma=0 | extracted core | met |
+| Return below 1.854 V after the 10 to 0.1 mA release | at most 2 | 2.5265 | us | ss_hot | extracted core | missed |
+| Highest output from release until the soft start | at most 0.1 | 0.0002457 | V | ss_hot load_ma=10 | extracted core | met |
+| Dip of a 0.1 to 5 mA step 1 us after power-good | at most 200 | 223.98 | mV | ss_hot load_ma=0 load_step=1 | extracted core | missed |
+| Regulation operating point enabled, biased and regulating (shifters, bok, vout within 10%) | at least 1 | 1 |  | tt vdd=3.0 | extracted core | met |
+| Supply rejection operating point enabled, biased and regulating | at least 1 | 1 |  | tt vdd=3.3 | extracted core | met |
+| Regulator enabled, biased and regulating while its idle current is taken | at least 1 | 1 |  | tt | extracted core | met |
+| Regulator enabled, biased and regulating before the load step | at least 1 | 1 |  | tt | extracted core | met |
 | Up-shifter output while vin arrives without vaon | at most 0.1 | 1.3067e-07 | V | ss_hot | schematic | met |
 | Down-shifter output while vaon arrives without vin | at most 0.1 | 3.5127e-08 | V | ss_hot | schematic | met |
+| Power-down current at every corner | at most 2 | 0.021747 | uA | ff_hot | extracted core | met |
+| Power-down release to output within 2%, with room for extraction | at most 15 | 14.933 | us | ss_hot load_ma=10 | extracted core | met |
+| Power-down release to power-good high, with room for extraction | at most 15 | 15.612 | us | ss_cold load_ma=0 | extracted core | missed |
+| Dip detector current at rest | at most 2 | 2.9279 | uA | ff_cold | schematic | missed |
+| Dip detector source node back within 20 mV of rest after vout rises by 1.8 V | at most 2 | 2.1652 | us | ss_hot | schematic | missed |
+| Up-shifter delay, both edges, both outputs, at vin 5.5 V with vaon 1.6 V | at most 50 | 4.767 | ns | ss_hot | schematic | met |
+| Down-shifter delay, both edges, at vin 5.5 V with vaon 1.6 V | at most 50 | 1.27 | ns | ss_cold | schematic | met |
+| Up-shifter delay, both edges, both outputs, at vin 3.0 V with vaon 1.95 V | at most 50 | 5.139 | ns | ss_hot | schematic | met |
+| Down-shifter delay, both edges, at vin 3.0 V with vaon 1.95 V | at most 50 | 1.299 | ns | ss_hot | schematic | met |
 
 ## Drawn core
 
