@@ -105,8 +105,9 @@ xoub ea pb1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=2.9 as=2.9 pd=20.58 
 xoda x a2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xodb x b2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * CURRENT BUFFER
-* Cc of 1.6 pF enters at the common-gate source. With the ea capacitance of about 0.7 pF the local
-* loop gains r near 2.3, and the standing current keeps its pole above the local crossover.
+* Cc of 1.6 pF enters at the common-gate source. With about 0.7 pF on ea (0.85 pF once extracted)
+* the local loop gains r of 2.3 (1.85), and the standing current keeps its pole above the local
+* crossover.
 xcas ea vcn x vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 xcc vout x sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 * standing current, half the sense reference: matched source into ea and sink at x
