@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 SYSTEM_RUN = build/signoff/blevreg.sim.system/spec/system/$(CORNER)
 
-.PHONY: all rtl netlist layout system test pytest signoff clean
+.PHONY: all rtl netlist layout system test pytest signoff crossings clean
 
 all: system
 
@@ -50,3 +50,8 @@ signoff: rtl netlist layout
 
 clean:
 	rm -rf build
+
+# the blocks' shortest benches at the crossings of the ranges, outside CI (doc/crossings.rst)
+crossings: rtl netlist layout
+	$(SIGNOFF) sim signoff/crossings/crossings.toml regulation load_step loop buffer ota startup shifters pgcomp \
+		-j $$(nproc) --out build/signoff/crossings

@@ -9,3 +9,8 @@ Each attempt ran the regulation bench (DC, 0 to 10 mA, vin 3.0 and 5.5 V, static
 | 3 | The divider's three main segments as res_high_po_1p41 at four times the length, 16 times the area | 1.7215 at ss_cold, 3.0 V | 1.8233 at ss_cold, 3.0 V | The spread fell to about 14 mV sigma, but the heads of the wider segments moved the ratio and the nominal output to 1.764 V. Retrimming the ratio would leave about 1.76 +- 0.042 V, still short at the low side. Not kept. |
 
 Both rows stay pending. The spread is not in the divider or the OTA's mirrors, so the next candidates are the input pairs (10 um by 1 um thick-oxide devices) and the current buffer's standing source and sink, whose mismatch appears at the input divided by a transconductance of about 3 uS at no load.
+
+A later hand run (doc/attempts/loop_phase_margin.md, attempt 3) supports the second candidate: on the extracted
+core at ss_hot, doubling and tripling the standing source and sink moved the output by -9 and -18 mV, so the
+difference of those two mirrors reaches vout at about 9 mV per 0.6 uA unit. Its random part is not yet measured
+on its own.
