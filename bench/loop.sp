@@ -36,7 +36,8 @@ iprobe 0 gate_pass dc 0 ac 0
 * Newton, gmin and source stepping fail at most points of this circuit, and ngspice's 10 us
 * transient fallback leaves the 1 nF output still slewing, so the operating point comes from a
 * 100 us transient alone. 50 and 300 us gave the same output within 0.1 mV (ff_cold, ss_hot).
-optran 0 0 0 100n 100u 0
+* A 1 us step gave the same output within 30 uV in a third of the time (ss and ff, regulation).
+optran 0 0 0 1u 100u 0
 foreach load 0 1e-4 1e-3 5e-3 1e-2
   alter iload dc = $load
   alter vprobe ac = 1

@@ -16,7 +16,8 @@ iload vout 0 0
 * Newton, gmin and source stepping fail at most points of this circuit, and ngspice's 10 us
 * transient fallback leaves the 1 nF output still slewing, so the operating point comes from a
 * 50 us transient alone. 50 and 300 us gave the same output within 0.1 mV (ff_cold, ss_hot).
-optran 0 0 0 100n 50u 0
+* A 1 us step gave the same output within 30 uV in a third of the time (ss and ff, regulation).
+optran 0 0 0 1u 50u 0
 dc iload 0 10m 2.5m
 meas dc vout_min min v(vout)
 meas dc vout_max max v(vout)

@@ -34,6 +34,11 @@ xlbuf2 buf2_m buf2_m vin2 vin2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58
 vmcmp2 cmp2 cmp2_m 0
 xlcmp2 cmp2_m cmp2_m vin2 vin2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* The trapezoidal rule rang in the load diode's current for microseconds after the
+* bias had settled, and the last 95% crossing landed on the next breakpoint (3.995 us at
+* ff_cold and ss_5v5_cold against 0.20 us with Gear).
+.option method=gear
+
 .control
 save v(vin1) v(en1) v(bok1) v(vin2) i(vmota1) i(vmota2)
 tran 1n 10u 0 5n
