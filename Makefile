@@ -31,6 +31,11 @@ build/blevreg_seq.vvp: rtl/blevreg_seq.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -o $@ $<
 
+# the sequencer's testbench and reset test in Icarus
+.PHONY: logic
+logic:
+	IVERILOG=$(IVERILOG) bash scripts/logic.sh
+
 # whole regulator waking and stepping its load, with a plot of vout, pg and the load
 system: rtl
 	$(SIGNOFF) sim signoff/blevreg.toml system --corner $(CORNER)
