@@ -55,3 +55,8 @@ clean:
 crossings: rtl netlist layout
 	$(SIGNOFF) sim signoff/crossings/crossings.toml regulation load_step loop buffer ota startup shifters pgcomp \
 		-j $$(nproc) --out build/signoff/crossings
+
+# the sequencer through the kit's stock OpenROAD flow, with its setup and hold slack and violations
+.PHONY: flow
+flow:
+	bash flow/run.sh
