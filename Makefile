@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 SYSTEM_RUN = build/signoff/blevreg.sim.system/spec/system/$(CORNER)
 
-.PHONY: all rtl netlist layout system test pytest signoff crossings clean
+.PHONY: all rtl netlist layout system test pytest signoff crossings datasheet clean
 
 all: system
 
@@ -65,3 +65,11 @@ crossings: rtl netlist layout
 .PHONY: flow
 flow:
 	bash flow/run.sh
+
+# the datasheet's plots from the extracted core at three corners, and the layout picture
+DATASHEET_RUNS = build/signoff/datasheet
+datasheet: rtl netlist layout
+	$(SIGNOFF) sim signoff/blevreg.toml load_step wakeup psrr loop --corner tt,ss_hot,ff_cold --samples 0 \
+		-j $$(nproc) --out $(DATASHEET_RUNS)
+	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET_RUNS)/spec doc/datasheet --commit $$(git rev-parse --short HEAD)
+	$(PYTHON_EXE) scripts/plot_layout.py build/gds/blevreg_core.gds doc/datasheet/layout.png

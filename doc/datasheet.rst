@@ -1,0 +1,147 @@
+blevreg datasheet
+=================
+
+blevreg is a low-dropout regulator hard macro for SKY130. It supplies 1.8 V at
+0 to 10 mA from a 3.0 to 5.5 V supply with no external capacitor, and its only
+load capacitance is the 1 nF of on-chip decoupling of the core it feeds. The
+error amplifier is adaptively biased: two PMOS pairs whose tails are boosted by
+cross-fed mirrors of gain K = 0.9, so the tail current rises with the error
+toward a bounded tenfold while the quiescent current stays small. Compensation
+is a 1.6 pF capacitor from vout into a common-gate current buffer, and a
+class-B dip detector couples fast output falls onto the pass gate.
+
+A wake-up sequencer on the always-on 1.8 V domain enables the bias, releases
+the soft start once the bias is good, and raises power-good after the
+comparator has held high for 8 clocks.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Domain
+     - Direction
+     - Function
+   * - vin, vss
+     - 3.0 to 5.5 V
+     - supply
+     - external supply and ground
+   * - vout
+     - 1.8 V
+     - output
+     - regulated rail, 1 nF on-chip load
+   * - vref
+     - 1.2 V
+     - input
+     - reference, 10 kohm source impedance, no load in power-down
+   * - vaon
+     - 1.8 V
+     - supply
+     - always-on supply of the sequencer and level shifters
+   * - en, ss_rel
+     - vaon
+     - input
+     - enable and soft-start release, from the sequencer
+   * - cmp, bok
+     - vaon
+     - output
+     - power-good comparator and bias good, to the sequencer
+   * - trim0 to trim2
+     - vaon
+     - input
+     - static trim code, typical code 100
+
+The sequencer (rtl/blevreg_seq.sv) is placed and routed separately on the
+always-on domain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 4 MHz clock
+   * - rst_n
+     - input
+     - reset, active low
+   * - pd
+     - input
+     - power-down, active high
+   * - bok, cmp
+     - input
+     - from the regulator, each through a two-flop synchroniser
+   * - en, ss_rel
+     - output
+     - to the regulator
+   * - pg
+     - output
+     - power-good
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - Supply vin
+     - 3.0 to 5.5 V
+   * - Always-on supply vaon
+     - 1.6 to 1.95 V
+   * - Temperature
+     - -25 to 85 C
+   * - Load current
+     - 0 to 10 mA, edges of 100 ns or slower
+   * - Load capacitance
+     - 1 nF (cap_mim_m3_1), no external capacitor
+   * - Reference
+     - 1.2 V through 10 kohm
+
+The sign-off corners are tt (3.3 V, 27 C), ss_cold and ss_hot (3.0 V, -25 and
+85 C, high resistors and capacitors) and ff_cold and ff_hot (5.5 V, -25 and
+85 C, low resistors and capacitors). The crossings that these leave out are
+in doc/crossings.rst.
+
+Figures
+-------
+
+Each row of the specification and each project row, with its limit, its value
+at tt, its worst value and where, and the netlist it came from. "Extracted
+core" rows simulate the whole regulator with the drawn core from its Magic
+extraction and the pass device, comparator and shifters as schematics.
+"Schematic (block alone)" rows judge one block in its own bench. Model rows
+come from the Verilog-A model with parameters taken at the same corner.
+
+.. include:: datasheet_figures.rst
+
+Rows that are missed stand in signoff/pending with their reasons and
+measured worst figures. The three recorded attempts on each of them are in
+doc/attempts/.
+
+Curves
+------
+
+Made by ``make datasheet`` (scripts/datasheet_plots.py), which names the
+commit of its runs in each title.
+
+.. image:: datasheet/load_step.png
+.. image:: datasheet/wakeup.png
+.. image:: datasheet/psrr.png
+.. image:: datasheet/loop.png
+.. image:: datasheet/layout.png
+
+Area
+----
+
+The drawn core (OTA, bias, buffer and divider) is 343 by 243 um, 83,193 um2.
+The rest of the macro is an estimate. The 1 nF load capacitor as
+cap_mim_m3_1 (500 by 1000 um) is 0.50 mm2 on met3 and met4, and can lie over
+the core and the pass device. The pass device (4000/0.5 um in 200 fingers) is
+about 6,600 um2, and the comparator and four level shifters about 3,000 um2.
+The macro is therefore about 0.50 mm2 with the capacitor placed over the
+active area, and about 0.59 mm2 with everything side by side.
