@@ -72,4 +72,4 @@ datasheet: rtl netlist layout
 	$(SIGNOFF) sim signoff/blevreg.toml load_step wakeup psrr loop --corner tt,ss_hot,ff_cold --samples 0 \
 		-j $$(nproc) --out $(DATASHEET_RUNS)
 	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET_RUNS)/spec doc/datasheet --commit $$(git rev-parse --short HEAD)
-	$(PYTHON_EXE) scripts/plot_layout.py build/gds/blevreg_core.gds doc/datasheet/layout.png
+	$(PYTHON_EXE) scripts/plot_layout.py build/gds/blevreg_core.gds doc/layout.png

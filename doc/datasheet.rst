@@ -133,7 +133,7 @@ commit of its runs in each title.
 .. image:: datasheet/wakeup.png
 .. image:: datasheet/psrr.png
 .. image:: datasheet/loop.png
-.. image:: datasheet/layout.png
+.. image:: layout.png
 
 Area
 ----

@@ -319,6 +319,14 @@ Comparator and level shifters
   (lsdown).** The capacitor does not hold out while the latch is undecided, so
   the keeper stays as well.
 
+- **A bias start-up of 3.995 us that was not the bias.** At ff_cold and at the
+  ss_5v5_cold crossing the startup bench read the last 95% crossing of the
+  enable case at 5.0 us, the breakpoint where the other case's supply ramp
+  ends. Every bias node had settled by 1.2 us. The trapezoidal rule rang in the
+  load diode's current, alternating between 91% and 108% from step to step,
+  and the breakpoint reset it. The startup bench integrates with Gear (0.16 us
+  at ff_cold).
+
 Sequencer
 ---------
 
@@ -346,12 +354,31 @@ Sequencer
 - **Comparisons in ngspice control scripts.** ``<`` and ``>`` in ``let`` are
   taken as file redirections, so the bench uses ``lt`` and ``gt``.
 
+- **The self-checking bench's pg-fall rule fired on chatter.** It counted
+  cmp's low run up to the edge where pg fell, but the two synchroniser flops
+  delay pg by two clocks. The rise and fall rules look for the longest run in
+  the last count plus two edges.
+- **Icarus 13's $isunknown on a concatenation returned 1 for known values.**
+  The unknown-output checks use a reduction XOR compared with 1'bx.
+- **String comparisons in the testbench failed at run time with exit 0.**
+  vvp reported an operand width mismatch and matched nothing. Signal and state
+  names are enums, and scripts/logic.sh fails on any VVP ERROR in the log.
+- **Noise pulses 10 ns apart slipped between clock edges** and merged two short
+  lows into one long enough to drop pg. Where the bench expects pg to hold it
+  keeps 300 ns between pulses.
+
 Measurements
 ------------
 
 - **The system test read the next plateau** at a window end, because the
   synthetic load edge sat on the plateau boundary. The test edges start 0.1 us
   after the plateau, as the bench's do.
+- **The static benches spent most of their time in the operating-point
+  transient.** With a 100 ns step the regulation bench took about 36 s a run,
+  and its 300 mismatch runs set CI's length. A 1 us step gave the same output
+  within 30 uV (ss_lowrc_cold and ff_highrc_hot crossings) in a third of the
+  time, and the tt figures of regulation, load_step, loop, psrr and quiescent
+  did not move (195.67 mV, 46.15 degrees, 44.77 uA).
 - **PSRR interpolation off by 0.06 dB** near a zero at 7 points a decade. The
   tests use 20 points a decade, as the psrr bench does.
 

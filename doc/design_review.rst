@@ -38,7 +38,8 @@ row that covers it.
      - serious
      - pg falls only after 8 consecutive low samples of the synchronised cmp,
        and at once on pd.
-     - system bench (pg_held row), sequencer bench (pg_short_dip_drops).
+     - system bench (pg_held row), sequencer bench (pg_short_dip_drops), and
+       the logic testbench's dips of 1.0 to 5 us (logic_failures row).
    * - R4
      - Any wake-up. The down-shifter had a complement input with no driver.
      - serious
@@ -73,7 +74,8 @@ row that covers it.
      - The bias raises bok_h once its current is set and vin is above about
        2.7 V, and the sequencer waits for bok and returns to the clamp when it
        falls.
-     - supply_ramp bench (ramp_peak row, 1.90 V) and the sequencer bench.
+     - supply_ramp bench (ramp_peak row, 1.90 V), the sequencer bench, and the
+       logic testbench's bok losses in every state (logic_failures row).
    * - R9
      - A 10 us power-down left vout at 1.72 V, pg rose while the pass was
        still held off, and a 10 mA load then pulled vout to 0 V.
@@ -81,7 +83,7 @@ row that covers it.
      - vout is discharged in power-down and the sequencer stays off for at
        least 8 clocks.
      - wakeup_pulse bench, a 1 us pd pulse before the release (wake_pulse_*
-       rows).
+       rows), and the logic testbench's 2-clock pd pulse in every state.
    * - R10
      - pd high. The clamp loaded vref through R_ss, drawing about 3 uA and
        pulling the pin 29 mV low.
