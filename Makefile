@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 SYSTEM_RUN = build/signoff/blevreg.sim.system/spec/system/$(CORNER)
 
-.PHONY: all rtl netlist layout system test pytest signoff crossings datasheet clean
+.PHONY: all rtl netlist layout system test pytest signoff crossings datasheet mismatch300 clean
 
 all: system
 
@@ -73,3 +73,8 @@ datasheet: rtl netlist layout
 		-j $$(nproc) --out $(DATASHEET_RUNS)
 	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET_RUNS)/spec doc/datasheet --commit $$(git rev-parse --short HEAD)
 	$(PYTHON_EXE) scripts/plot_layout.py build/gds/blevreg_core.gds doc/layout.png
+
+# longer sweeps, outside CI; their last results are recorded in doc/sweeps.rst
+mismatch300: rtl netlist layout
+	$(SIGNOFF) sim signoff/blevreg.toml regulation --corner tt --samples 300 -j $$(nproc) \
+		--out build/signoff/mismatch300

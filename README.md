@@ -113,21 +113,29 @@ The sequencer (rtl/blevreg_seq.sv) has the ports clk, rst_n, pd, bok, cmp, en, s
 | --- | --- |
 | circuit/ | one SPICE subcircuit a leaf block, and blevreg_core.spice and blevreg.spice, which hold only instances |
 | rtl/ | the wake-up sequencer |
-| bench/ | ngspice testbenches, one a figure group, and the sequencer's co-simulation wrapper |
+| bench/ | ngspice testbenches, one a figure group, the sequencer's co-simulation wrapper, and the sequencer's self-checking and reset testbenches in Icarus (bench/logic/) |
+| model/ | the Verilog-A model of the regulator and its command bench |
+| flow/ | the sequencer through the kit's stock OpenROAD flow (sky130hd), and the script that reads its slack and violations |
 | measure/ | Python measurements that the benches run after ngspice |
+| scripts/ | the logic bench's runner and the generators of the plots and the datasheet's table |
 | tests/ | pytest tests of the measurements, and planted faults under tests/faults/ |
 | signoff/ | the sign-off configurations (the whole regulator, and the drawn core of kind analog), the locked limits and the pending list |
 | layout/ | klayout.db drawing of the core's devices, and a script of small test cells that proves them |
-| doc/ | design review table, design notes and attempt records |
+| doc/ | datasheet, design review table, design notes, crossing runs, longer sweeps and attempt records |
 
 ## Tools
 
-The project needs the `signoff` command, installed on the build machine, which judges every row of the specification at its corners. It is the project's sign-off. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints. Besides signoff, the flow uses ngspice, Icarus Verilog (for the sequencer through ngspice's d_cosim), the SKY130 PDK under PDK_ROOT, Python 3 with numpy, pytest and matplotlib, and a Python with the klayout module ($PYTHON_EXE on the build machine) for the layout. signoff runs KLayout, Magic and netgen for the drawn core's DRC, LVS and extraction.
+The project needs the `signoff` command, installed on the build machine, which judges every row of the specification at its corners. It is the project's sign-off. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints. Besides signoff, the flow uses ngspice, Icarus Verilog (for the sequencer through ngspice's d_cosim and for its own testbenches), OpenVAF (the model), OpenROAD-flow-scripts under FLOW_HOME with OpenROAD and Yosys (the sequencer's flow), the SKY130 PDK under PDK_ROOT, Python 3 with numpy, pytest and matplotlib, and a Python with the klayout module ($PYTHON_EXE on the build machine) for the layout. signoff runs KLayout, Magic and netgen for the drawn core's DRC, LVS and extraction.
 
 ## Use
 
     make          # the whole regulator at tt: wake-up and load plateaus, plot in build/system_tt.png
     make layout   # the drawn core, build/gds/blevreg_core.gds, from layout/core.py
     make test     # the measurement tests and the whole sign-off on every configuration in signoff/
+    make logic    # the sequencer's self-checking testbench and reset test in Icarus
+    make flow     # the sequencer through the stock OpenROAD flow, with its slack and violations
+    make datasheet    # the datasheet's curves from the extracted core at three corners
+    make crossings    # the blocks' shortest benches at the crossings of the ranges (doc/crossings.rst)
+    make mismatch300  # 300 mismatch samples of the regulation bench at tt (doc/sweeps.rst)
 
 `make system CORNER=ss_hot` runs the same bench at another corner. `signoff sim signoff/blevreg.toml BENCH --corner tt` runs one bench while designing.
