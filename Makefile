@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 SYSTEM_RUN = build/signoff/blevreg.sim.system/spec/system/$(CORNER)
 
-.PHONY: all rtl netlist layout system test pytest signoff crossings clean
+.PHONY: all rtl netlist layout system model test pytest signoff crossings clean
 
 all: system
 
@@ -36,6 +36,10 @@ system: rtl
 	$(SIGNOFF) sim signoff/blevreg.toml system --corner $(CORNER)
 	$(PYTHON) scripts/plot_system.py $(SYSTEM_RUN)/system_plot.txt build/system_$(CORNER).png \
 		--title "blevreg system bench, $(CORNER)"
+
+# the Verilog-A model against the transistors at one corner, and its load record
+model: rtl netlist layout
+	$(SIGNOFF) sim signoff/blevreg.toml model --corner $(CORNER)
 
 test: pytest signoff
 

@@ -363,13 +363,14 @@ def main():
         "ripple_rms_mv": ripple["ripple_rms_mv"],
         "ripple_pp_mv": ripple["ripple_pp_mv"],
         "ripple_p999_mv": ripple["ripple_p999_mv"],
+        "sense_ratio": parameters["sense_ratio"],
         "record_mean_ma": float(np.sum((currents[1:] + currents[:-1]) * np.diff(times)) / 2 / times[-1] * 1e3),
     })
     for load in LOOP_LOADS:
         tag = f"{float(load) * 1e3:g}ma".replace(".", "p")
         figures[f"crossing_{tag}_mhz"] = transistor_loop[load][1] / 1e6
         figures[f"model_crossing_{tag}_mhz"] = model_loop[load][1] / 1e6
-    for name in ["is_pass", "n_pass", "vt0_pass", "sense_ratio", "cgs_pass", "cgd_pass", "cload",
+    for name in ["is_pass", "n_pass", "vt0_pass", "cgs_pass", "cgd_pass", "cload",
                  "tail_fix", "tail_share", "k_boost", "n_pair", "cb_fix", "cb_share", "cea"]:
         figures[f"param_{name}"] = parameters[name]
     waveform.report(figures)

@@ -1,4 +1,3 @@
-// Behavioural model of the blevreg regulator loop, its fast paths and its supply path.
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -68,7 +67,7 @@ module blevreg(vin, vout, vss, gate, pgate);
     parameter real g_rail = 1e-3 from [0:inf);       // beyond a rail
 
     real ut, vsg, vsd, i_pass, i_sense, base, steer, excess, adapted, tail;
-    real i_ota, i_cb, i_cas, i_fol, i_bias, i_cg, i_sink, i_mirror, v_rest, v_sink;
+    real i_ota, i_cb, i_cas, i_fol, i_bias, i_cg, i_sink, i_mirror, v_rest;
 
     // EKV interpolation, ln(1 + exp(v/2))^2 with v in thermal voltages
     analog function real ekv;
@@ -149,6 +148,7 @@ module blevreg(vin, vout, vss, gate, pgate);
         I(x, vss) <+ ddt(cx * V(x, vss));
 
         // FOLLOWER, its bias boost lags the tail and the sense reference
+        // fol carries the lagged boost at 1 V for 100 uA
         I(fol, vss) <+ V(fol, vss) - 1e4 * (fol_gain * tail + fol_fix + fol_share * i_sense);
         I(fol, vss) <+ ddt(tau_fol * V(fol, vss));
         i_bias = i_floor + 1e-4 * V(fol, vss);
