@@ -2,7 +2,8 @@ blevreg model, supply rejection at 5 mA
 .include @CORNER@
 .include @PARAMETERS@
 
-vin vin 0 dc {vdd} ac 1
+* at 3.3 V, where the specification sets the supply rejection
+vin vin 0 dc 3.3 ac 1
 xreg vin vout 0 gate gate blevreg_model
 iload vout 0 5m
 .nodeset v(vout)=1.8
