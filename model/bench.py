@@ -295,29 +295,28 @@ def main():
     (folder / "corner.spice").write_text(corner_lines(header))
     values = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "CORNER": "corner.spice", "OSDI": osdi}
 
-    # TRANSISTORS: the load step runs beside the block decks
-    step_run = Run(folder, "load_step", bench_deck("load_step.sp", header, netlist))
-    try:
-        parameters = dict(DESIGN_PARAMETERS)
-        pass_parameters, figures = pass_device(folder, values, vdd, ut)
-        parameters.update(pass_parameters)
-        cap_scale = parameters["cload"] / CLOAD_NOMINAL
-        parameters.update({name: value * cap_scale for name, value in LINEAR_PARAMETERS.items()})
-        parameters.update({"is_fol": parameters["is_pass"] / 10, "n_fol": parameters["n_pass"],
-                           "vt0_fol": parameters["vt0_pass"]})
+    # BLOCKS
+    parameters = dict(DESIGN_PARAMETERS)
+    pass_parameters, figures = pass_device(folder, values, vdd, ut)
+    parameters.update(pass_parameters)
+    cap_scale = parameters["cload"] / CLOAD_NOMINAL
+    parameters.update({name: value * cap_scale for name, value in LINEAR_PARAMETERS.items()})
+    parameters.update({"is_fol": parameters["is_pass"] / 10, "n_fol": parameters["n_pass"],
+                       "vt0_fol": parameters["vt0_pass"]})
 
-        ota_text = simulate(folder, "ota", fill((DECKS / "ota.sp").read_text(), dict(
-            values, SENSE=" ".join(SENSE_CURRENTS), ERROR=" ".join(ERRORS))))
-        ota_parameters, ota_figures = ota_block(ota_text, ut)
-        parameters.update(ota_parameters)
-        figures.update(ota_figures)
+    ota_text = simulate(folder, "ota", fill((DECKS / "ota.sp").read_text(), dict(
+        values, SENSE=" ".join(SENSE_CURRENTS), ERROR=" ".join(ERRORS))))
+    ota_parameters, ota_figures = ota_block(ota_text, ut)
+    parameters.update(ota_parameters)
+    figures.update(ota_figures)
 
-        loop_text = bench_deck("loop.sp", header, netlist)
-        loop_text = re.sub(r"^foreach load .*$", "foreach load " + " ".join(LOOP_LOADS), loop_text, flags=re.MULTILINE)
-        simulate(folder, "loop", loop_text)
-        transistor_loop = crossings(folder, "loop", LOOP_LOADS)
-    finally:
-        step_text = step_run.wait()
+    loop_text = bench_deck("loop.sp", header, netlist)
+    loop_text = re.sub(r"^foreach load .*$", "foreach load " + " ".join(LOOP_LOADS), loop_text, flags=re.MULTILINE)
+    simulate(folder, "loop", loop_text)
+    transistor_loop = crossings(folder, "loop", LOOP_LOADS)
+
+    # TRANSISTORS, one process at a time to keep the bench on one core
+    step_text = simulate(folder, "load_step", bench_deck("load_step.sp", header, netlist))
 
     # MODEL: ea's capacitance from the crossing at the fit load
     model = Model(folder, values)
@@ -325,7 +324,6 @@ def main():
     cea = fit.log_bisect(lambda c: model.crossing(dict(parameters, cea=c), FIT_LOAD)[1],
                          target, 0.05e-12, 20e-12, rising=False, steps=14)
     parameters["cea"] = cea
-    model_loop = {}
     model.run("model_loop", parameters, {"LOADS": " ".join(LOOP_LOADS)})
     model_loop = crossings(folder, "model_loop", LOOP_LOADS)
     parameter_file(folder / "parameters.spice", parameters)
