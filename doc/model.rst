@@ -129,8 +129,10 @@ The transistors are the drawn core as extracted, with the pass device, the
 comparator and the shifters as schematics. The undershoot columns come from
 ``signoff sim build/model_try.toml model --corner CORNER``, where
 build/model_try.toml is signoff/blevreg.toml with the model bench added as
-below, at commit dfff479 (tt, with the figure names of 1d1f265), 1d1f265
-(ss_cold, ss_hot, ff_cold) and bb1f2d0 (ff_hot). The model's supply rejection
+below. tt was run at dfff479 and again at 91495c4 with the same figures, and
+the other corners at 1d1f265 to 91495c4, which differ only in the supply
+voltage of the model's supply-rejection deck and in running the simulations
+one at a time. The model's supply rejection
 is model/decks/model_psrr.sp of bb1f2d0 run on the parameters that the bench
 wrote at each corner (its own figure at tt). The transistors' supply rejection
 is ``signoff sim signoff/blevreg.toml psrr --corner CORNER`` at 1d1f265.
@@ -214,7 +216,7 @@ sense-ratio figure.
 
    * - Figure
      - Clean (dfff479)
-     - With the patch (bb1f2d0)
+     - With the patch (91495c4)
    * - sense_ratio
      - 0.005597
      - 0.011194
@@ -256,6 +258,7 @@ Gaps
   transistors stand at 1.788 to 1.799 V at 5 mA in the supply-rejection
   testbench.
 - The bench runs its simulations one at a time, so it stays on one core. At
-  one corner it took 2.0 to 2.9 minutes with two simulations at once and 4.6
-  minutes one at a time (ff_hot), on a machine shared with other runs. The
+  one corner it took 2.0 to 2.9 minutes with two simulations at once and 4.2
+  to 4.6 minutes one at a time (tt, ff_hot), on a machine shared with other
+  runs, against an aim of about 3 minutes. The
   transistor load step is about two thirds of it.
