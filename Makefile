@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 SYSTEM_RUN = build/signoff/blevreg.sim.system/spec/system/$(CORNER)
 
-.PHONY: all rtl netlist layout system test pytest signoff crossings datasheet mismatch300 clean
+.PHONY: all rtl netlist layout system model test pytest signoff crossings datasheet mismatch300 record clean
 
 all: system
 
@@ -41,6 +41,10 @@ system: rtl
 	$(SIGNOFF) sim signoff/blevreg.toml system --corner $(CORNER)
 	$(PYTHON) scripts/plot_system.py $(SYSTEM_RUN)/system_plot.txt build/system_$(CORNER).png \
 		--title "blevreg system bench, $(CORNER)"
+
+# the Verilog-A model against the transistors at one corner, and its load record
+model: rtl netlist layout
+	$(SIGNOFF) sim signoff/blevreg.toml model --corner $(CORNER)
 
 test: pytest signoff
 
@@ -78,3 +82,7 @@ datasheet: rtl netlist layout
 mismatch300: rtl netlist layout
 	$(SIGNOFF) sim signoff/blevreg.toml regulation --corner tt --samples 300 -j $$(nproc) \
 		--out build/signoff/mismatch300
+
+# the model under a 10 ms load record at tt (doc/sweeps.rst)
+record: rtl netlist layout
+	BLEVREG_RECORD_S=10e-3 $(SIGNOFF) sim signoff/blevreg.toml model --corner tt --out build/signoff/record

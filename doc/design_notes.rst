@@ -367,6 +367,28 @@ Sequencer
   lows into one long enough to drop pg. Where the bench expects pg to hold it
   keeps 300 ns between pulses.
 
+Model
+-----
+
+- **The model's operating point put the gate at -21 kV and vout at vin.**
+  ea and the gate had no rail limits. Soft 1 mS clamps beyond each rail hold
+  them.
+- **Singular matrix at the common-gate node.** Only current sources fed x at
+  the start of the operating point. Every inner node has a gmin to ground.
+- **vout at 647 V in the first operating point.** The channel-length term
+  (1 + lambda VSD) turned negative for VSD below zero. lambda acts on |VSD|.
+- **The OTA's DC sweep took 4 minutes.** Dynamic gmin stepping failed at the
+  start of every sweep. The bench takes one operating point a case after a
+  short transient (19 s for all six).
+- **The load record as a PWL source ran for over 10 minutes** and was stopped.
+  The same two columns through ngspice's filesource take about 20 s for
+  1.05 ms. The cause in the PWL source was not traced.
+- **A doubled sense copy did not move the agreement row.** Drawn 1:100, it
+  doubled every load-following bias; the transistors' undershoot fell to
+  185 mV and the model followed (11% apart). The model bench prints the sense
+  ratio it extracts, and the row sense_ratio holds it to 1:200 within 25%,
+  which the planted fault sense_copy_doubled fails.
+
 Measurements
 ------------
 
