@@ -50,3 +50,33 @@ Both mismatch rows miss at tt with 300 samples, as they do with 30 at the
 other corners (signoff/pending). The sigma of 18 to 21 mV agrees with the
 30-sample runs, so the 30 samples of CI do not flatter the spread. Its source
 is recorded in doc/attempts/vout_low_mismatch.md.
+
+Long load record
+----------------
+
+``make record`` runs the model bench at tt with a 10 ms load record in place
+of CI's 1.05 ms, from the same seed. It was run on commit e446e32's model and
+bench (the record length set by BLEVREG_RECORD_S).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - rms (mV)
+     - Peak to peak (mV)
+     - 99.9th percentile (mV)
+   * - 1.05 ms (model bench at tt, the same commit)
+     - 19.47
+     - 286.3
+     - 119.3
+   * - 10 ms (make record)
+     - 19.53
+     - 319.9
+     - 120.1
+
+The rms and the 99.9th percentile hold within 1% from 1 to 10 ms, so the
+short record of CI stands for the longer one. The peak to peak grows with
+the record, as the tail of any random record does. All three miss their
+stretch rows (18, 108 and 54 mV): a 10 mA, 10 ns clock pulse on 1 nF moves
+vout by 100 mV before the loop can act, and only more capacitance or a
+faster first response would shrink that.
