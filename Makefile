@@ -51,10 +51,18 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/ except the included limits
+# every configuration in signoff/ except the included limits, side by side, each log printed whole
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: rtl netlist layout
-	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-		$(SIGNOFF) run $$config -j $$(nproc) || status=$$?; \
+	@mkdir -p build/logs; rm -f build/logs/*.status
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( $(SIGNOFF) run $$config -j $$(nproc) > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); cat build/logs/$$name.log; \
+		if [ "$$(cat build/logs/$$name.status 2>/dev/null)" != 0 ]; then status=1; fi; \
 	done; exit $$status
 
 clean:

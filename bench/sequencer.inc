@@ -9,13 +9,13 @@ ain [clk rst_n pd bok cmp] [clk_d rst_n_d pd_d bok_d cmp_d] seq_adc
 * RTL
 * Icarus hands d_cosim the inputs, then the outputs, each in declaration order:
 * d_in = [clk rst_n pd bok cmp], d_out = [en ss_rel pg].
-* The output delay must exceed the decks' largest time step (5 ns). An output that
+* The output delay must exceed the decks' largest time step (20 ns). An output that
 * Icarus makes more than one delay before the end of an accepted step makes d_cosim
 * cut the step back to a breakpoint; if ngspice then rejects that shorter step, it
 * retries at a time that Icarus has already passed, and ngspice reports a time
 * reversal in the Icarus shim.
 aseq [clk_d rst_n_d pd_d bok_d cmp_d] [en_d ss_rel_d pg_d] null seq_rtl
-.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/blevreg_seq.vvp"] delay=6n
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/blevreg_seq.vvp"] delay=25n
 
 * OUTPUT BRIDGES
 * flop output edge into the buffers

@@ -13,8 +13,8 @@ vin vin 0 pwl(0 0 1u 0 6u {vdd})
 vpd pdsrc 0 0
 
 .control
-* 5 ns largest step, below the sequencer's output delay
-tran 5n 30u 0 5n
+* 20 ns largest step, below the sequencer's output delay
+tran 5n 30u 0 20n
 meas tran vout_peak max v(vout)
 meas tran vout_end find v(vout) at=30u
 meas tran pg_end find v(pg) at=30u

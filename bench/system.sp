@@ -18,8 +18,8 @@ vload vout load 0
 iload load 0 pwl(0 0 30u 0 30.1u 1m 40u 1m 40.1u 10m 50u 10m 50.1u 0.1m 66u 0.1m)
 
 .control
-* 5 ns largest step, below the sequencer's output delay
-tran 5n 66u 0 5n
+* 20 ns largest step, below the sequencer's output delay
+tran 5n 66u 0 20n
 meas tran vout_end find v(vout) at=61.9u
 wrdata system.txt v(vout) v(pg) v(cmp)
 wrdata system_plot.txt v(vout) v(pg) i(vload)

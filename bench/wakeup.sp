@@ -31,8 +31,8 @@ gbase vout 0 base_ctl 0 {0.1m*load_step}
 gstep vout 0 step_ctl 0 {4.9m*load_step}
 
 .control
-* 5 ns largest step, below the sequencer's output delay
-tran 5n 30u 0 5n
+* 20 ns largest step, below the sequencer's output delay
+tran 5n 30u 0 20n
 let stepped = v(step_flag)[0]
 if stepped gt 0.5
   wrdata wakeup_step.txt v(vout) v(pg) v(ss_rel) v(step_ctl)

@@ -14,8 +14,8 @@ vpd pdsrc 0 pwl(0 {vaon} 2u {vaon} 2.005u 0 22u 0 22.005u {vaon} 23u {vaon} 23.0
 rload vout 0 {load_ma > 0 ? 1.8/(load_ma*1m) : 1g}
 
 .control
-* 5 ns largest step, below the sequencer's output delay
-tran 5n 46u 0 5n
+* 20 ns largest step, below the sequencer's output delay
+tran 5n 46u 0 20n
 wrdata wakeup.txt v(vout) v(pg) v(ss_rel)
 .endc
 .end

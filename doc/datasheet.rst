@@ -131,6 +131,14 @@ commit of its runs in each title.
 
 .. image:: datasheet/load_step.png
 .. image:: datasheet/wakeup.png
+
+The output does not follow the soft start from its first microsecond. For
+about 2 us after ss_rel (1.2 to 2.4 us over tt, ss_hot and ff_cold) the OTA
+slews ea from the clamp down to where the pass device conducts, while ref_ss
+rises. vout then catches up with ref_ss at 0.7 to 3.8 mA into the 1 nF load,
+reaching 1.4 V 0.4 to 1.8 us later, and follows the last part of the soft
+start to 1.8 V (wakeup bench, the runs of ``make datasheet``). No row limits
+this inrush. The overshoot and settling rows do.
 .. image:: datasheet/psrr.png
 .. image:: datasheet/loop.png
 .. image:: layout.png

@@ -386,8 +386,12 @@ Model
 - **A doubled sense copy did not move the agreement row.** Drawn 1:100, it
   doubled every load-following bias; the transistors' undershoot fell to
   185 mV and the model followed (11% apart). The model bench prints the sense
-  ratio it extracts, and the row sense_ratio holds it to 1:200 within 25%,
-  which the planted fault sense_copy_doubled fails.
+  ratio it extracts, and the row sense_ratio holds it to 1:200 within 25%.
+- **The doubled sense copy was not caught in CI.** At ff_hot the faulted
+  circuit's loop deck had no gain at 10 Hz at one load, so the model bench
+  stopped and that run gave no value, which is no catch. The fault stays in as
+  a listed miss, and a halved copy (1:400, the finger width taken as the total)
+  is caught at every corner (sense ratio 0.0028 to 0.0029).
 
 Measurements
 ------------
@@ -401,6 +405,15 @@ Measurements
   within 30 uV (ss_lowrc_cold and ff_highrc_hot crossings) in a third of the
   time, and the tt figures of regulation, load_step, loop, psrr and quiescent
   did not move (195.67 mV, 46.15 degrees, 44.77 uA).
+- **CI ran 41 minutes** once the model, the flow and two model faults were in.
+  The load step now comes 3 us into its run instead of 10 us, since the
+  operating-point transient has settled vout (195.67 and 230.97 mV at tt and
+  ss_hot either way), and the decks with the sequencer take a 20 ns largest
+  step behind a 25 ns d_cosim delay instead of 5 and 6 ns, a third less CPU time
+  with the same tt figures 19 ns later. The two configurations run side by side.
+- **CI passed with a failed sign-off.** .ci/run's step function echoed its time
+  after the command and so returned 0 whatever the command returned; a run
+  whose planted fault went uncaught exited 0. It returns the command's status.
 - **PSRR interpolation off by 0.06 dB** near a zero at 7 points a decade. The
   tests use 20 points a decade, as the psrr bench does.
 

@@ -233,19 +233,17 @@ corners, above 1/200 because the sense drain sits about 0.8 V lower than the
 pass drain and lambda is about 0.2/V. The model agreement row alone would not
 catch it (11.3% against 20%).
 
-.. code-block:: toml
+In CI (run on commit e446e32) this fault was not caught. At ff_hot the
+faulted circuit's loop deck had no gain at 10 Hz at one load, so the bench
+stopped without figures there, and a run with no value is no catch. It stays
+in signoff/blevreg.toml as a listed miss in signoff/pending.
 
-   [[spec]]
-   name = "sense_ratio"
-   figure = "model.sense_ratio"
-   min = 0.004
-   max = 0.00625
-   about = "Sense copy over pass current as the model bench extracts it, 1:200 within 25%"
-
-   [[fault]]
-   name = "sense_copy_doubled"
-   patch = "tests/faults/sense_copy_doubled.patch"
-   fails = "spec:sense_ratio"
+tests/faults/sense_copy_halved.patch makes the opposite slip: two fingers
+with w = 10 um, the finger width written where the kit takes the total, so
+the copy is 10 um and 1:400. The circuit still regulates at every corner and
+the bench reads a sense ratio of 0.0028 to 0.0029, outside the row at all five
+corners (``signoff sim signoff/blevreg.toml model`` on a patched copy of the
+tree of commit e446e32 with the 3 us load step; model agreement 2.8 to 10.5%).
 
 Gaps
 ----

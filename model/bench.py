@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
 
 STEP_S = 10e-6
+TRANSISTOR_STEP_S = 3e-6  # as in bench/load_step.sp
 RECORD_SEED = 7
 # make record lengthens the record outside CI
 RECORD_S = float(os.environ.get("BLEVREG_RECORD_S", "1.05e-3"))
@@ -334,7 +335,7 @@ def main():
         raise BenchError("the transistor load step did not start from the enabled, regulating state")
     t, (vout,) = waveform.read(folder / "load_step.txt", 1)
     waveform.require_time(t)
-    _, transistor_dip = undershoot(t, vout, STEP_S)
+    _, transistor_dip = undershoot(t, vout, TRANSISTOR_STEP_S)
     model.run("model_step", parameters)
     t, (vout,) = waveform.read(folder / "model_step.txt", 1)
     waveform.require_time(t)

@@ -36,8 +36,8 @@ def load_step(runs, out, commit):
     figure, axis = plt.subplots(figsize=(6.5, 3.6))
     for corner in CORNERS:
         time, (vout,) = waveform.read(folder(runs, "load_step", corner) / "load_step.txt", 1)
-        keep = (time > 9.8e-6) & (time < 12e-6)
-        axis.plot((time[keep] - 10e-6) * 1e6, vout[keep], label=corner)
+        keep = (time > 2.8e-6) & (time < 5e-6)
+        axis.plot((time[keep] - 3e-6) * 1e6, vout[keep], label=corner)
     axis.axhline(1.8 - 0.2, color="grey", linestyle=":", linewidth=1)
     axis.set_xlabel("time from the load edge (us)")
     axis.set_ylabel("vout (V)")
