@@ -29,7 +29,7 @@ verr fb ref_ss 0
 * Pair A's tail current is the sum of its two branches, read from their copies into ib_fol. The
 * ib_fol total is no measure, because it also carries a copy of the sense reference.
 save @m.xota.xfa1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xota.xfa2.msky130_fd_pr__nfet_g5v0d10v5[id]
-dc verr -0.4 0.4 5m
+dc verr -0.4 0.4 20m
 let i_tail = @m.xota.xfa1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xota.xfa2.msky130_fd_pr__nfet_g5v0d10v5[id]
 wrdata ota.txt i_tail
 .endc

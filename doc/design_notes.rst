@@ -411,6 +411,12 @@ Measurements
   ss_hot either way), and the decks with the sequencer take a 20 ns largest
   step behind a 25 ns d_cosim delay instead of 5 and 6 ns, a third less CPU time
   with the same tt figures 19 ns later. The two configurations run side by side.
+  That run took 35 minutes, 11 of them in the planted faults: the ota bench's
+  161-point DC sweep took 4 to 5 minutes a corner with the boost fault's
+  latching mirrors, and the model bench 3 minutes a corner. The sweep takes
+  20 mV steps (the same boost at every corner, 70 s for two faulted corners),
+  and the model bench runs the transistor load step beside its block
+  simulations (90 s a corner).
 - **CI passed with a failed sign-off.** .ci/run's step function echoed its time
   after the command and so returned 0 whatever the command returned; a run
   whose planted fault went uncaught exited 0. It returns the command's status.

@@ -255,8 +255,7 @@ Gaps
 - The model's output stands at vref/beta (1.799 V), with no offset, while the
   transistors stand at 1.788 to 1.799 V at 5 mA in the supply-rejection
   testbench.
-- The bench runs its simulations one at a time, so it stays on one core. At
-  one corner it took 2.0 to 2.9 minutes with two simulations at once and 4.2
-  to 4.6 minutes one at a time (tt, ff_hot), on a machine shared with other
-  runs, against an aim of about 3 minutes. The
-  transistor load step is about two thirds of it.
+- The bench runs the transistor load step in a second process beside its
+  block simulations, and the load step now starts 3 us into its run instead
+  of 10 us. One corner took 160 to 210 s in CI on commit 342f789, before the
+  second process.

@@ -1,3 +1,4 @@
+import atexit
 import math
 import os
 import re
@@ -128,6 +129,12 @@ class Run:
         with open(self.log, "w") as log:
             self.process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
                                             stdout=log, stderr=subprocess.STDOUT)
+
+    def stop(self):
+        """Ends the simulation if the bench stops before waiting for it."""
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
 
     def wait(self):
         status = self.process.wait()
@@ -297,6 +304,10 @@ def main():
     (folder / "corner.spice").write_text(corner_lines(header))
     values = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "CORNER": "corner.spice", "OSDI": osdi}
 
+    # TRANSISTOR LOAD STEP, in a second process beside the block simulations
+    step_run = Run(folder, "load_step", bench_deck("load_step.sp", header, netlist))
+    atexit.register(step_run.stop)
+
     # BLOCKS
     parameters = dict(DESIGN_PARAMETERS)
     pass_parameters, figures = pass_device(folder, values, vdd, ut)
@@ -317,8 +328,7 @@ def main():
     simulate(folder, "loop", loop_text)
     transistor_loop = crossings(folder, "loop", LOOP_LOADS)
 
-    # TRANSISTORS, one process at a time to keep the bench on one core
-    step_text = simulate(folder, "load_step", bench_deck("load_step.sp", header, netlist))
+    step_text = step_run.wait()
 
     # MODEL: ea's capacitance from the crossing at the fit load
     model = Model(folder, values)
