@@ -119,8 +119,14 @@ come from the Verilog-A model with parameters taken at the same corner.
 
 .. include:: datasheet_figures.rst
 
+The drawn core's own configuration, signoff/blevreg_core.toml, passes
+KLayout's and Magic's DRC, LVS and extraction in the same CI run, and judges
+undershoot_extracted on the extracted core, with the same figures as the
+undershoot row above.
+
 Rows that are missed stand in signoff/pending with their reasons and
-measured worst figures. The three recorded attempts on each of them are in
+measured worst figures. The attempts on the missed rows of the specification
+(undershoot, loop margin and the two mismatch rows) are recorded in
 doc/attempts/.
 
 Curves
@@ -133,12 +139,14 @@ commit of its runs in each title.
 .. image:: datasheet/wakeup.png
 
 The output does not follow the soft start from its first microsecond. For
-about 2 us after ss_rel (1.2 to 2.4 us over tt, ss_hot and ff_cold) the OTA
+1.2 to 2.6 us after ss_rel (tt, ss_hot and ff_cold, 0 and 10 mA) the OTA
 slews ea from the clamp down to where the pass device conducts, while ref_ss
-rises. vout then catches up with ref_ss at 0.7 to 3.8 mA into the 1 nF load,
-reaching 1.4 V 0.4 to 1.8 us later, and follows the last part of the soft
-start to 1.8 V (wakeup bench, the runs of ``make datasheet``). No row limits
+rises. vout then catches up with ref_ss, charging the 1 nF load at 0.7 to
+3.9 mA on top of the resistive load, reaches 1.4 V 0.3 to 1.9 us later, and
+follows the last part of the soft start to 1.8 V (wakeup bench, the runs of
+``make datasheet`` on commit caa5fb4). No row limits
 this inrush. The overshoot and settling rows do.
+
 .. image:: datasheet/psrr.png
 .. image:: datasheet/loop.png
 .. image:: layout.png

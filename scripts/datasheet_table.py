@@ -23,7 +23,15 @@ def rows_of(config):
     return rows
 
 
+FIGURE_SOURCES = {
+    "model.undershoot_err_pct": "model against extracted core",
+    "model.sense_ratio": "pass device schematic, read by the model bench",
+}
+
+
 def source(figure):
+    if figure in FIGURE_SOURCES:
+        return FIGURE_SOURCES[figure]
     bench = figure.split(".")[0]
     if bench in SOURCES:
         return SOURCES[bench]
@@ -60,6 +68,8 @@ def describe(row, records, where):
         return text(low)
     if "max" in row and "min" not in row:
         return text(high)
+    if text(low) == text(high):
+        return text(low)
     return f"{text(low)} to {text(high)}"
 
 

@@ -26,4 +26,4 @@ Attempt 6 met 200 mV at every corner on the schematic (signoff run on commit 49d
 
 Once the core was drawn and extracted (layout/core.py), the same circuit with the tails cut to 0.075 of the tail diode, which the extracted loop needed for its no-load margin, read 195.7, 166.6, 231.0, 147.1 and 203.9 mV (tt, ss_cold, ss_hot, ff_cold, ff_hot; signoff run of signoff/blevreg_core.toml on commit 42331a1). It misses at ss_hot and ff_hot. Extraction put 154 fF on ea and 188 fF on the common-gate node x against the 10 and 5 fF estimated, which slows the current buffer's turn-on, and the smaller tails take a little of the main loop's help. The row stays pending with 195.7 mV at tt and 231.0 mV at ss_hot as its figures. The next things to try are a tighter OTA floor plan around ea and x, and a detector whose rest current tracks its corner (its rest spreads 1.6 to 2.9 uA over the corners, which caps its bias at the slow corners).
 
-Hand runs of the load_step deck on the extracted core at ss_hot (commit b7f9e3a, copies of the netlist with one group changed) show where the 231 mV comes from. The first dip ends with the edge at about 100 ns and reaches 1.590 V (205 mV). The pass gate then overshoots its new level by 58 mV, vout recovers to 1.668 V at 150 ns, the local loop pulls ea and the gate back up, and a second dip at 200 ns reaches 1.576 V. The worst figure is that second dip of a ring near 10 MHz. With the detector's ten output copies cut to five or to none the figure rose to 240.6 and 256.5 mV, so the detector is worth 26 mV. Doubling the current buffer's standing current gave 211.3 mV but unbalanced the OTA (doc/attempts/loop_phase_margin.md, attempt 3), and a larger ea capacitor gave 240.4 and 249.0 mV (attempt 2 there). Damping that ring, not a faster first response, is what the row now needs.
+Hand runs of the load_step deck on the extracted core at ss_hot (commit b7f9e3a, copies of the netlist with one group changed), read with the sign-off's own waveform at caa5fb4, show where the 231 mV comes from. The first dip reaches 1.564 V (231 mV) at 113 ns, just after the 100 ns edge. The pass gate then overshoots its new level by about 58 mV, vout recovers to 1.668 V at 150 ns, the local loop pulls ea and the gate back up, and a second dip of a ring near 10 MHz reaches 1.575 V (219 mV) at 199 ns, so it misses too. With the detector's ten output copies cut to five or to none the figure rose to 240.6 and 256.5 mV, so the detector is worth 26 mV. Doubling the current buffer's standing current gave 211.3 mV but unbalanced the OTA (doc/attempts/loop_phase_margin.md, attempt 3), and a larger ea capacitor gave 240.4 and 249.0 mV (attempt 2 there). Both the first response and the damping of the ring that follows it must improve for the row to be met.
