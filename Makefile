@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 SYSTEM_RUN = build/signoff/blevreg.sim.system/spec/system/$(CORNER)
 
-.PHONY: all rtl netlist layout system model test pytest signoff crossings datasheet mismatch300 record clean
+.PHONY: all rtl netlist layout logic system model flow test pytest signoff crossings datasheet mismatch300 record clean
 
 all: system
 
@@ -32,7 +32,6 @@ build/blevreg_seq.vvp: rtl/blevreg_seq.sv
 	$(IVERILOG) -g2012 -o $@ $<
 
 # the sequencer's testbench and reset test in Icarus
-.PHONY: logic
 logic:
 	IVERILOG=$(IVERILOG) bash scripts/logic.sh
 
@@ -74,7 +73,6 @@ crossings: rtl netlist layout
 		-j $$(nproc) --out build/signoff/crossings
 
 # the sequencer through the kit's stock OpenROAD flow, with its setup and hold slack and violations
-.PHONY: flow
 flow:
 	bash flow/run.sh
 

@@ -115,15 +115,9 @@ def main(argv=None):
             status = "missed" if any(outside(row, float(r["value"])) for r in records) else "met"
             if row.get("stretch"):
                 status += " (stretch)"
-        table.append((name, row.get("about", ""), limit_text(row), typical, worst, source(row["figure"]), status))
-        lines += [
-            f"   * - {name}",
-            f"     - {limit_text(row)}",
-            f"     - {typical}",
-            f"     - {worst}",
-            f"     - {source(row['figure'])}",
-            f"     - {status}",
-        ]
+        cells = (name, row.get("about", ""), limit_text(row), typical, worst, source(row["figure"]), status)
+        table.append(cells)
+        lines += [f"   * - {name}"] + [f"     - {cell}" for cell in cells[2:]]
     args.out.write_text("\n".join(lines) + "\n")
     if args.readme:
         rewrite_readme(args.readme, args.run, table)
