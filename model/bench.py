@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import waveform
-from measure.load_step import undershoot
+from measure.load_step import step_start, undershoot
 from measure.loop import phase_margin
 from measure.psrr import psrr_db
 from measure.ripple import statistics
@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
 
 STEP_S = 10e-6
-TRANSISTOR_STEP_S = 3e-6  # as in bench/load_step.sp
+TRANSISTOR_STEP_S = step_start(ROOT / "bench" / "load_step.sp")
 RECORD_SEED = 7
 # make record lengthens the record outside CI
 RECORD_S = float(os.environ.get("BLEVREG_RECORD_S", "1.05e-3"))

@@ -99,6 +99,41 @@ def test_load_step_uses_the_given_step_time(folder, capsys):
     assert values["undershoot_mv"] == pytest.approx(80, abs=1)
 
 
+@pytest.mark.parametrize("pwl, start", [("pwl(0 0.1m 3u 0.1m 3.1u 5m)", 3e-6), ("PWL(0 0.1m 7.5u 0.1m 7.6u 5m 9u 5m)", 7.5e-6),
+                                        ("pwl(0 0 40n 0 140n 2m)", 40e-9)])
+def test_load_step_start_read_from_deck(folder, pwl, start):
+    deck = folder / "load_step.sp"
+    deck.write_text(f"title\nvin vin 0 3.3\niload vout 0 {pwl}\n.end\n")
+    assert load_step.step_start(deck) == pytest.approx(start, rel=1e-9)
+
+
+def test_load_step_deck_gives_the_step(folder, capsys):
+    t = uneven_time(14 * US, step=20e-9)
+    write_wrdata(folder / "load_step.txt", t, load_step_wave(t, depth=0.080, step=7 * US))
+    (folder / "load_step.sp").write_text("title\niload vout 0 pwl(0 0.1m 7u 0.1m 7.1u 5m)\n.end\n")
+    values = run_figures(load_step, ["--deck", str(folder / "load_step.sp")], capsys)
+    assert values["undershoot_mv"] == pytest.approx(80, abs=0.5)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("title\nvin vin 0 3.3\n.end\n", "0 lines"),
+    ("title\niload vout 0 dc 1m\n.end\n", "no pwl"),
+    ("title\niload vout 0 pwl(0 0.1m 3.1.2u 0.1m 3.1u 5m)\n.end\n", "not a SPICE number"),
+    ("title\niload vout 0 pwl(0 0.1m 3u 0.1m 3.1u)\n.end\n", "not time and value pairs"),
+    ("title\niload vout 0 pwl(0 0.1m 3u 0.1m)\n.end\n", "never changes"),
+])
+def test_load_step_bad_deck_fails(folder, text, message):
+    deck = folder / "load_step.sp"
+    deck.write_text(text)
+    with pytest.raises(waveform.MeasureError, match=message):
+        load_step.step_start(deck)
+
+
+def test_load_step_missing_deck_fails(folder):
+    with pytest.raises(waveform.MeasureError, match="can't read"):
+        load_step.step_start(folder / "absent.sp")
+
+
 def test_load_step_recovery_waits_for_late_excursion(folder, capsys):
     t = uneven_time(15 * US)
     vout = load_step_wave(t) - dip(t, 10 * US, 0.030, 0.2 * US)
@@ -453,9 +488,11 @@ def test_psrr_frequency_outside_sweep_fails(folder, capsys):
 
 # LOOP
 
-def two_pole(f, gain, pole1, pole2):
+def two_pole(f, gain, pole1, pole2, far=5e8):
+    """Two poles that set the phase margin, and a third far above the crossing, so the phase passes
+    -180 degrees within a sweep to 1 GHz and a gain margin can be read."""
     s = 2j * np.pi * f
-    return gain / (s / (2 * np.pi * pole1) + 1) / (s / (2 * np.pi * pole2) + 1)
+    return gain / (s / (2 * np.pi * pole1) + 1) / (s / (2 * np.pi * pole2) + 1) / (s / (2 * np.pi * far) + 1)
 
 
 def two_pole_margin(gain, pole1, pole2):
@@ -498,6 +535,56 @@ def test_loop_phase_past_180_is_unwrapped(folder, capsys):
     crossing = math.sqrt(10 ** (2 / 3) - 1)
     assert values["phase_margin_deg"] == pytest.approx(180 - 3 * math.degrees(math.atan(crossing)), abs=1)
     assert values["phase_margin_deg"] < 0
+    # an unstable loop reads a negative gain margin at its one crossing of -180 degrees
+    assert values["gain_margin_db"] == pytest.approx(-20 * math.log10(10 / 8), abs=0.05)
+
+
+def three_equal_poles(f, gain, pole=1e5):
+    return gain / (1j * f / pole + 1) ** 3
+
+
+def test_loop_gain_margin_three_poles(folder, capsys):
+    # -180 degrees where each pole lags 60 degrees, at sqrt(3) times the pole, where |T| = gain / 8
+    f = sweep(start=10, stop=1e9, per_decade=40)
+    write_wrdata(folder / "loop_0.txt", f, three_equal_poles(f, 4))
+    values = run_figures(loop, [], capsys)
+    assert values["gain_margin_db"] == pytest.approx(20 * math.log10(2), abs=0.05)
+    assert values["gain_margin_hz"] == pytest.approx(math.sqrt(3) * 1e5, rel=0.01)
+    assert values["phase_margin_deg"] == pytest.approx(180 - 3 * math.degrees(math.atan(math.sqrt(4 ** (2 / 3) - 1))),
+                                                       abs=0.5)
+
+
+@pytest.mark.parametrize("gains", [(4, 2), (2, 4)])
+def test_loop_worst_gain_margin_in_either_order(folder, capsys, gains):
+    f = sweep(start=10, stop=1e9, per_decade=40)
+    write_wrdata(folder / "loop_0.txt", f, three_equal_poles(f, gains[0]))
+    write_wrdata(folder / "loop_1m.txt", f, three_equal_poles(f, gains[1], pole=3e5))
+    values = run_figures(loop, [], capsys)
+    assert values["gain_margin_db"] == pytest.approx(20 * math.log10(2), abs=0.05)
+    expected = 1e5 if gains[0] == 4 else 3e5
+    assert values["gain_margin_hz"] == pytest.approx(math.sqrt(3) * expected, rel=0.01)
+
+
+@pytest.mark.parametrize("depths", [(-4, -12), (-12, -4)])
+def test_loop_lowest_gain_margin_in_a_file(folder, capsys, depths):
+    # the phase passes -180 degrees three times: once above 0 dB, which does not count, then below 0 dB
+    # at two depths
+    f = sweep(start=10, stop=1e9, per_decade=40)
+    decade = np.log10(f)
+    decibels = np.interp(decade, [1, 3, 4, 5, 5.5, 6, 6.5, 7, 9], [60, 20, 20, 0, depths[0], depths[0], -20,
+                                                                       depths[1], depths[1] - 40])
+    phase = np.interp(decade, [1, 2, 3.5, 4.5, 5.25, 5.75, 6.25, 6.75, 7.25, 9],
+                      [0, -90, -200, -120, -150, -210, -150, -150, -210, -240])
+    write_wrdata(folder / "loop_0.txt", f, 10 ** (decibels / 20) * np.exp(1j * np.radians(phase)))
+    values = run_figures(loop, [], capsys)
+    assert values["gain_margin_db"] == pytest.approx(4, abs=0.3)
+    assert 10 ** 5.4 < values["gain_margin_hz"] < 10 ** 7.1
+
+
+def test_loop_without_phase_crossing_fails(folder, capsys):
+    f = sweep(start=10, stop=1e9, per_decade=20)
+    write_wrdata(folder / "loop_0.txt", f, two_pole(f, 1000, 1e3, 1e6, far=1e15))
+    fails(loop, [], capsys, "no gain margin")
 
 
 @pytest.mark.parametrize("phases", [(-100, -150), (-150, -100)])
@@ -505,7 +592,8 @@ def test_loop_worst_crossing_in_a_file(folder, capsys, phases):
     f = sweep(start=10, stop=1e9, per_decade=20)
     decade = np.log10(f)
     decibels = np.interp(decade, [1, 4, 5, 6, 7, 9], [40, -10, 10, 10, -20, -60])
-    phase = np.interp(decade, [1, 3, 3.8, 4.5, 5, 6, 9], [0, phases[0], phases[0], -90, -90, phases[1], phases[1]])
+    phase = np.interp(decade, [1, 3, 3.8, 4.5, 5, 6, 8, 9], [0, phases[0], phases[0], -90, -90, phases[1], phases[1],
+                                                           -200])
     write_wrdata(folder / "loop_0.txt", f, 10 ** (decibels / 20) * np.exp(1j * np.radians(phase)))
     values = run_figures(loop, [], capsys)
     assert values["phase_margin_deg"] == pytest.approx(30, abs=0.5)
