@@ -215,3 +215,100 @@ changed the plan's loop section, and the second plan was read again (R11 on).
        in 4.4 ns there.
      - shifters bench at both crossings of vin and vaon, every corner
        (lsup_switch and lsdown_switch rows).
+
+Review of the drawn core
+------------------------
+
+The drawn core, with the model and the sequencer's flow, was read as netlists
+and waveforms: its sign-off on a clean clone, the extracted capacitances, the
+loop bench at five loads and every corner, and copies of the load-step and
+regulation decks at one corner with more nodes saved or one probe added. The
+third cut of the plan was then read again (T1 on).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - D1
+     - 0.1 to 5 mA in 100 ns, ss_hot, extracted. The common-gate bias vcn fell
+       37 mV in the edge and 99 mV after it, and its current was a PMOS copy
+       referred to vin, so a falling vin starved it too.
+     - serious
+     - Every cascode and common-gate bias is held to its device's rail by a
+       capacitor, with a precharge inside the bias wait.
+     - load_step at every corner (undershoot), the line-transient bench
+       (LINE_ROWS), and the wakeup rows at every corner.
+   * - D2
+     - The same step. vout fell 54 mV in the first 50 ns while the gate moved
+       15 of its 265 mV, because both class-B paths start from rest currents far
+       below their peaks.
+     - serious
+     - Layout and bias repairs first, then only levers that keep r at 10 mA
+       and the balance at ea. The fast-path thresholds are tabulated in the
+       design notes.
+     - load_step at every corner (undershoot, undershoot_extracted), and the
+       attempts record of the undershoot.
+   * - D3
+     - Regulation at tt, 3.0 V, no load. 20 nA into ea moved vout by 14 mV,
+       and the standing source and sink differ by about 27 nA sigma, which is
+       the measured 18 mV spread.
+     - serious
+     - The standing current's rest part is matched in strong inversion with
+       few mirror pairs, the load share runs in its own device, and the divider
+       is drawn wider. An offset table by device group is compared with the
+       30-sample run.
+     - regulation with 30 samples at every corner (vout_low_mismatch,
+       vout_high_mismatch).
+   * - D4
+     - The extracted core put 302 fF on ea and 188 fF on x against 10 and 5 fF
+       estimated, with couplings to bias nets that the schematic lacks.
+     - serious
+     - The current buffer, the follower and the detector's input are placed as
+       one group, with ea, x, ds and gate wired inside it.
+     - the drawn core's parasitics bench (PARASITIC_ROWS).
+   * - D5
+     - Loop bench, 1 mA, ff_hot. 7.4 dB of gain margin, and no figure
+       reported it. The ring after the first dip of the load step is this
+       margin.
+     - serious
+     - The loop bench prints the gain margin beside the phase margin.
+     - loop bench at five loads, every corner (loop_gain_margin, 10 dB).
+   * - T1
+     - 3.0 V, ss_cold, 10 mA. A strong-inversion sink carrying the 25 uA load
+       share needs 0.84 to 1.6 V, and x sits below 0.45 V.
+     - serious
+     - Only the rest part is sized for matching. The load share runs in its
+       own wide device in moderate inversion.
+     - regulation at 3.0 V, 10 mA, every corner (vout_low).
+   * - T2
+     - A 2.5 uA rest standing current for a 50 mV threshold gives about
+       22 mV sigma at vout.
+     - serious
+     - The rest current stays near 0.6 uA and is matched to about 10 nA.
+     - regulation with 30 samples (vout_low_mismatch, vout_high_mismatch).
+   * - T3
+     - ss_hot, extracted. Each 0.6 uA of standing current moved vout by -9 mV,
+       because the source's drain sits 1.2 V from its diode's.
+     - serious
+     - The source is cascoded so that its drain sits where its diode's does.
+     - regulation at every corner and supply (vout_low, vout_high).
+   * - T4
+     - ff_cold, 10 mA. Raising r to 3.2 or 4.8 for the undershoot leaves 34 or
+       18 degrees and takes the 1 mA gain margin to 6 or 0 dB.
+     - serious
+     - r at 10 mA stays as on the schematic. Wire removed from ea is replaced
+       by drawn capacitance where the margin needs it.
+     - loop bench at every corner (loop_phase_margin, loop_gain_margin).
+   * - T5
+     - Wake-up. A 2 pF hold capacitor on 0.25 uA takes about 9 us to charge
+       against the 2 us bias wait, and the loop would close late.
+     - serious
+     - Each hold capacitor is precharged while en is high and ss_rel low, or
+       fed by a current sized for it.
+     - wakeup and wakeup_pulse at every corner (wake rows,
+       wake_pre_soft_start, pg_step_dip).
