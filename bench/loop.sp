@@ -42,13 +42,13 @@ foreach load 0 1e-4 1e-3 5e-3 1e-2
   alter iload dc = $load
   alter vprobe ac = 1
   alter iprobe ac = 0
-  ac dec 20 10 1g
+  ac dec 40 10 1g
   let va = v(gate_drive)
   let vb = v(gate_pass)
   set first = $curplot
   alter vprobe ac = 0
   alter iprobe ac = 1
-  ac dec 20 10 1g
+  ac dec 40 10 1g
   let ia = i(vprobe)
   * voltage and current return ratios, combined as in Middlebrook's double injection
   let tv = -{$first}.va/{$first}.vb

@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from measure import waveform  # noqa: E402
+from measure.load_step import step_start  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 LOADS = [("loop0", "0 mA"), ("loop1e-4", "0.1 mA"), ("loop1e-3", "1 mA"), ("loop5e-3", "5 mA"),
@@ -33,11 +34,12 @@ def folder(runs, bench, corner):
 
 
 def load_step(runs, out, commit):
+    step = step_start(pathlib.Path(__file__).resolve().parents[1] / "bench" / "load_step.sp")
     figure, axis = plt.subplots(figsize=(6.5, 3.6))
     for corner in CORNERS:
         time, (vout,) = waveform.read(folder(runs, "load_step", corner) / "load_step.txt", 1)
-        keep = (time > 2.8e-6) & (time < 5e-6)
-        axis.plot((time[keep] - 3e-6) * 1e6, vout[keep], label=corner)
+        keep = (time > step - 0.2e-6) & (time < step + 2e-6)
+        axis.plot((time[keep] - step) * 1e6, vout[keep], label=corner)
     axis.axhline(1.8 - 0.2, color="grey", linestyle=":", linewidth=1)
     axis.set_xlabel("time from the load edge (us)")
     axis.set_ylabel("vout (V)")
