@@ -109,7 +109,7 @@ xodb x b2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.16 as=1.16 pd=8.58 p
 * the local loop gains r of 2.3 (1.85), and the standing current keeps its pole above the local
 * crossover.
 xcas ea vcn x vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xcc vout x sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcc x vout sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 * standing current, half the sense reference: matched source into ea and sink at x
 xcgsrc ea tref vin vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcgsns x isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 ad=9.3 as=9.3 pd=64.6 ps=64.6

@@ -13,18 +13,23 @@ TRACK = 0.5         # met3 track, as wide as a via2 landing to leave no notches
 TRACK_PITCH = 0.8   # clears a via2 landing beside a neighbouring track
 GROUP_GAP = 3.0     # ring to ring, clears the 2.0 um spacing of two thick-oxide wells
 SPINE_PITCH = 0.8
+LANE_PITCH = 2.0    # local lanes of the fast nets, 1.5 um apart to keep them off each other
 
 
 class Block:
     """A block cell drawn as rows of ringed device groups, each row with a met3 channel above it.
 
     Every pin rises in met2 to the track of its net in the channel of its row. Nets found in
-    more than one channel are joined by met2 risers in a spine to the right of all rows.
+    more than one channel are joined by met2 risers in a spine to the right of all rows. Local nets
+    stay in their row: they rise to short met3 lanes of their own between the rings and the channel.
     """
 
-    def __init__(self, name, heights=None):
+    def __init__(self, name, heights=None, local=()):
         self.name = name
         self.planned = heights
+        self.local = list(local)
+        self.quiet = []
+        self.outward = set()    # local nets that leave as ports, their lanes run to the right edge
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
@@ -39,11 +44,41 @@ class Block:
             if self.planned:
                 count = self.planned[len(self.rows) - 1]
             else:
-                count = len({net for net, _, _ in self.row["pins"]})
-            y = self.row["top"] + 1.0 + count * TRACK_PITCH + 3.0
-        self.row = {"y": y, "x": 0.0, "pins": [], "top": y}
+                count = len({net for net, _, _ in self.row["pins"] if net not in self.local})
+            y = self.channel_base(self.row) + count * TRACK_PITCH + 3.0
+        self.row = {"y": y, "x": 0.0, "pins": [], "top": y, "boxes": []}
         self.rows.append(self.row)
         self.open_group()
+
+    def lanes(self, row):
+        """Lanes of the local nets of a row, as {net: [(x1, x2, y), ...]} from pin to pin.
+
+        Each piece clears only the groups beneath it, and pieces of different nets that overlap are
+        kept LANE_PITCH apart, in the order of local. A port's last piece runs on to the right edge.
+        """
+        placed, lanes = [], {}
+        for net in self.local:
+            xs = sorted(x for name, x, _ in row["pins"] if name == net)
+            if not xs:
+                continue
+            if any(b - a < 0.7 for a, b in zip(xs, xs[1:])):
+                raise ValueError(f"local net {net} has pins too close for two via2 cuts")
+            stops = xs + [float("inf")] if net in self.outward or len(xs) == 1 else xs
+            pieces = []
+            for x1, x2 in zip(stops, stops[1:]):
+                low, high = x1 - 1.0, x2 + 1.0
+                y = max([box.top for box in row["boxes"] if box.right > low and box.left < high] + [row["y"]]) + 1.0
+                clashes = [level for start, end, level in placed if start < high and end > low]
+                while any(abs(y - level) < LANE_PITCH for level in clashes):
+                    y += 0.5
+                placed.append((low, high, dv.snap(y)))
+                pieces.append((x1, x2, dv.snap(y)))
+            lanes[net] = pieces
+        return lanes
+
+    def channel_base(self, row):
+        levels = [y for pieces in self.lanes(row).values() for _, _, y in pieces]
+        return max([row["top"] + 1.0] + [level + LANE_PITCH for level in levels])
 
     def open_group(self):
         self.group = {"outline": None, "pins": []}
@@ -62,6 +97,7 @@ class Block:
         inner = dv.grow(self.group["outline"], margin)
         inner = db.DBox(dv.snap(inner.left), dv.snap(inner.bottom), dv.snap(inner.right), dv.snap(inner.top))
         outer = dv.ring(self.cell, kind, inner, thick=thick)
+        self.row["boxes"].append(outer)
         self.row["pins"] += self.group["pins"]
         tie = (outer.left + 0.145, outer.top - 0.145)
         dv.via(self.cell, tie[0], tie[1], "m1", "m2")
@@ -73,13 +109,16 @@ class Block:
 
     # DEVICES
 
-    def mosfet(self, kind, w, l, d, g, s, fingers=1, thick=True, gap=1.0):
+    def mosfet(self, kind, w, l, d, g, s, fingers=1, thick=True, gap=1.0, bare=(), rise=0):
         """fingers of w / fingers on one diffusion, sources on the even columns."""
         columns = [s if i % 2 == 0 else d for i in range(fingers + 1)]
-        return self.array(kind, w / fingers, l, columns, [g] * fingers, thick, gap)
+        return self.array(kind, w / fingers, l, columns, [g] * fingers, thick, gap, bare, rise)
 
-    def array(self, kind, w, l, columns, gates, thick=True, gap=1.0):
-        """Fingers of width w on one diffusion, a net for every column and every gate, gates on top."""
+    def array(self, kind, w, l, columns, gates, thick=True, gap=1.0, bare=(), rise=0):
+        """Fingers of width w on one diffusion, a net for every column and every gate, gates on top.
+
+        Columns of the nets in bare stay in li, with met1 only where they rise. Fingers on one gate
+        net are strapped, and the gate rises from finger rise (-1 for the last)."""
         x, y = self.row["x"], self.row["y"]
         if self.group["outline"] is not None:
             x += gap
@@ -87,7 +126,8 @@ class Block:
             if len(gates) > 1:
                 raise ValueError("short gates are drawn single")
             x += 0.6
-        device = dv.mos(self.cell, kind, w, l, ["t"] * len(gates), x, y, thick=thick)
+        stripped = [i for i, net in enumerate(columns) if net in bare or net in self.quiet]
+        device = dv.mos(self.cell, kind, w, l, ["t"] * len(gates), x, y, thick=thick, bare=stripped)
         # the outline that mos returns is rounded to whole um, so the extent is taken from the parts
         diff = device["diff"]
         extent = db.DBox(diff.left, diff.bottom - 0.13, diff.right, diff.top + 0.13)
@@ -98,7 +138,11 @@ class Block:
             # short gates put the columns 0.44 apart, so alternate landings are staggered
             drop = 0.5 if l < 0.5 and i % 2 else 0.0
             self.pin(net, column.center().x, column.top - 0.16 - drop)
-        for pad, net in zip(device["gates"], gates):
+        pads = device["gates"]
+        if len(gates) > 1 and len(set(gates)) == 1:
+            dv.strap(self.cell, pads)
+            pads, gates = [pads[rise]], gates[:1]
+        for pad, net in zip(pads, gates):
             xc, yc = pad.center().x, pad.center().y
             if l < 0.5:
                 # the gate sits too close to its columns for a riser, so it is taken out to the left in met1
@@ -150,18 +194,33 @@ class Block:
         self.extend(rpm)
         return rpm
 
-    def capacitor(self, w, l, top, bottom, gap=2.0):
-        """cap_mim_m3_1 with both plates brought out on tabs above it, clear of the bottom plate."""
+    def capacitor(self, w, l, top, bottom, gap=2.0, side=None):
+        """cap_mim_m3_1 with both plates brought out on tabs above it, clear of the bottom plate.
+
+        With side ("left" or "right") the top plate leaves on that side instead, level with the top of
+        the last group, so that a local lane to it need not clear the capacitor.
+        """
         x = self.row["x"] + (gap if self.group["outline"] is not None else 0) + dv.CAP_MARGIN
+        if side == "left":
+            x += 1.5
         y = self.row["y"]
         plate, base = dv.mim(self.cell, x, y, w, l)
         self.extend(base)
         # 1.34 um from capm and 1.2 um from the bottom plate to the top plate's met3 landing
         level = plate.top + 2.2
-        left = plate.left + 1.0
-        dv.rect(self.cell, "m4", left - 0.5, plate.top - 0.5, left + 0.5, level + 0.25)
-        self.extend(dv.via(self.cell, left, level, "m2", "m4"))
-        self.group["pins"].append((top, dv.snap(left), dv.snap(level)))
+        if side:
+            last = self.row["boxes"][-1].top - 1.0 if self.row["boxes"] else plate.bottom
+            low = dv.snap(min(max(last, plate.bottom + 1.0), plate.top - 1.0))
+            left = base.left - 1.2 if side == "left" else base.right + 1.2
+            edge = plate.left + 0.5 if side == "left" else plate.right - 0.5
+            dv.rect(self.cell, "m4", min(left, edge) - 0.25, low - 0.25, max(left, edge) + 0.25, low + 0.25)
+            dv.via(self.cell, left, low, "m2", "m4")
+            self.group["pins"].append((top, dv.snap(left), low))
+        else:
+            left = plate.left + 1.0
+            dv.rect(self.cell, "m4", left - 0.5, plate.top - 0.5, left + 0.5, level + 0.25)
+            self.extend(dv.via(self.cell, left, level, "m2", "m4"))
+            self.group["pins"].append((top, dv.snap(left), dv.snap(level)))
         right = plate.right - 1.0
         self.extend(dv.rect(self.cell, "m3", right - 0.5, base.top - 0.5, right + 0.5, level + 0.25))
         dv.via(self.cell, right, level, "m2", "m3")
@@ -170,6 +229,7 @@ class Block:
     def close_plain(self):
         """End a group that needs no ring, such as capacitors."""
         self.row["pins"] += self.group["pins"]
+        self.row["boxes"].append(self.group["outline"])
         self.row["top"] = max(self.row["top"], self.group["outline"].top)
         self.row["x"] = self.group["outline"].right + GROUP_GAP
         self.open_group()
@@ -186,6 +246,8 @@ class Block:
         for row in self.rows:
             extent = {}
             for net, x, _ in row["pins"]:
+                if net in self.local:
+                    continue
                 low, high = extent.get(net, (x, x))
                 extent[net] = (min(low, x), max(high, x))
             spans.append(extent)
@@ -215,14 +277,21 @@ class Block:
     def route(self, ports):
         """Channels above every row, the spine, and the port labels on met3."""
         cell = self.cell
+        self.outward = set(ports) & set(self.local)
         plans, shared, exits = self.plan(ports)
         self.heights = [len(set(tracks.values())) for tracks in plans]
-        channels = []
+        channels, lanes = [], {}
         for row, plan in zip(self.rows, plans):
-            base = row["top"] + 1.0
+            for net, pieces in self.lanes(row).items():
+                if net in lanes:
+                    raise ValueError(f"local net {net} has pins in more than one row")
+                lanes[net] = self.lane(net, row, pieces)
+            base = self.channel_base(row)
             tracks = {net: dv.snap(base + k * TRACK_PITCH) for net, k in plan.items()}
             spans, landed = {}, {}
             for net, x, y in sorted(row["pins"], key=lambda pin: pin[1]):
+                if net in self.local:
+                    continue
                 ty = tracks[net]
                 dv.wire(cell, "m2", [(x, y), (x, ty)], RISER)
                 last = landed.get(net)
@@ -255,6 +324,12 @@ class Block:
         edge = dv.snap(cell.dbbox().right + 0.5)
         self.ports = {}
         for net in ports:
+            if net in lanes:
+                low, ly = lanes[net]
+                dv.wire(cell, "m3", [(low, ly), (edge, ly)], TRACK)
+                dv.label(cell, "m3", low, ly, net)
+                self.ports[net] = (edge, ly)
+                continue
             index = next((i for i, leaving in enumerate(exits) if net in leaving and net in channels[i][0]), None)
             if index is None:
                 raise ValueError(f"port {net} has no pin")
@@ -263,6 +338,20 @@ class Block:
             dv.label(cell, "m3", spans[net][0], tracks[net], net)
             self.ports[net] = (edge, tracks[net])
         dv.finish(cell)
+
+    def lane(self, net, row, pieces):
+        """Risers of a local net up to the pieces of its lane on either side, and the pieces."""
+        for name, x, y in row["pins"]:
+            if name != net:
+                continue
+            levels = sorted({level for x1, x2, level in pieces if x in (x1, x2)})
+            dv.wire(self.cell, "m2", [(x, y), (x, levels[-1])], RISER)
+            for level in levels:
+                dv.via(self.cell, x, level, "m2", "m3")
+        for x1, x2, level in pieces:
+            if x2 != float("inf"):
+                dv.wire(self.cell, "m3", [(x1, level), (x2, level)], TRACK)
+        return pieces[-1][0], pieces[-1][2]
 
     def save(self):
         os.makedirs(GDS, exist_ok=True)
@@ -371,67 +460,114 @@ def bias(heights=None):
 def buffer(heights=None):
     block = Block("blevreg_buffer", heights)
 
-    # follower bias, dip detector mirror and power-down, PMOS on vin
+    # follower bias, boost copy, detector bias and power-down, PMOS on vin
     block.mosfet("p", 2, 1, "ib_buf", "ib_buf", "vin")
-    block.mosfet("p", 10, 1, "gate", "ib_buf", "vin")
     block.mosfet("p", 5, 1, "ib_fol", "ib_fol", "vin")
-    block.mosfet("p", 35, 1, "gate", "fol_gate", "vin", fingers=7)
     block.mosfet("p", 0.67, 3.5, "vb", "ib_buf", "vin")
-    block.mosfet("p", 4, 1, "dd", "dd", "vin")
-    block.mosfet("p", 4, 1, "dn", "dd", "vin")
     block.mosfet("p", 1, 0.5, "ib_buf", "en_h", "vin")
     block.mosfet("p", 1, 0.5, "ib_fol", "en_h", "vin")
-    block.mosfet("p", 4, 0.5, "gate", "en_h", "vin")
-    block.mosfet("p", 1, 0.5, "dd", "en_h", "vin")
-    block.mosfet("p", 1, 0.5, "ds", "en_h", "vin")
     block.close_group("n", "vin")
 
-    # source follower in its own well on its source, drains on the inner columns
-    block.mosfet("p", 400, 0.5, "vss", "ea", "gate", fingers=20)
-    block.close_group("n", "gate")
-
-    # dip detector, replica, pass-gate mirror and power-down, NMOS
-    block.start_row()
+    # detector replica and power-down, NMOS
     block.mosfet("n", 8, 1, "vb", "vb", "vm")
     block.mosfet("n", 4, 1, "vm", "vm", "vss")
-    block.mosfet("n", 8, 1, "dd", "vb", "ds")
-    block.mosfet("n", 4, 1, "dsk", "dsk", "vss")
-    block.mosfet("n", 2, 0.5, "ds", "en_h", "dsk")
-    block.mosfet("n", 1, 1, "dn", "dn", "vss")
-    for _ in range(10):
-        block.mosfet("n", 1, 1, "dc", "dn", "vss")
-    block.mosfet("n", 10, 0.5, "gate", "vb", "dc", fingers=2)
     block.mosfet("n", 1, 0.5, "vb", "en_hb", "vss")
     block.mosfet("n", 1, 0.5, "vm", "en_hb", "vss")
-    block.mosfet("n", 1, 0.5, "dsk", "en_hb", "vss")
-    block.mosfet("n", 1, 0.5, "dn", "en_hb", "vss")
     block.close_group("p", "vss")
 
     # boost lag resistor
     block.string(0.35, [20] * 10, "ib_fol", "fol_gate")
     block.close_group("p", "vss", thick=False, margin=0.9)
 
-    # capacitors, lag, vb hold and Cd
+    # capacitors, lag and vb hold
     block.start_row()
     block.capacitor(22, 22, "fol_gate", "vin")
     block.capacitor(10, 10, "vb", "vss")
-    block.capacitor(45, 45, "ds", "vout")
     block.close_plain()
 
-    block.route(["vin", "vss", "ea", "gate", "vout", "ib_buf", "ib_fol", "en_h", "en_hb"])
+    block.route(["vin", "vss", "ib_buf", "ib_fol", "fol_gate", "vb", "en_h", "en_hb"])
     return block
 
 
-# 4. OTA
+# 4. FAST GROUP
+# ea, x, ds and the pass gate never leave this row, so they take no channel track. Its devices come
+# from the OTA and the buffer, and LVS compares the flattened core, so it is drawn as the OTA's top row.
+FAST_NETS = ["x", "ea", "gate", "ds"]   # lanes from the rings up
+
+
+def fast(block):
+    n, p = "n", "p"
+    # Light nodes keep their columns in li: a met1 stripe beside a gate adds about 0.01 fF/um.
+    block.quiet = ["x", "ea", "ds"]
+
+    # Cd, top plate on ds
+    block.capacitor(45, 45, "ds", "vout", side="right")
+    block.close_plain()
+
+    # detector, pass-gate mirror and cascode, NMOS
+    block.mosfet(n, 8, 1, "dd", "vb", "ds")
+    block.mosfet(n, 2, 0.5, "ds", "en_h", "dsk")
+    block.mosfet(n, 1, 0.5, "dsk", "en_hb", "vss")
+    block.mosfet(n, 4, 1, "dsk", "dsk", "vss")
+    block.mosfet(n, 1, 0.5, "dn", "en_hb", "vss")
+    block.mosfet(n, 1, 1, "dn", "dn", "vss")
+    for _ in range(10):
+        block.mosfet(n, 1, 1, "dc", "dn", "vss")
+    block.mosfet(n, 10, 0.5, "gate", "vb", "dc", fingers=2)
+    block.close_group("p", "vss")
+
+    # detector mirror and gate pull-ups, PMOS on vin
+    block.mosfet(p, 1, 0.5, "ds", "en_h", "vin")
+    block.mosfet(p, 1, 0.5, "dd", "en_h", "vin")
+    block.mosfet(p, 4, 1, "dd", "dd", "vin")
+    block.mosfet(p, 4, 1, "dn", "dd", "vin")
+    block.mosfet(p, 4, 0.5, "gate", "en_h", "vin")
+    block.mosfet(p, 10, 1, "gate", "ib_buf", "vin")
+    block.mosfet(p, 35, 1, "gate", "fol_gate", "vin", fingers=7)
+    block.close_group("n", "vin")
+
+    # source follower in its own well on its source, drains left in li, ea taken out on the right
+    block.mosfet(p, 400, 0.5, "vss", "ea", "gate", fingers=20, bare=["vss"], rise=-1)
+    block.close_group("n", "gate")
+
+    # ea shunt, top plate on ea
+    block.capacitor(14, 14, "ea", "vin")
+    block.close_plain()
+
+    # clamp, in its own well on ea
+    block.mosfet(p, 1, 4, "nclp", "vcl", "ea")
+    block.close_group("n", "ea")
+
+    # ea hold, pull-ups and standing source, PMOS on vin
+    block.mosfet(p, 1, 0.5, "ea", "ss_h", "vin")
+    block.mosfet(p, 5, 2, "ea", "pa1", "vin")
+    block.mosfet(p, 5, 2, "ea", "pb1", "vin")
+    block.mosfet(p, 16, 4, "ea", "tref", "vin", fingers=4)
+    block.close_group("n", "vin")
+
+    # common-gate device, pull-downs and standing sink, NMOS
+    block.mosfet(n, 60, 0.5, "ea", "vcn", "x", fingers=4)
+    block.mosfet(n, 2, 2, "x", "a2", "vss")
+    block.mosfet(n, 2, 2, "x", "b2", "vss")
+    block.mosfet(n, 32, 2, "x", "isense", "vss", fingers=4)
+    block.close_group("p", "vss")
+
+    # Cc, top plate on x so that the bottom plate's substrate capacitance sits on vout
+    block.capacitor(28, 28, "x", "vout", side="left")
+    block.close_plain()
+    block.quiet = []
+
+
+# 5. OTA
 def ota(heights=None):
-    block = Block("blevreg_ota", heights)
+    block = Block("blevreg_ota", heights, local=FAST_NETS)
     n, p = "n", "p"
 
     # pair loads and their copies, interleaved a and b with dummies at the ends
     block.mosfet(n, 2, 2, "vss", "vss", "vss")
     for d, g in (("a1", "a1"), ("b1", "b1"), ("a2", "a2"), ("b2", "b2"), ("pa1", "a1"), ("pb1", "b1"),
                  ("pa2", "a2"), ("pb2", "b2"), ("nsa1", "a1"), ("nsb1", "b1"), ("nsa2", "a2"), ("nsb2", "b2"),
-                 ("ib_fol", "a1"), ("x", "b2"), ("x", "a2"), ("ib_fol", "a2")):
+                 ("ib_fol", "a1"), ("ib_fol", "a2")):
         block.mosfet(n, 2, 2, d, g, "vss")
     block.mosfet(n, 2, 2, "vss", "vss", "vss")
     block.close_group("p", "vss")
@@ -452,8 +588,6 @@ def ota(heights=None):
     block.mosfet(n, 64, 2, "xr", "isense", "vss", fingers=4)
     block.mosfet(n, 54, 0.5, "tref", "vcn", "ynsm", fingers=3)
     block.mosfet(n, 32, 2, "ynsm", "isense", "vss", fingers=2)
-    block.mosfet(n, 60, 0.5, "ea", "vcn", "x", fingers=4)
-    block.mosfet(n, 32, 2, "x", "isense", "vss", fingers=2)
     block.mosfet(n, 64, 2, "ib_fol", "isense", "vss", fingers=4)
     block.mosfet(n, 50, 1, "vout", "pdn", "vss", fingers=5)
     block.mosfet(n, 1, 1, "pdn", "pdn", "vss")
@@ -495,17 +629,13 @@ def ota(heights=None):
     block.mosfet(p, 16, 4, "tref", "tref", "vin", fingers=4)
     block.mosfet(p, 1.2, 4, "sa", "tref", "vin")
     block.mosfet(p, 1.2, 4, "sb", "tref", "vin")
-    block.mosfet(p, 16, 4, "ea", "tref", "vin", fingers=4)
     block.mosfet(p, 1, 4, "vbn", "ib_ota", "vin")
     block.mosfet(p, 1, 4, "vcn", "ib_ota", "vin")
     block.mosfet(p, 1, 1, "ncp", "ncp", "vin")
-    block.mosfet(p, 5, 2, "ea", "pa1", "vin")
-    block.mosfet(p, 5, 2, "ea", "pb1", "vin")
     block.mosfet(p, 5, 2, "pdn", "qb1", "vin")
     block.mosfet(p, 200, 0.5, "nrp", "nrp", "vin", fingers=10)
     block.mosfet(p, 1, 0.5, "ib_ota", "en_h", "vin")
     block.mosfet(p, 1, 0.5, "tref", "en_h", "vin")
-    block.mosfet(p, 1, 0.5, "ea", "ss_h", "vin")
     for d in ("vcl", "vcp", "qa1", "qa2", "qb1", "qb2"):
         block.mosfet(p, 0.42, 0.5, d, "en_h", "vin")
     block.close_group("n", "vin")
@@ -518,33 +648,32 @@ def ota(heights=None):
         block.array(p, 2.5, 1, columns, gates)
         block.close_group("n", tail)
 
-    # replica of the pass device and follower, and the clamp, each in its own well
+    # replica of the pass device and follower, each in its own well
     block.mosfet(p, 12, 0.5, "nrf", "nrf", "nrp", fingers=2)
     block.close_group("n", "nrp")
     block.mosfet(p, 4, 4, "vcl", "vcl", "nrf")
     block.close_group("n", "nrf")
-    block.mosfet(p, 1, 4, "nclp", "vcl", "ea")
-    block.close_group("n", "ea")
 
-    # resistors and capacitors, Cc, C_ss and the ea capacitor
+    # resistors and C_ss
     block.start_row()
     block.string(0.35, [30] * 10, "ncp", "vcp")
     block.string(0.35, [30] * 11, "rs", "ref_ss")
     block.close_group("p", "vss", thick=False, margin=0.9)
-    block.capacitor(28, 28, "vout", "x")
     block.capacitor(50, 50, "ref_ss", "vss")
-    block.capacitor(14, 14, "ea", "vin")
     block.close_plain()
 
-    block.route(["vin", "vss", "vref", "ref_ss", "fb", "ea", "vout", "ib_ota", "isense", "ib_fol",
-                 "en_h", "en_hb", "ss_h", "ss_hb"])
+    block.start_row()
+    fast(block)
+
+    block.route(["vin", "vss", "vref", "ref_ss", "fb", "gate", "vout", "ib_ota", "isense", "ib_fol", "ib_buf",
+                 "fol_gate", "vb", "en_h", "en_hb", "ss_h", "ss_hb"])
     return block
 
 
-# 5. CORE
+# 6. CORE
 CORE_PORTS = ["vin", "vss", "vref", "vout", "gate", "isense", "pgtap", "ib_cmp", "bok_h", "en_h", "en_hb", "ss_h",
               "ss_hb", "trim0", "trim1", "trim2"]
-INTERNAL = ["ib_ota", "ib_buf", "ib_fol", "ea", "fb"]
+INTERNAL = ["ib_ota", "ib_buf", "ib_fol", "fol_gate", "vb", "fb"]
 
 
 def core(columns):
