@@ -105,9 +105,9 @@ xoub ea pb1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=2.9 as=2.9 pd=20.58 
 xoda x a2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xodb x b2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * CURRENT BUFFER
-* Cc of 1.6 pF enters at the common-gate source. With about 0.7 pF on ea (0.85 pF once extracted)
-* the local loop gains r of 2.3 (1.85), and the standing current keeps its pole above the local
-* crossover.
+* Cc of 1.6 pF enters at the common-gate source. With about 0.65 pF on ea the local loop gains r
+* of about 2.4, and the standing current keeps its pole above the local crossover. The top plate
+* is on x, so the bottom plate's substrate capacitance sits on vout.
 xcas ea vcn x vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 xcc x vout sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 * standing current, half the sense reference: matched source into ea and sink at x
@@ -178,6 +178,8 @@ xcss ref_ss vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xclamp ref_ss ss_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * EA SHUNT
-* to vin, 0.4 pF, so ea follows vin for supply rejection
-xc1 ea vin sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* to vin, 0.35 pF, so ea follows vin for supply rejection. Extraction adds about 60 fF on ea, and
+* 13 um brings the extracted loop near the schematic's: 14 um cost 5 degrees of the 10 mA crossing
+* speed, 12 um left 43 degrees at 1 mA at ss_hot.
+xc1 ea vin sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 .ends blevreg_ota

@@ -531,7 +531,7 @@ def fast(block):
     block.close_group("n", "gate")
 
     # ea shunt, top plate on ea
-    block.capacitor(14, 14, "ea", "vin")
+    block.capacitor(13, 13, "ea", "vin")
     block.close_plain()
 
     # clamp, in its own well on ea
