@@ -285,6 +285,128 @@ Extracted core
   buffer benches stopped on unknown subcircuits. They include their leaves'
   schematics themselves.
 
+Fast-node floor plan
+--------------------
+
+The nodes that set the loop's speed (ea, the common-gate source x, the
+detector node ds and the pass gate) are drawn as one row, the top row of the
+OTA cell. It holds every device with a terminal on those nets: from the OTA
+the common-gate device, Cc, the standing source and sink, the ea capacitor,
+the output pull-ups and pull-downs, the clamp and the ea hold switch, and from
+the buffer the follower, the gate pull-ups, the detector's cascode, its mirror,
+Cd, the common-gate device, the sink and its switches. The row is drawn in the
+OTA cell because LVS compares the flattened core, and a fast-row device that
+the schematic places in blevreg_buffer matches there as well.
+
+- ea, x, ds and gate never enter a channel. Each rises in met2 to its own
+  met3 lane, drawn in pieces from pin to pin. A piece clears only the groups
+  beneath it, and pieces of different nets that overlap are kept 2 um apart.
+  Bias and supply nets of the row take the channel above the lanes as before.
+- Cc's top plate is on x, Cd's on ds and the ea capacitor's on ea, so the
+  bottom plates, which couple to the substrate, sit on vout and vin. The top
+  plates of Cc and Cd leave from a side tab level with the group beside them,
+  so the x and ds lanes need not clear the capacitors.
+- The source and drain columns of ea, x and ds, and the follower's drains,
+  stay in li with met1 only where they rise. Fingers on one gate net are
+  strapped in li and rise once. The follower's gate rises on its right, next
+  to the ea devices.
+- The row runs detector, gate pull-ups, follower, ea capacitor, clamp, ea
+  pull-ups, common-gate group and Cc, so the ea and x lanes are a few tens of
+  micrometres long.
+
+The table gives the extracted capacitance of each node, from the parasitics
+bench (``signoff sim signoff/blevreg_core.toml parasitics``) on commit
+fab2ce3, against the same extraction of the column floor plan on commit
+8ac0a3e. The parasitics rows hold ea to 60 fF without vin, x to 40 fF without
+vout, and either to 5 fF to any one net other than vin, vss, vout and gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Before (fF)
+     - Largest couplings before (fF)
+     - Now (fF)
+     - Largest couplings now (fF)
+   * - ea
+     - 302
+     - vss 88, gate 32, vin 29, ib_fol 28
+     - 79
+     - vss 25, gate 22, vin 21, x 3.4
+   * - x
+     - 188
+     - vout 78, vss 49, vcn 16, vbn 12
+     - 93
+     - vout 70, vss 14, ea 3.4, isense 2.1
+   * - ds
+     - 248
+     - vout 177, vss 26, en_h 13
+     - 196
+     - vout 176, vss 13, en_h 2.6
+   * - gate
+     - 202
+     - vss 97, ea 32, ib_buf 19
+     - 139
+     - vss 91, ea 22, vin 11
+
+The follower is now most of what is left on ea: alone in a test cell it puts
+about 23 fF from ea to gate and 10 fF to vss, as fringe between its 20 gate
+fingers and their contacted columns, whatever the finger count or the column
+spacing. Its clamp's own well adds about 9 fF. ds keeps the fringe of Cd's
+top plate to its bottom plate on vout.
+
+With about 60 fF added on ea instead of 270, the ea capacitor was trimmed so
+that the extracted loop comes near the schematic's. The loop bench at ff_cold
+on the extracted core read, for xc1 of 11 to 17 um (one-off runs from a clone
+of commit 8c652fc with only xc1 changed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - xc1 (um)
+     - 10 mA margin (deg)
+     - 10 mA crossing (MHz)
+     - Worst margin (deg, load)
+   * - 11
+     - 58.7
+     - 32.8
+     - 46.6 (1 mA)
+   * - 12
+     - 59.4
+     - 30.3
+     - 51.4 (1 mA)
+   * - 13
+     - 60.1
+     - 28.1
+     - 55.9 (1 mA)
+   * - 14
+     - 60.6
+     - 26.2
+     - 60.1 (1 mA)
+   * - 17
+     - 62.0
+     - 21.4
+     - 62.0 (10 mA)
+
+The schematic with xc1 of 14 um read 56.9 degrees at 35.7 MHz at 10 mA and
+47.5 degrees at 1 mA. At 12 um the extracted core read 46.2 degrees at tt and
+43.2 at ss_hot, both at 1 mA, so xc1 is 13 um. From the same clone it read
+51.3 degrees (tt), 48.6 (ss_hot) and 50.6 (ss_cold, no load) at their worst
+loads. On commit fab2ce3 the loop bench reads 55.9 degrees at 1 mA and 60.1
+at 28.1 MHz at 10 mA (ff_cold), and the load step 195.5 mV at ss_hot and
+167.1 mV at ff_hot, against 43.4 degrees and 231 and 203.9 mV on the column
+floor plan (CI run on caa5fb4). The schematic alone, which now carries no
+wire load, reads 41.0 degrees at 1 mA at ff_cold with 13 um, so the drawn
+core and not the schematic is the one that holds the margin.
+
+- **The pass gate's port lane shorted vout.** The gate lane was first run to
+  the cell's edge at the height of its own pieces, across Cd's bottom plate.
+  A port's last piece now clears every group to its right.
+- **Lanes above the tallest capacitor gave long risers.** With every lane over
+  the whole row, Cd's 45 um set the lane height, and the common-gate device's
+  ea and x risers ran 30 um side by side (ea to x 7.9 fF). Lanes are drawn in
+  pieces over the groups they cross, and Cc and Cd leave from side tabs.
+
 Bias
 ----
 

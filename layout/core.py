@@ -287,6 +287,9 @@ class Block:
                     raise ValueError(f"local net {net} has pins in more than one row")
                 lanes[net] = self.lane(net, row, pieces)
             base = self.channel_base(row)
+            following = self.rows.index(row) + 1
+            if following < len(self.rows) and base + len(set(plan.values())) * TRACK_PITCH > self.rows[following]["y"]:
+                raise ValueError(f"a port's lane lifts the channel of row {following - 1} into the next row")
             tracks = {net: dv.snap(base + k * TRACK_PITCH) for net, k in plan.items()}
             spans, landed = {}, {}
             for net, x, y in sorted(row["pins"], key=lambda pin: pin[1]):
@@ -497,7 +500,7 @@ FAST_NETS = ["x", "ea", "gate", "ds"]   # lanes from the rings up
 
 def fast(block):
     n, p = "n", "p"
-    # Light nodes keep their columns in li: a met1 stripe beside a gate adds about 0.01 fF/um.
+    # light nodes keep their columns in li
     block.quiet = ["x", "ea", "ds"]
 
     # Cd, top plate on ds

@@ -176,32 +176,31 @@ def gate_contact(cell, x1, x2, y):
     return rect(cell, "m1", mcons[0] - 0.145, y + 0.085 - 0.145, mcons[-1] + 0.145, y + 0.085 + 0.145)
 
 
-def mos(cell, kind, w, l, gates, x=0.0, y=0.0, well=True, thick=True, bare=(), sd=SD):
+def mos(cell, kind, w, l, gates, x=0.0, y=0.0, well=True, thick=True, bare=()):
     """Fingers of a g5v0d10v5, or of an 01v8 if not thick, on one diffusion from (x, y) up and right.
 
     kind is "n" or "p"; gates gives each finger's poly contact side, "t" or "b"; bare lists the
-    columns left in li. Returns the met1
-    stripes of the sources and drains from the left, the met1 gate pads, the diffusion and the
-    outline of all that is drawn. A PMOS gets its own nwell but no tap: place it in an "n" ring.
+    columns left in li. Returns the met1 stripes of the sources and drains from the left, the met1
+    gate pads, the diffusion and the outline of all that is drawn. A PMOS gets its own nwell but no tap: place it in an "n" ring.
     """
     w, l, x, y = snap(w), snap(l), snap(x), snap(y)
     count = len(gates)
     if l < CONTACT + 0.1 and any(a == b for a, b in zip(gates, gates[1:])):
         raise ValueError("short gates need their contacts on alternate sides, to keep the poly heads apart")
-    pitch = l + sd
-    length = count * l + (count + 1) * sd
+    pitch = l + SD
+    length = count * l + (count + 1) * SD
     diff = rect(cell, "diff", x, y, x + length, y + w)
     rect_box(cell, "nsdm" if kind == "n" else "psdm", grow(diff, IMPLANT))
 
     columns = []
     for i in range(count + 1):
-        xc = x + i * pitch + sd / 2
+        xc = x + i * pitch + SD / 2
         columns.append(contact_column(cell, xc, y, y + w, bare=i in bare))
 
     pads = []
     top, bottom = y + w + GATE_CONTACT_GAP, y - GATE_CONTACT_GAP - CONTACT
     for i, side in enumerate(gates):
-        x1 = x + sd + i * pitch
+        x1 = x + SD + i * pitch
         if side == "t":
             rect(cell, "poly", x1, y - 0.13, x1 + l, top + CONTACT + 0.08)
             pads.append(gate_contact(cell, x1, x1 + l, top))
@@ -211,8 +210,8 @@ def mos(cell, kind, w, l, gates, x=0.0, y=0.0, well=True, thick=True, bare=(), s
     for side, y_row in (("t", top), ("b", bottom)):
         used = [i for i, s in enumerate(gates) if s == side]
         if used:
-            rect(cell, "npc", x + sd + used[0] * pitch - 0.1, y_row - 0.1,
-                 x + sd + used[-1] * pitch + l + 0.1, y_row + CONTACT + 0.1)
+            rect(cell, "npc", x + SD + used[0] * pitch - 0.1, y_row - 0.1,
+                 x + SD + used[-1] * pitch + l + 0.1, y_row + CONTACT + 0.1)
 
     outline = db.DBox(diff)
     for box in columns + pads:
