@@ -9,8 +9,6 @@ from measure import waveform
 from measure.waveform import MeasureError
 
 FF = 1e-15
-
-
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)F?", re.IGNORECASE)
 
