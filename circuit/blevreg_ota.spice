@@ -97,6 +97,9 @@ xbn1 nbm nbm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 xcpd ncp ncp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrcp ncp vcp vss sky130_fd_pr__res_high_po_0p35 l=300
 xcps vcp nbm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* hold capacitors, vbn to vss and vcp to vin
+xcvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcvcp vcp vin sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * OUTPUT BRANCH
 * pull-up from the ref_ss side, pull-down from the fb side, twice each pair
@@ -116,6 +119,9 @@ xcgsns x isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 ad=9.3 as=9.3 pd=6
 xcb vcn ib_ota vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode gate bias, long diode
 xcn vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* Hold capacitor to vss. The sources of xcas, xcr and xnsmc fall by 0.1 to 0.3 V in a load
+* step and pull vcn through their gate capacitance.
+xcvcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * EA CLAMP
 * Stops ea where the pass device is off, so the OTA never has to slew back from the rail after a
@@ -152,6 +158,30 @@ xpdoff pdn en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 
 * replica stack settles. At ss_h the clamp then pulls ea straight down to the edge of conduction.
 xeaoff ea ss_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclsw nclp ss_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* BIAS PRECHARGE
+* While en_h is high and ss_h low, each hold capacitor gets copies of its own bias branch in
+* parallel, so it charges within the bias wait and sits at its final voltage at ss_h. The
+* copies take m of the branch's own geometry, because the kit's threshold depends on drawn
+* width: wider single devices left vcn 0.11 V and vbn 0.13 V low at ss_rel (wakeup, tt).
+* At ss_h the copies are cut off and draw nothing.
+* vcn, 20 copies
+xcbf vcnp ib_ota vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcbfsw vcn ss_h vcnp vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcnfsw vcn ss_hb vcnf vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcnf vcnf vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 m=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* vbn, 10 copies, with its own lower diode nbmf
+xbpf vbnp ib_ota vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbpfsw vbn ss_h vbnp vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbnfsw vbn ss_hb vbnf vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbn2f vbnf vbn nbmf vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbn1f nbmf nbmf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vcp, 10 copies, sink on nbmf; the tenth of the resistor adds about 9 mV of head drop
+xcpdf ncpf ncpf vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrcpf ncpf vcpf vss sky130_fd_pr__res_high_po_0p35 l=24
+xcpfsw vcp ss_h vcpf vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcpsf vcp nbmf ncps vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcpssw ncps ss_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * POWER-DOWN
 xdis vout en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
