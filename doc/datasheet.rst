@@ -91,6 +91,8 @@ Operating conditions
      - Range
    * - Supply vin
      - 3.0 to 5.5 V
+   * - Supply edge
+     - 1 V/us or slower, anywhere in the vin range
    * - Always-on supply vaon
      - 1.6 to 1.95 V
    * - Temperature

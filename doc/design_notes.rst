@@ -304,6 +304,120 @@ Bias
   Every figure was rerun through signoff and the resistor retrimmed from 72 to
   67 um.
 
+Bias references
+---------------
+
+Every gate bias of a common-gate or cascode device is a diode voltage taken on
+the rail that the device's source sits on, and is held to that rail by a
+cap_mim_m3_1. vcn, vbn and the detector's vb are NMOS diode stacks on vss with
+their capacitors to vss. vcp is a PMOS diode and resistor below vin, so its
+capacitor goes to vin and it moves with vin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Gates
+     - Capacitor
+     - Bias current
+     - Precharge
+   * - vcn
+     - xcas, xcr, xnsmc
+     - xcvcn, 40 x 40 um, about 3.3 pF
+     - 0.25 uA (xcb)
+     - 20 copies of xcb and xcn
+   * - vbn
+     - xsca1 to xscb2
+     - xcvbn, 16 x 16 um, about 0.55 pF
+     - 0.25 uA (xbp)
+     - 10 copies of xbp, xbn2 and xbn1
+   * - vcp
+     - xkca1 to xqcb2
+     - xcvcp, 18 x 18 um, about 0.7 pF, to vin
+     - 0.5 uA (xcps)
+     - 3 copies of xcpd, xrcp and xcps
+   * - vb
+     - xcg, xnc
+     - xcvb, 18 x 18 um, about 0.7 pF
+     - 0.8 uA (five copies of xdr)
+     - none, the current is sized for it
+
+The precharge copies are switched in while en_h is high and ss_h is low, in
+parallel with the branch they copy and at its current density, so each
+capacitor charges fast and sits at its final voltage when ss_h rises. At ss_h
+their switches open and they draw nothing. They take m of the branch's own
+geometry, because the kit's threshold depends on drawn width. The buffer has
+no ss_h, so vb gets five copies of its old 0.16 uA branch for good, each of
+the detector column's own geometry, and the detector still rests at 0.16 uA.
+This adds 0.47 uA of quiescent current (quiescent bench, tt, schematic: 46.64
+against 46.17 uA).
+
+In power-down the existing switches still hold vcn, vbn and vb at vss and vcp
+at vin, and the precharge copies carry no current because ib_ota sits at vin.
+The powerdown bench on the schematic reads 0.0003 to 0.022 uA over the five
+corners.
+
+Figures below are from the schematic at commit 1d4395f unless named, with the
+nodes saved from hand copies of the sign-off decks.
+
+- **Load step** (load_step bench, ss_hot, 0.1 to 5 mA). The largest movement
+  of each node from its value before the step:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Node
+       - Before (8ac0a3e), mV
+       - With hold capacitors, mV
+     * - vcn
+       - -122.3
+       - -8.3
+     * - vbn
+       - -29.9
+       - -3.3
+     * - vin - vcp
+       - -79.4
+       - -6.9
+     * - vb
+       - -17.2
+       - -4.8
+
+  The undershoot on the schematic fell from 188.98 to 167.29 mV.
+- **Charge time** (wakeup bench, no load). Each node is within 10 mV of its
+  final value 0.24 to 0.46 us after bok (vcn, vbn) and 1.16 to 1.25 us after
+  bok (vb) at tt and ss_hot, inside the 2 us wait. vcp is within 10 mV 0.84 us
+  after bok at tt, but at ss_hot it still stands 24 mV low at ss_rel and
+  settles through its own branch after it.
+- **Soft start unchanged** (wakeup bench, tt and ss_hot, both loads). Settling,
+  power-good and peak move by at most 0.01 us and 0.1 mV against 8ac0a3e (tt
+  11.19 and 10.68 us, ss_hot 13.78 and 13.04 us to settle; pg at 11.63, 11.13,
+  13.63 and 13.13 us). The dip of the step 1 us after power-good fell from
+  155.8 to 125.5 mV at tt and from 178.2 to 154.4 mV at ss_hot.
+- **Line step** (line_step bench, 5 mA, 1 V/us). vout stays within 1.7865 to
+  1.8073 V at tt, 1.7784 to 1.8049 V at ss_hot and 1.7874 to 1.8123 V at
+  ff_hot. The bias nodes are not yet held to 10 mV there: at ss_hot vcn moves
+  by up to 43 mV, vbn 45 mV, vin - vcp 114 mV and vb 64 mV, and at ff_hot 97,
+  89, 197 and 83 mV on the falling edge. The cause is upstream of the
+  capacitors. The bias block's own current rises 11.5% on the rising edge and
+  falls 14% on the falling edge (the voltage on its degeneration resistor at
+  ss_hot), and the ib_ota diode's VSG moves 32 and 38 mV as well, so every
+  branch that feeds a hold capacitor changes its current for as long as the
+  edge lasts. Part of it is a DC change with vin (vb 45 mV, vcp 41 mV between
+  3.0 and 5.5 V). Probe capacitors of about 0.85 pF from the bias block's
+  pgate and pcasc to vin, in a hand copy of the deck at ss_hot, cut the vcn
+  excursion only from 43 to 37 mV.
+
+Design failures met on the way:
+
+- **Wide precharge copies set the wrong voltage.** Single devices 10 and 20
+  times wider than the diodes they copied left vcn 0.11 V and vbn 0.13 V low at
+  ss_rel (wakeup, tt), and one wide copy of the vb branch moved vb by 0.1 V and
+  raised the load-step dip from 167 to 177 mV (ss_hot). Every copy now has the
+  geometry of the device it copies.
+- **A tenth of the vcp resistor** left vcp 29 mV low at ss_rel (tt) and 36 mV
+  at ss_hot, because the heads do not scale with the length. Three full
+  copies of the branch replaced it.
+
 Comparator and level shifters
 -----------------------------
 
