@@ -19,27 +19,21 @@ xsf gate fol_gate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=35 l=1 nf=7 ad=5.8 as=5
 xfol vss ea gate gate sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=58 as=63.8 pd=412 ps=453.2
 
 * DIP DETECTOR BIAS
-* Five copies of the 0.16 uA branch in parallel, each of the detector column's own geometry, so
-* the detector still rests at 0.16 uA. The 0.8 uA charges the hold capacitor within the bias
+* Three copies of the 0.16 uA branch in parallel, each of the detector column's own geometry, so
+* the detector still rests at 0.16 uA. The 0.48 uA charges the hold capacitor within the bias
 * wait, because the buffer has no ss_h to precharge it. One wide copy moved vb by 0.1 V, since
 * the kit's threshold depends on drawn width.
 xdra vb ib_buf vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.67 l=3.5 ad=0.19 as=0.19 pd=1.92 ps=1.92
 xdrb vb ib_buf vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.67 l=3.5 ad=0.19 as=0.19 pd=1.92 ps=1.92
 xdrc vb ib_buf vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.67 l=3.5 ad=0.19 as=0.19 pd=1.92 ps=1.92
-xdrd vb ib_buf vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.67 l=3.5 ad=0.19 as=0.19 pd=1.92 ps=1.92
-xdre vb ib_buf vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.67 l=3.5 ad=0.19 as=0.19 pd=1.92 ps=1.92
 xraa vb vb vm vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrab vb vb vm vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrac vb vb vm vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrad vb vb vm vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrae vb vb vm vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrba vm vm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrbb vm vm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrbc vm vm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrbd vm vm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrbe vm vm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * holds the common-gate and cascode gates still while their sources jump
-xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * DIP DETECTOR
 * common-gate device and its rest sink, copies of the replica
