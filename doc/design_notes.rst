@@ -338,8 +338,8 @@ capacitor goes to vin and it moves with vin.
      - 3 copies of xcpd, xrcp and xcps
    * - vb
      - xcg, xnc
-     - xcvb, 18 x 18 um, about 0.7 pF
-     - 0.8 uA (five copies of xdr)
+     - xcvb, 14 x 14 um, about 0.43 pF
+     - 0.48 uA (three copies of xdr)
      - none, the current is sized for it
 
 The precharge copies are switched in while en_h is high and ss_h is low, in
@@ -347,17 +347,19 @@ parallel with the branch they copy and at its current density, so each
 capacitor charges fast and sits at its final voltage when ss_h rises. At ss_h
 their switches open and they draw nothing. They take m of the branch's own
 geometry, because the kit's threshold depends on drawn width. The buffer has
-no ss_h, so vb gets five copies of its old 0.16 uA branch for good, each of
+no ss_h, so vb gets three copies of its old 0.16 uA branch for good, each of
 the detector column's own geometry, and the detector still rests at 0.16 uA.
-This adds 0.47 uA of quiescent current (quiescent bench, tt, schematic: 46.64
-against 46.17 uA).
+This adds 0.23 uA of quiescent current (quiescent bench, tt, schematic: 46.40
+against 46.17 uA) and the same to the detector's rest figure, which the
+buffer bench counts with the replica (1.948 against 1.718 uA at tt, against
+the 2 uA row). Five copies read 2.18 uA there.
 
 In power-down the existing switches still hold vcn, vbn and vb at vss and vcp
 at vin, and the precharge copies carry no current because ib_ota sits at vin.
 The powerdown bench on the schematic reads 0.0003 to 0.022 uA over the five
 corners.
 
-Figures below are from the schematic at commit 1d4395f unless named, with the
+Figures below are from the schematic at commit 214e2a6 unless named, with the
 nodes saved from hand copies of the sign-off decks.
 
 - **Load step** (load_step bench, ss_hot, 0.1 to 5 mA). The largest movement
@@ -380,11 +382,11 @@ nodes saved from hand copies of the sign-off decks.
        - -6.9
      * - vb
        - -17.2
-       - -4.8
+       - -7.9
 
-  The undershoot on the schematic fell from 188.98 to 167.29 mV.
+  The undershoot on the schematic fell from 188.98 to 168.04 mV.
 - **Charge time** (wakeup bench, no load). Each node is within 10 mV of its
-  final value 0.24 to 0.46 us after bok (vcn, vbn) and 1.16 to 1.25 us after
+  final value 0.24 to 0.46 us after bok (vcn, vbn) and 1.26 to 1.44 us after
   bok (vb) at tt and ss_hot, inside the 2 us wait. vcp is within 10 mV 0.84 us
   after bok at tt, but at ss_hot it still stands 24 mV low at ss_rel and
   settles through its own branch after it.
@@ -392,8 +394,9 @@ nodes saved from hand copies of the sign-off decks.
   power-good and peak move by at most 0.01 us and 0.1 mV against 8ac0a3e (tt
   11.19 and 10.68 us, ss_hot 13.78 and 13.04 us to settle; pg at 11.63, 11.13,
   13.63 and 13.13 us). The dip of the step 1 us after power-good fell from
-  155.8 to 125.5 mV at tt and from 178.2 to 154.4 mV at ss_hot.
-- **Line step** (line_step bench, 5 mA, 1 V/us). vout stays within 1.7865 to
+  155.8 to 126.0 mV at tt and from 178.2 to 154.9 mV at ss_hot.
+- **Line step** (line_step bench, 5 mA, 1 V/us, commit 1d4395f, whose vb
+  branch had five copies and 0.7 pF). vout stays within 1.7865 to
   1.8073 V at tt, 1.7784 to 1.8049 V at ss_hot and 1.7874 to 1.8123 V at
   ff_hot. The bias nodes are not yet held to 10 mV there: at ss_hot vcn moves
   by up to 43 mV, vbn 45 mV, vin - vcp 114 mV and vb 64 mV, and at ff_hot 97,
