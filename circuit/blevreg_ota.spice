@@ -119,9 +119,13 @@ xcgsns x isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 ad=9.3 as=9.3 pd=6
 xcb vcn ib_ota vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode gate bias, long diode
 xcn vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* Hold capacitor to vss. The sources of xcas, xcr and xnsmc fall by 0.1 to 0.3 V in a load
-* step and pull vcn through their gate capacitance.
-xcvcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* Hold capacitor to vss, behind 50 kohm. The sources of xcas, xcr and xnsmc fall by 0.1 to 0.3 V
+* in a load step and pull vcn through their gate capacitance. Tied straight to vcn, the capacitor
+* held vcn within 8 mV but took the 10 mA phase margin from 61 to 32 degrees (loop, tt), because
+* xcr and xnsmc then pass the sense current to tref at full speed. Behind the resistor vcn still
+* floats near the loop's crossing.
+xrvcn vcn vcnh vss sky130_fd_pr__res_high_po_0p35 l=50
+xcvcn vcnh vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * EA CLAMP
 * Stops ea where the pass device is off, so the OTA never has to slew back from the rail after a
@@ -165,11 +169,11 @@ xclsw nclp ss_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 p
 * copies take m of the branch's own geometry, because the kit's threshold depends on drawn
 * width: wider single devices left vcn 0.11 V and vbn 0.13 V low at ss_rel (wakeup, tt).
 * At ss_h the copies are cut off and draw nothing.
-* vcn, 20 copies
+* vcn, 20 copies; the copied diode's gate sits behind xrvcn, so its channel does not load vcn
 xcbf vcnp ib_ota vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcbfsw vcn ss_h vcnp vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcnfsw vcn ss_hb vcnf vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcnf vcnf vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 m=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xcnf vcnf vcnh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 m=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * vbn, 10 copies, with its own lower diode nbmf
 xbpf vbnp ib_ota vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbpfsw vbn ss_h vbnp vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
