@@ -323,23 +323,23 @@ capacitor goes to vin and it moves with vin.
      - Precharge
    * - vcn
      - xcas, xcr, xnsmc
-     - xcvcn, 40 x 40 um, about 3.3 pF
+     - xcvcn, 40 x 40 um (about 3.3 pF), behind xrvcn (about 50 kohm)
      - 0.25 uA (xcb)
      - 20 copies of xcb and xcn
    * - vbn
      - xsca1 to xscb2
-     - xcvbn, 16 x 16 um, about 0.55 pF
+     - xcvbn, 16 x 16 um (about 0.55 pF)
      - 0.25 uA (xbp)
      - 10 copies of xbp, xbn2 and xbn1
    * - vcp
      - xkca1 to xqcb2
-     - xcvcp, 18 x 18 um, about 0.7 pF, to vin
+     - xcvcp, 18 x 18 um (about 0.7 pF), to vin
      - 0.5 uA (xcps)
      - 3 copies of xcpd, xrcp and xcps
    * - vb
      - xcg, xnc
-     - xcvb, 14 x 14 um, about 0.43 pF
-     - 0.48 uA (three copies of xdr)
+     - xcvb, 14 x 14 um (about 0.43 pF)
+     - 0.48 uA (three copies of the xdr branch)
      - none, the current is sized for it
 
 The precharge copies are switched in while en_h is high and ss_h is low, in
@@ -349,18 +349,49 @@ their switches open and they draw nothing. They take m of the branch's own
 geometry, because the kit's threshold depends on drawn width. The buffer has
 no ss_h, so vb gets three copies of its old 0.16 uA branch for good, each of
 the detector column's own geometry, and the detector still rests at 0.16 uA.
-This adds 0.23 uA of quiescent current (quiescent bench, tt, schematic: 46.40
-against 46.17 uA) and the same to the detector's rest figure, which the
-buffer bench counts with the replica (1.948 against 1.718 uA at tt, against
-the 2 uA row). Five copies read 2.18 uA there.
+This adds 0.23 uA of quiescent current (quiescent bench, tt: 46.40 against
+46.17 uA) and the same to the detector's rest figure, which the buffer bench
+counts with the replica (1.948 against 1.718 uA at tt, against the 2 uA row).
+
+vcn is held through a resistor because a capacitor tied straight to it costs
+phase margin at 10 mA. Held firmly, xcas keeps its full transconductance at
+the loop's crossing, which raises the current buffer's gain there much as a
+larger r would. The table gives the trade, with the largest fall of vcn in the
+0.1 to 5 mA step at ss_hot and the loop bench's margin at 10 mA, tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor to the capacitor
+     - vcn in the step (mV)
+     - Margin at 10 mA (deg)
+   * - no capacitor (8ac0a3e)
+     - -122.3
+     - 60.9
+   * - none, capacitor on vcn
+     - -8.3
+     - 32.4
+   * - about 10 kohm (l = 8 um)
+     - -13.4
+     - 37.5
+   * - about 22 kohm (l = 20 um)
+     - -23.1
+     - 44.9
+   * - about 52 kohm (l = 50 um)
+     - -40.9
+     - 59.5
+
+We kept 50 um, which holds every load's margin at or above the old worst case.
+With the capacitor on xcas's gate alone the 10 mA margin was 30.9 degrees, and
+on xcr and xnsmc alone 37.9, so the loss belongs to the current buffer itself
+and not to the sense reference.
 
 In power-down the existing switches still hold vcn, vbn and vb at vss and vcp
 at vin, and the precharge copies carry no current because ib_ota sits at vin.
-The powerdown bench on the schematic reads 0.0003 to 0.022 uA over the five
-corners.
 
-Figures below are from the schematic at commit 214e2a6 unless named, with the
-nodes saved from hand copies of the sign-off decks.
+Figures below are from the schematic at commit 499a716 unless named, with the
+nodes saved from hand copies of the sign-off decks. The "before" figures are
+from commit 8ac0a3e.
 
 - **Load step** (load_step bench, ss_hot, 0.1 to 5 mA). The largest movement
   of each node from its value before the step:
@@ -369,46 +400,62 @@ nodes saved from hand copies of the sign-off decks.
      :header-rows: 1
 
      * - Node
-       - Before (8ac0a3e), mV
-       - With hold capacitors, mV
+       - Before (mV)
+       - Now (mV)
      * - vcn
        - -122.3
-       - -8.3
+       - -40.9 (-11.7 30 ns after the edge)
      * - vbn
        - -29.9
-       - -3.3
+       - -3.4
      * - vin - vcp
        - -79.4
-       - -6.9
+       - -7.2
      * - vb
        - -17.2
-       - -7.9
+       - -8.1
 
-  The undershoot on the schematic fell from 188.98 to 168.04 mV.
-- **Charge time** (wakeup bench, no load). Each node is within 10 mV of its
-  final value 0.24 to 0.46 us after bok (vcn, vbn) and 1.26 to 1.44 us after
-  bok (vb) at tt and ss_hot, inside the 2 us wait. vcp is within 10 mV 0.84 us
+  The undershoot fell from 188.98 to 174.46 mV at ss_hot, from 161.63 to
+  142.38 mV at tt, from 170.10 to 147.03 mV at ff_hot, from 124.47 to
+  105.34 mV at ff_cold and from 136.66 to 123.15 mV at ss_cold.
+- **Loop** (loop bench, worst of its five loads). tt 57.4 degrees (45.7
+  before), ff_cold 51.4 (47.5 before), ss_hot 55.9, ff_hot 52.4.
+- **Charge time** (wakeup bench, no load). vcn, vbn and vb are within 10 mV
+  of their final values 0.02 to 0.13 us, 0.24 to 0.38 us and 1.26 to 1.44 us
+  after bok at tt and ss_hot, inside the 2 us wait. vcp is within 10 mV 0.84 us
   after bok at tt, but at ss_hot it still stands 24 mV low at ss_rel and
   settles through its own branch after it.
-- **Soft start unchanged** (wakeup bench, tt and ss_hot, both loads). Settling,
-  power-good and peak move by at most 0.01 us and 0.1 mV against 8ac0a3e (tt
-  11.19 and 10.68 us, ss_hot 13.78 and 13.04 us to settle; pg at 11.63, 11.13,
-  13.63 and 13.13 us). The dip of the step 1 us after power-good fell from
-  155.8 to 126.0 mV at tt and from 178.2 to 154.9 mV at ss_hot.
-- **Line step** (line_step bench, 5 mA, 1 V/us, commit 1d4395f, whose vb
-  branch had five copies and 0.7 pF). vout stays within 1.7865 to
-  1.8073 V at tt, 1.7784 to 1.8049 V at ss_hot and 1.7874 to 1.8123 V at
-  ff_hot. The bias nodes are not yet held to 10 mV there: at ss_hot vcn moves
-  by up to 43 mV, vbn 45 mV, vin - vcp 114 mV and vb 64 mV, and at ff_hot 97,
-  89, 197 and 83 mV on the falling edge. The cause is upstream of the
-  capacitors. The bias block's own current rises 11.5% on the rising edge and
-  falls 14% on the falling edge (the voltage on its degeneration resistor at
-  ss_hot), and the ib_ota diode's VSG moves 32 and 38 mV as well, so every
-  branch that feeds a hold capacitor changes its current for as long as the
-  edge lasts. Part of it is a DC change with vin (vb 45 mV, vcp 41 mV between
-  3.0 and 5.5 V). Probe capacitors of about 0.85 pF from the bias block's
-  pgate and pcasc to vin, in a hand copy of the deck at ss_hot, cut the vcn
-  excursion only from 43 to 37 mV.
+- **Soft start unchanged** (wakeup bench, tt and ss_hot, no load and 10 mA).
+  Settling takes 11.19 and 10.68 us at tt and 13.78 and 13.04 us at ss_hot, pg
+  rises at 11.63, 11.13, 13.63 and 13.13 us, and the peak is 1.801, 1.795,
+  1.800 and 1.789 V, all within 0.02 us and 0.1 mV of before. The highest
+  output before the soft start is at most 0.36 mV (0.20 mV before). The dip of
+  the step 1 us after power-good fell from 155.8 to 133.3 mV at tt and from
+  178.2 to 162.5 mV at ss_hot.
+- **Power-down** (powerdown bench, every corner). 0.0003 to 0.022 uA.
+- **Line step** (line_step bench, 5 mA, 1 V/us). vout stays within 1.7861 to
+  1.8075 V at tt, 1.7785 to 1.8051 V at ss_hot and 1.7869 to 1.8125 V at
+  ff_hot (1.7692 to 1.8146 and 1.7771 to 1.8197 V before), and within 1.7779
+  to 1.7993 and 1.7895 to 1.8078 V at ss_cold and ff_cold (commit 214e2a6).
+
+The bias nodes are not held to 10 mV in the line step. At ss_hot vcn moves by
+up to 43 mV, vbn 45 mV, vin - vcp 114 mV and vb 64 mV, and at ff_hot 95, 89,
+197 and 84 mV on the falling edge (143, 91, 193 and 87 mV before). Two causes
+lie upstream of the capacitors:
+
+- The bias block's own current rises 11.5% on the rising edge and falls 14% on
+  the falling one (its degeneration node, ss_hot), and the ib_ota diode's VSG
+  moves 32 and 38 mV with it, so every branch that feeds a hold capacitor
+  changes its current for as long as the edge lasts. In a hand copy of the
+  deck, the gates of the start-up pull-up stack (xpweak1 to xpweak5) tied to a
+  fixed 0.894 V cut this to 4% and vcn's excursion from 43 to 25 mV, so most of
+  it is that stack's gate-to-channel capacitance, whose channel follows vin.
+  Capacitors of about 0.85 pF from pgate and pcasc to vin, or 1.8 pF from
+  ngate to vss, changed little.
+- The feeds have a DC line dependence. Between 5.5 and 3.0 V at ff_hot vcn
+  settles 84 mV lower, vbn 53 mV, vcp 120 mV closer to vin and vb 55 mV lower,
+  exactly as before the hold capacitors. Cascoding xcb and xbp from vcp left
+  the references with no start (vcp is itself fed from the vbn chain).
 
 Design failures met on the way:
 
@@ -420,6 +467,12 @@ Design failures met on the way:
 - **A tenth of the vcp resistor** left vcp 29 mV low at ss_rel (tt) and 36 mV
   at ss_hot, because the heads do not scale with the length. Three full
   copies of the branch replaced it.
+- **Five copies of the vb branch** took the detector's rest figure to 2.18 uA
+  at tt against its 2 uA row. Three copies and a smaller capacitor read 1.95 uA.
+- **vcn tied straight to its capacitor** took the 10 mA margin to 32 degrees
+  (see the table above). The capacitor now sits behind 50 kohm, and the
+  precharge diode's gate sits behind it too, because its channel alone put
+  about 0.2 pF on vcn by its gate area and cost 11 degrees at 10 mA.
 
 Comparator and level shifters
 -----------------------------
