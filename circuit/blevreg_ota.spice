@@ -181,12 +181,14 @@ xbnfsw vbn ss_hb vbnf vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29
 xbn2f vbnf vbn nbmf vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbn1f nbmf nbmf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * vcp, 3 copies, sink on nbmf. Each copy has its own full resistor, because a tenth of the
-* resistor left vcp 36 mV low at ss_rel (ss_hot) through the heads' share of the drop.
-xcpdf ncpf ncpf vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrcpfa ncpf vcpf vss sky130_fd_pr__res_high_po_0p35 l=300
-xrcpfb ncpf vcpf vss sky130_fd_pr__res_high_po_0p35 l=300
-xrcpfc ncpf vcpf vss sky130_fd_pr__res_high_po_0p35 l=300
-xcpfsw vcp ss_h vcpf vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* resistor left vcp 36 mV low at ss_rel (ss_hot) through the heads' share of the drop. The
+* switch sits on vin, where its gate has the whole supply; below the resistors it had only
+* 1.6 V at 3.0 V and left vcp 24 mV low (ss_hot).
+xcpfsw vcpt ss_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcpdf ncpf ncpf vcpt vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrcpfa ncpf vcp vss sky130_fd_pr__res_high_po_0p35 l=300
+xrcpfb ncpf vcp vss sky130_fd_pr__res_high_po_0p35 l=300
+xrcpfc ncpf vcp vss sky130_fd_pr__res_high_po_0p35 l=300
 xcpsf vcp nbmf ncps vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcpssw ncps ss_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

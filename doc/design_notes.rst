@@ -389,7 +389,8 @@ and not to the sense reference.
 In power-down the existing switches still hold vcn, vbn and vb at vss and vcp
 at vin, and the precharge copies carry no current because ib_ota sits at vin.
 
-Figures below are from the schematic at commit 499a716 unless named, with the
+Figures below are from the schematic at commit 499a716 unless named (the
+precharge figures of vcp at the commit that moved its switch), with the
 nodes saved from hand copies of the sign-off decks. The "before" figures are
 from commit 8ac0a3e.
 
@@ -422,9 +423,9 @@ from commit 8ac0a3e.
   before), ff_cold 51.4 (47.5 before), ss_hot 55.9, ff_hot 52.4.
 - **Charge time** (wakeup bench, no load). vcn, vbn and vb are within 10 mV
   of their final values 0.02 to 0.13 us, 0.24 to 0.38 us and 1.26 to 1.44 us
-  after bok at tt and ss_hot, inside the 2 us wait. vcp is within 10 mV 0.84 us
-  after bok at tt, but at ss_hot it still stands 24 mV low at ss_rel and
-  settles through its own branch after it.
+  after bok at tt and ss_hot, inside the 2 us wait. vcp is within 10 mV 0.53 us
+  after bok at tt, and stands 10.7 mV high at ss_rel at ss_hot, from where its
+  own branch settles it.
 - **Soft start unchanged** (wakeup bench, tt and ss_hot, no load and 10 mA).
   Settling takes 11.19 and 10.68 us at tt and 13.78 and 13.04 us at ss_hot, pg
   rises at 11.63, 11.13, 13.63 and 13.13 us, and the peak is 1.801, 1.795,
@@ -466,7 +467,9 @@ Design failures met on the way:
   geometry of the device it copies.
 - **A tenth of the vcp resistor** left vcp 29 mV low at ss_rel (tt) and 36 mV
   at ss_hot, because the heads do not scale with the length. Three full
-  copies of the branch replaced it.
+  copies of the branch replaced it. Their switch first sat below the
+  resistors, where its gate drive at 3.0 V is only about 1.6 V, and vcp still
+  stood 24 mV low (ss_hot). It now sits on vin.
 - **Five copies of the vb branch** took the detector's rest figure to 2.18 uA
   at tt against its 2 uA row. Three copies and a smaller capacitor read 1.95 uA.
 - **vcn tied straight to its capacitor** took the 10 mA margin to 32 degrees
