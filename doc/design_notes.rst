@@ -389,8 +389,8 @@ and not to the sense reference.
 In power-down the existing switches still hold vcn, vbn and vb at vss and vcp
 at vin, and the precharge copies carry no current because ib_ota sits at vin.
 
-Figures below are from the schematic at commit 499a716 unless named (the
-precharge figures of vcp at the commit that moved its switch), with the
+Figures below are from the schematic at commit 499a716 unless named (vcp's
+precharge figures at c87c1ce), with the
 nodes saved from hand copies of the sign-off decks. The "before" figures are
 from commit 8ac0a3e.
 
@@ -437,7 +437,7 @@ from commit 8ac0a3e.
 - **Line step** (line_step bench, 5 mA, 1 V/us). vout stays within 1.7861 to
   1.8075 V at tt, 1.7785 to 1.8051 V at ss_hot and 1.7869 to 1.8125 V at
   ff_hot (1.7692 to 1.8146 and 1.7771 to 1.8197 V before), and within 1.7779
-  to 1.7993 and 1.7895 to 1.8078 V at ss_cold and ff_cold (commit 214e2a6).
+  to 1.7991 and 1.7896 to 1.8077 V at ss_cold and ff_cold (commit c87c1ce).
 
 The bias nodes are not held to 10 mV in the line step. At ss_hot vcn moves by
 up to 43 mV, vbn 45 mV, vin - vcp 114 mV and vb 64 mV, and at ff_hot 95, 89,
