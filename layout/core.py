@@ -466,14 +466,17 @@ def buffer(heights=None):
     # follower bias, boost copy, detector bias and power-down, PMOS on vin
     block.mosfet("p", 2, 1, "ib_buf", "ib_buf", "vin")
     block.mosfet("p", 5, 1, "ib_fol", "ib_fol", "vin")
-    block.mosfet("p", 0.67, 3.5, "vb", "ib_buf", "vin")
+    for _ in range(3):
+        block.mosfet("p", 0.67, 3.5, "vb", "ib_buf", "vin")
     block.mosfet("p", 1, 0.5, "ib_buf", "en_h", "vin")
     block.mosfet("p", 1, 0.5, "ib_fol", "en_h", "vin")
     block.close_group("n", "vin")
 
     # detector replica and power-down, NMOS
-    block.mosfet("n", 8, 1, "vb", "vb", "vm")
-    block.mosfet("n", 4, 1, "vm", "vm", "vss")
+    for _ in range(3):
+        block.mosfet("n", 8, 1, "vb", "vb", "vm")
+    for _ in range(3):
+        block.mosfet("n", 4, 1, "vm", "vm", "vss")
     block.mosfet("n", 1, 0.5, "vb", "en_hb", "vss")
     block.mosfet("n", 1, 0.5, "vm", "en_hb", "vss")
     block.close_group("p", "vss")
@@ -485,7 +488,7 @@ def buffer(heights=None):
     # capacitors, lag and vb hold
     block.start_row()
     block.capacitor(22, 22, "fol_gate", "vin")
-    block.capacitor(10, 10, "vb", "vss")
+    block.capacitor(14, 14, "vb", "vss")
     block.close_plain()
 
     block.route(["vin", "vss", "ib_buf", "ib_fol", "fol_gate", "vb", "en_h", "en_hb"])
@@ -607,6 +610,17 @@ def ota(heights=None):
     block.mosfet(n, 1, 0.5, "ref_ss", "ss_hb", "vss")
     block.close_group("p", "vss")
 
+    # precharge copies of the vcn, vbn and vcp branches
+    block.start_row()
+    block.mosfet(n, 1, 0.5, "vcn", "ss_hb", "vcnf")
+    block.mosfet(n, 10, 8, "vcnf", "vcnh", "vss", fingers=20)
+    block.mosfet(n, 1, 0.5, "vbn", "ss_hb", "vbnf")
+    block.mosfet(n, 20, 4, "vbnf", "vbn", "nbmf", fingers=10)
+    block.mosfet(n, 20, 4, "nbmf", "nbmf", "vss", fingers=10)
+    block.mosfet(n, 12, 4, "vcp", "nbmf", "ncps", fingers=3)
+    block.mosfet(n, 1, 0.5, "ncps", "ss_hb", "vss")
+    block.close_group("p", "vss")
+
     # K mirrors interleaved, then their cascodes
     block.start_row()
     block.mosfet(p, 4.5, 2, "vin", "vin", "vin")
@@ -635,6 +649,12 @@ def ota(heights=None):
     block.mosfet(p, 1, 4, "vbn", "ib_ota", "vin")
     block.mosfet(p, 1, 4, "vcn", "ib_ota", "vin")
     block.mosfet(p, 1, 1, "ncp", "ncp", "vin")
+    block.mosfet(p, 20, 4, "vcnp", "ib_ota", "vin", fingers=20)
+    block.mosfet(p, 1, 0.5, "vcn", "ss_h", "vcnp")
+    block.mosfet(p, 10, 4, "vbnp", "ib_ota", "vin", fingers=10)
+    block.mosfet(p, 1, 0.5, "vbn", "ss_h", "vbnp")
+    block.mosfet(p, 1, 0.5, "vcpt", "ss_h", "vin")
+    block.mosfet(p, 3, 1, "ncpf", "ncpf", "vcpt", fingers=3)
     block.mosfet(p, 5, 2, "pdn", "qb1", "vin")
     block.mosfet(p, 200, 0.5, "nrp", "nrp", "vin", fingers=10)
     block.mosfet(p, 1, 0.5, "ib_ota", "en_h", "vin")
@@ -661,8 +681,17 @@ def ota(heights=None):
     block.start_row()
     block.string(0.35, [30] * 10, "ncp", "vcp")
     block.string(0.35, [30] * 11, "rs", "ref_ss")
+    for _ in range(3):
+        block.string(0.35, [30] * 10, "ncpf", "vcp")
+    block.string(0.35, [25] * 2, "vcn", "vcnh")
     block.close_group("p", "vss", thick=False, margin=0.9)
     block.capacitor(50, 50, "ref_ss", "vss")
+    block.close_plain()
+
+    # bias hold capacitors
+    block.capacitor(40, 40, "vcnh", "vss")
+    block.capacitor(16, 16, "vbn", "vss")
+    block.capacitor(18, 18, "vcp", "vin")
     block.close_plain()
 
     block.start_row()
