@@ -20,9 +20,13 @@ from measure import waveform  # noqa: E402
 from measure.load_step import step_start  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
+NODES = {"vout": "v(vout)", "gate": "v(xdut.gate)", "ea": "v(xdut.xcore.ea)", "x": "v(xdut.xcore.xota_x)",
+         "ds": "v(xdut.xcore.xbuffer_ds)"}
+MOMENTS_NS = [25, 50, 100]
 BOLTZMANN_OVER_Q = 8.617333e-5
 SLOPE = 1.3                 # subthreshold slope factor n of the thick-oxide devices, about
 WINDOW_S = 1e-6
+DIP_S = 200e-9              # the edge and the first dip after it, where each path's peak counts
 
 # path: gate net, and the nets its current flows from and to
 PATHS = {
@@ -69,7 +73,7 @@ def probe_deck(run, out, members):
     shutil.copy(run / "cells.spice", out / "cells.spice")
     (out / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     deck = (run / "run.sp").read_text()
-    vectors = " ".join(vector for _, vector in members)
+    vectors = " ".join(list(NODES.values())[1:] + [vector for _, vector in members])
     if "wrdata load_step.txt v(vout)" not in deck or "\ntran " not in deck:
         raise MeasureError(f"{run / 'run.sp'} is not a load_step deck")
     deck = deck.replace("\ntran ", f"\nsave v(vout) {vectors}\ntran ", 1)
@@ -96,19 +100,20 @@ def main(argv=None):
         if result.returncode != 0:
             raise MeasureError(f"ngspice exited with {result.returncode}; see {args.out / 'run.log'}")
 
-        t, columns = waveform.read(args.out / "fast_paths.txt", 1 + len(members))
+        t, columns = waveform.read(args.out / "fast_paths.txt", len(NODES) + len(members))
         waveform.require_time(t)
         vout = columns[0]
+        nodes, columns = dict(zip(NODES, columns)), columns[len(NODES) - 1:]
         step = step_start(ROOT / "bench" / "load_step.sp")
         base = waveform.average(t, vout, step - WINDOW_S, step)
         thermal = BOLTZMANN_OVER_Q * (temperature + 273.15)
 
-        print("| Path | Rest (uA) | Peak (uA) | n UT ln(peak/rest) (mV) | vout drop at half its peak (mV) |")
+        print("| Path | Rest (uA) | Peak in 200 ns (uA) | n UT ln(peak/rest) (mV) | vout drop at half its peak (mV) |")
         print("| --- | --- | --- | --- | --- |")
         for path in PATHS:
             flow = sum(np.abs(columns[1 + k]) for k, (name, _) in enumerate(members) if name == path)
             rest = waveform.average(t, flow, step - WINDOW_S, step)
-            times, values = waveform.span(t, flow, step, step + WINDOW_S)
+            times, values = waveform.span(t, flow, step, step + DIP_S)
             peak = float(np.max(values))
             if rest <= 0 or peak <= rest:
                 raise MeasureError(f"{path}: rest {rest:.3g} A and peak {peak:.3g} A, so it is not a class-B path here")
@@ -116,6 +121,16 @@ def main(argv=None):
             drop = base - float(np.interp(times[half], t, vout))
             threshold = SLOPE * thermal * math.log(peak / rest)
             print(f"| {path} | {rest * 1e6:.3g} | {peak * 1e6:.3g} | {threshold * 1e3:.0f} | {drop * 1e3:.0f} |")
+
+        # node movement from the start of the edge, and where each node settles 2 us later
+        print()
+        print("| Node | " + " | ".join(f"{moment} ns (mV)" for moment in MOMENTS_NS) + " | settled (mV) |")
+        print("| --- |" + " --- |" * (len(MOMENTS_NS) + 1))
+        for name, wave in nodes.items():
+            start = waveform.average(t, wave, step - WINDOW_S, step)
+            moved = [float(np.interp(step + moment * 1e-9, t, wave)) - start for moment in MOMENTS_NS]
+            settled = waveform.average(t, wave, step + 2e-6, step + 3e-6) - start
+            print(f"| {name} | " + " | ".join(f"{value * 1e3:.0f}" for value in moved) + f" | {settled * 1e3:.0f} |")
     return 0
 
 
