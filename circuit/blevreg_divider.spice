@@ -1,10 +1,11 @@
 .subckt blevreg_divider vout vss fb pgtap trim0 trim1 trim2
 
-* STRING, about 90 kohm
-* fb sits at 2/3 and pgtap at 0.717 of vout, so power-good trips at 93%
-xrtop vout pgtap vss sky130_fd_pr__res_high_po_0p35 l=27
-xrmid pgtap fb vss sky130_fd_pr__res_high_po_0p35 l=4.7
-xrbot fb t3 vss sky130_fd_pr__res_high_po_0p35 l=62
+* STRING, about 100 kohm
+* fb sits at 2/3 and pgtap at 0.717 of vout, so power-good trips at 93%. Drawn 1.41 um wide
+* for matching, with each length set for its body plus one head of about 220 ohm.
+xrtop vout pgtap vss sky130_fd_pr__res_high_po_1p41 l=119.57
+xrmid pgtap fb vss sky130_fd_pr__res_high_po_1p41 l=23.46
+xrbot fb t3 vss sky130_fd_pr__res_high_po_1p41 l=270.58
 
 * TRIM, about 1% of vout a step, code 100 nominal
 * Each segment is shorted while its bit is high, so a higher code raises vout.

@@ -6,20 +6,30 @@ xpb ib_ota ib_ota vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 p
 xpboff ib_ota en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LOAD SHARE
-* The sense current plus a fixed 1.2 uA sets the tails and the current buffer's standing current,
-* so the main loop and the current-buffer pole both follow the pass device's gm.
-xfixi isense ib_ota vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4.8 l=4 ad=1.39 as=1.39 pd=10.18 ps=10.18
+* The sense current sets the tails, the follower and the current buffer's load share. Of the fixed
+* 1.5 uA from ib_ota, 0.3 uA enters the sense diode and keeps its node fast at no load (1.2 uA took
+* the no-load margin to 50 degrees, none to 33), and 1.2 uA has its own diode nfix, which feeds the
+* buffer's rest current, the tails and the follower without passing the load share's copies.
+xfixi nfix ib_ota vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4.8 l=4 ad=1.39 as=1.39 pd=10.18 ps=10.18
+xfixs isense ib_ota vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=4 ad=0.35 as=0.35 pd=3.38 ps=3.38
+xnf nfix nfix vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * The reference diode is a wide-swing pair: xcr copies the common-gate device's current density,
-* so xns sits at the common-gate source voltage, as the standing sink xcgsns does. A plain diode
-* put 1 V across the reference against 0.2 V across the sink and lost 9% of the standing current.
+* so xns sits at the common-gate source voltage. A plain diode put 1 V across the reference
+* against 0.2 V across the sink and lost 9% of the standing current.
 xcr isense vcn xr vss sky130_fd_pr__nfet_g5v0d10v5 w=108 l=0.5 ad=31.3 as=31.3 pd=216.6 ps=216.6
 xns xr isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=64 l=2 ad=18.6 as=18.6 pd=128.6 ps=128.6
-* half of it into the tail diode, cascoded the same way
+* half of it into the tail diode, cascoded the same way, with the rest of the tails' 0.6 uA
 xnsmc tref vcn ynsm vss sky130_fd_pr__nfet_g5v0d10v5 w=54 l=0.5 ad=15.7 as=15.7 pd=108.6 ps=108.6
 xnsm ynsm isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 ad=9.3 as=9.3 pd=64.6 ps=64.6
+xnft tref nfix vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.9 l=20 ad=0.55 as=0.55 pd=4.38 ps=4.38
+* the rest of the follower's fixed 1.2 uA
+xnff ib_fol nfix vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.75 l=20 ad=1.09 as=1.09 pd=8.08 ps=8.08
 xnsoff isense en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpt tref tref vin vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xptoff tref en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* half the sense current into the load share's PMOS diode, a twin of the load share's sink
+xlsc pld vcn ylsd vss sky130_fd_pr__nfet_g5v0d10v5 w=54 l=0.5 ad=15.7 as=15.7 pd=108.6 ps=108.6
+xlsd ylsd isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * TAILS
 * 0.075 of the tail diode, about 0.05 uA each at no load and 2 uA at 10 mA. Wider tails put the
@@ -110,9 +120,21 @@ xodb x b2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.16 as=1.16 pd=8.58 p
 * crossover.
 xcas ea vcn x vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 xcc vout x sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-* standing current, half the sense reference: matched source into ea and sink at x
-xcgsrc ea tref vin vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcgsns x isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 ad=9.3 as=9.3 pd=64.6 ps=64.6
+* STANDING CURRENT
+* Rest part, 0.6 uA: one NMOS pair from nfix and one PMOS pair, both in strong inversion.
+* The diode stack xrpd, xrpdc gives the cascode gate, so xrps's drain sits at xrpd's.
+xrsns x nfix vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=20 ad=0.73 as=0.73 pd=5.58 ps=5.58
+xrsnd nrc nfix vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=20 ad=0.73 as=0.73 pd=5.58 ps=5.58
+xrsnc prc vcn nrc vss sky130_fd_pr__nfet_g5v0d10v5 w=54 l=0.5 ad=15.7 as=15.7 pd=108.6 ps=108.6
+xrpd prm prm vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrpdc prc prc prm prm sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrps prs prm vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrpc ea prc prs prs sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Load share, half the sense current, 25 uA at 10 mA. The sink copies the sense diode directly, as
+* a twin of xlsd, so it leads the source at loop frequencies and the source never limits first.
+xlns x isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xlpd pld pld vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xlps ea pld vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcb vcn ib_ota vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode gate bias, long diode
 xcn vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
