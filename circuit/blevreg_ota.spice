@@ -133,8 +133,8 @@ xrpc ea prc prs prs sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58
 * Load share, half the sense current, 25 uA at 10 mA. The sink copies the sense diode directly, as
 * a twin of xlsd, so it leads the source at loop frequencies and the source never limits first.
 xlns x isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xlpd pld pld vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xlps ea pld vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xlpd pld pld vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=5.75 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xlps ea pld vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=5.75 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcb vcn ib_ota vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode gate bias, long diode
 xcn vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
