@@ -365,15 +365,9 @@ class Block:
 def divider(heights=None):
     block = Block("blevreg_divider", heights)
 
-    # string, rmid then rbot and rtop interleaved about one centre
-    # Every segment adds its own head resistance (about 1 um of body at tt), so rtop is cut in two
-    # and rbot in three: the extra heads then split like the fb ratio and leave it where it was.
-    segments = [
-        (4.7, "pgtap", "fb"), (62 / 3, "fb", "nb1"), (13.5, "vout", "nt1"), (62 / 3, "nb1", "nb2"),
-        (13.5, "nt1", "pgtap"), (62 / 3, "nb2", "t3"),
-    ]
-    for length, a, b in segments:
-        block.resistor(0.35, length, a, b)
+    # string, 1p41 side by side, one body a segment as in the schematic, whose lengths count one head each
+    for length, a, b in ((119.57, "vout", "pgtap"), (23.46, "pgtap", "fb"), (270.58, "fb", "t3")):
+        block.resistor(1.41, length, a, b)
     rpm = block.cover_resistors()
     block.row["x"] = rpm.right + 1.5
 
@@ -544,18 +538,26 @@ def fast(block):
     block.mosfet(p, 1, 4, "nclp", "vcl", "ea")
     block.close_group("n", "ea")
 
-    # ea hold, pull-ups and standing source, PMOS on vin
+    # ea hold, pull-ups, and the standing sources' mirrors in ABBA, PMOS on vin
     block.mosfet(p, 1, 0.5, "ea", "ss_h", "vin")
     block.mosfet(p, 5, 2, "ea", "pa1", "vin")
     block.mosfet(p, 5, 2, "ea", "pb1", "vin")
-    block.mosfet(p, 16, 4, "ea", "tref", "vin", fingers=4)
+    block.array(p, 10, 5.75, ["ea", "vin", "pld", "vin", "ea"], ["pld"] * 4)
+    block.array(p, 4, 20, ["prs", "vin", "prm", "vin", "prs"], ["prm"] * 4)
     block.close_group("n", "vin")
 
-    # common-gate device, pull-downs and standing sink, NMOS
+    # rest source's cascode and its diode, each in its own well on its source
+    block.mosfet(p, 20, 1, "ea", "prc", "prs", fingers=2)
+    block.close_group("n", "prs")
+    block.mosfet(p, 20, 1, "prc", "prc", "prm", fingers=2)
+    block.close_group("n", "prm")
+
+    # common-gate device, pull-downs, load-share sink and the rest sink's pair in ABBA, NMOS
     block.mosfet(n, 60, 0.5, "ea", "vcn", "x", fingers=4)
     block.mosfet(n, 2, 2, "x", "a2", "vss")
     block.mosfet(n, 2, 2, "x", "b2", "vss")
-    block.mosfet(n, 32, 2, "x", "isense", "vss", fingers=4)
+    block.mosfet(n, 48, 3, "x", "isense", "vss", fingers=4)
+    block.array(n, 1.25, 20, ["x", "vss", "nrc", "vss", "x"], ["nfix"] * 4)
     block.close_group("p", "vss")
 
     # Cc, top plate on x so that the bottom plate's substrate capacitance sits on vout
@@ -595,6 +597,12 @@ def ota(heights=None):
     block.mosfet(n, 54, 0.5, "tref", "vcn", "ynsm", fingers=3)
     block.mosfet(n, 32, 2, "ynsm", "isense", "vss", fingers=2)
     block.mosfet(n, 64, 2, "ib_fol", "isense", "vss", fingers=4)
+    block.mosfet(n, 54, 0.5, "pld", "vcn", "ylsd", fingers=3)
+    block.mosfet(n, 48, 3, "ylsd", "isense", "vss", fingers=4)
+    block.mosfet(n, 54, 0.5, "prc", "vcn", "nrc", fingers=3)
+    block.mosfet(n, 5, 20, "nfix", "nfix", "vss")
+    block.mosfet(n, 1.9, 20, "tref", "nfix", "vss")
+    block.mosfet(n, 3.75, 20, "ib_fol", "nfix", "vss")
     block.mosfet(n, 50, 1, "vout", "pdn", "vss", fingers=5)
     block.mosfet(n, 1, 1, "pdn", "pdn", "vss")
     block.close_group("p", "vss")
@@ -642,7 +650,8 @@ def ota(heights=None):
     # bias, tails, output pull-ups and switches, PMOS
     block.start_row()
     block.mosfet(p, 4, 4, "ib_ota", "ib_ota", "vin")
-    block.mosfet(p, 4.8, 4, "isense", "ib_ota", "vin")
+    block.mosfet(p, 4.8, 4, "nfix", "ib_ota", "vin")
+    block.mosfet(p, 1.2, 4, "isense", "ib_ota", "vin")
     block.mosfet(p, 16, 4, "tref", "tref", "vin", fingers=4)
     block.mosfet(p, 1.2, 4, "sa", "tref", "vin")
     block.mosfet(p, 1.2, 4, "sb", "tref", "vin")

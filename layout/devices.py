@@ -171,6 +171,10 @@ def gate_contact(cell, x1, x2, y):
         cut(cell, "licon", x, y + 0.085, CONTACT)
     li = rect(cell, "li", licons[0] - 0.165, y - 0.05, licons[-1] + 0.165, y + 0.22)
     mcons = cut_positions(li.left, li.right, CONTACT, MCON_PITCH)
+    # the pad stays within the gate, so pads of neighbouring fingers keep their met1 spacing
+    inside = [x for x in mcons if x - 0.145 >= x1 - 0.05 and x + 0.145 <= x2 + 0.05]
+    if inside:
+        mcons = inside
     for x in mcons:
         cut(cell, "mcon", x, y + 0.085, CONTACT)
     return rect(cell, "m1", mcons[0] - 0.145, y + 0.085 - 0.145, mcons[-1] + 0.145, y + 0.085 + 0.145)
