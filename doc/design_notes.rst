@@ -231,6 +231,275 @@ OTA repairs
   stack stays biased during the hold, and a series switch opens only the
   clamp's drain.
 
+Output accuracy
+---------------
+
+The output's random error is the sum of each device's threshold error times
+its gain to vout. scripts/offset_sensitivity.py takes the schematic deck of
+one regulation run, puts a 0 V source in series with the gate of every
+signal-gated thick-oxide MOSFET of the OTA, buffer, bias and pass cells, and
+sweeps it by +-2 mV at 0 and 10 mA. A +-10 nA source at ea and at x gives the
+current sensitivity there. The divider's share comes from the kit's
+res_high_po equations (body 2.06% / sqrt(W L), one head of about
+346 ohm um / W at 6.3% / sqrt(W) per device) and the string's ratio. Each
+device's gain times the kit's sigma (12 mV um / sqrt(W L) for the PMOS,
+8.2 mV um for the NMOS) is its share, and the groups add as root sums. The
+probe decks are scratch copies and are not kept.
+
+Shares in mV sigma at vout, 3.0 V. "Third cut" is commit 8ac0a3e, "Split"
+the first split of the standing current (attempt 4 of the vout_low_mismatch
+attempts record), and "Split, sense share" the committed circuit (1926cec).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Third cut, tt, 0 / 10 mA
+     - Third cut, ss_cold, 0 / 10 mA
+     - Split, ss_cold, 0 / 10 mA
+     - Split, sense share, ss_cold, 0 / 10 mA
+   * - Input pairs (xa1, xa2, xb1, xb2)
+     - 5.7 / 5.7
+     - 5.7 / 5.7
+     - 5.7 / 5.7
+     - 5.7 / 5.7
+   * - Pair loads and branch copies (xna, xma, xpa and the b side)
+     - 7.8 / 5.5
+     - 7.7 / 5.5
+     - 7.7 / 5.6
+     - 7.7 / 5.5
+   * - Output mirrors (xoua, xoub, xoda, xodb)
+     - 5.4 / 3.7
+     - 5.2 / 3.5
+     - 5.6 / 3.7
+     - 5.3 / 3.6
+   * - Detectors, K mirrors, tails, clamp, pull-down
+     - 0.4 / 0.2
+     - 0.5 / 0.2
+     - 0.5 / 0.1
+     - 0.4 / 0.2
+   * - Standing source and its reference (xcgsrc, xpt)
+     - 12.4 / 6.1
+     - 10.1 / 5.6
+     - 
+     - 
+   * - Standing sink and its reference (xcgsns, xnsm)
+     - 10.2 / 13.3
+     - 8.4 / 12.7
+     - 
+     - 
+   * - Rest source pair (xrpd, xrps, cascodes)
+     - 
+     - 
+     - 2.8 / 0.1
+     - 2.3 / 0.1
+   * - Rest sink pair (xrsns, xrsnd, xnf)
+     - 
+     - 
+     - 3.1 / 0.2
+     - 2.6 / 0.1
+   * - Load share, PMOS
+     - 
+     - 
+     - 1.4 / 3.9
+     - 4.0 / 3.9
+   * - Load share, NMOS
+     - 
+     - 
+     - 0.5 / 5.3
+     - 2.7 / 8.7
+   * - Common-gate device, cascode bias, bias cell, buffer, pass
+     - 0.2 / 1.0
+     - 0.2 / 2.3
+     - 1.0 / 2.0
+     - 0.3 / 2.4
+   * - Divider
+     - 4.9 / 4.9
+     - 4.9 / 4.9
+     - 1.1 / 1.1
+     - 1.1 / 1.1
+   * - Root sum
+     - 20.1 / 17.8
+     - 17.8 / 17.2
+     - 12.0 / 11.2
+     - 12.6 / 13.2
+   * - 30-sample run, sigma of vout_0ma / vout_10ma
+     - 20.3 / 19.3
+     - 17.9 / 18.9
+     - 11.7 / 12.2
+     - 11.2 / 11.2
+
+The root sums agree with the runs within 17% in every column (within 10%
+but for the committed circuit, where the sum is the higher), so no group is
+missing. The divider share at tt on 8ac0a3e was computed from the same
+equations apart from the probe run. Every run is the regulation bench with
+--samples 30 on the schematic.
+
+A current into ea moves vout as follows (mV per nA, 3.0 V unless named).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit, corner
+     - 0 mA
+     - 10 mA
+   * - Third cut, tt
+     - -0.57
+     - -0.034
+   * - Third cut, ss_cold
+     - -0.50
+     - -0.028
+   * - Split, ss_cold
+     - -0.58
+     - -0.031
+   * - Split, sense share, ss_hot, 5.5 V
+     - -0.46
+     - -0.038
+
+Standing current of the current buffer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The standing current now has a rest part and a load share in separate
+devices.
+
+- **Rest part.** ib_ota feeds 1.2 uA (xfixi) into its own long diode xnf.
+  Two twins of it carry the rest current: xrsns sinks it at x, and xrsnd,
+  cascoded on vcn so that its drain sits at x, draws it through the PMOS
+  stack xrpd and xrpdc. xrps copies xrpd into ea through the cascode xrpc,
+  whose gate is the stack's lower diode, so xrps's drain sits within 10 mV of
+  xrpd's. That is one NMOS pair and one PMOS pair, at gm/Id of about 6 and
+  5 per volt. The rest current is 0.54 uA at tt, 3.0 V, 0.60 uA at 5.5 V and
+  0.39 uA at ss_cold.
+- **Load share.** A 0.3 uA share of ib_ota (xfixs) and the sense current
+  enter the sense diode as before. xlns, a 48 by 3 um copy of it, sinks half
+  at x. Its twin xlsd feeds the PMOS diode xlpd (20 by 5.75 um), which xlps
+  copies into ea. At 10 mA the share is about 30 uA, and at no load about
+  0.2 uA. The sink copies the sense diode directly, so its part of the sense
+  signal reaches x ahead of the source's, as in the third cut.
+- **Tails and follower.** The sense diode no longer carries their fixed
+  shares, so xnft adds 0.45 uA to the tail diode and xnff 0.9 uA to the
+  follower from nfix. Their currents are as before.
+
+At 3.0 V, ss_cold, 10 mA, ea sits at 0.54 V and x at 0.21 V, and the load
+sink (W/L of 16) is still saturated there, just (0.14 V of saturation
+voltage). The rest sink enters triode there
+and carries 6% less, which costs under 1 mV because a current at ea counts
+only 0.03 mV per nA at 10 mA.
+
+The load PMOS pair's size sets the loop's margins at 1 and 10 mA, because
+its diode node is the only lag between the sense current's two paths into
+the current buffer. Loop bench on the schematic at ff_cold, worst of
+0, 0.1, 1, 5 and 10 mA, against its size: 16 by 4 um 34.6 degrees (1 mA),
+18 by 5 um 44.7 (1 mA), 20 by 5.5 um 52.1 (1 mA), 20 by 6 um 45.3 (10 mA),
+26 by 6 um 34.6 (10 mA). 20 by 5.75 um balances tt and ss_hot (1 mA)
+against ff_cold (10 mA).
+
+.. list-table:: Loop bench, schematic, worst phase margin over the five loads (degrees, load in mA)
+   :header-rows: 1
+
+   * - Corner
+     - Third cut (8ac0a3e)
+     - Committed circuit
+   * - tt
+     - 45.7 (1)
+     - 49.3 (1)
+   * - ss_hot
+     - 46.7 (1)
+     - 47.4 (1)
+   * - ff_cold
+     - 47.5 (1)
+     - 49.9 (10)
+   * - ss_cold
+     - not run
+     - 50.7 (1)
+   * - ff_hot
+     - not run
+     - 53.7 (1)
+
+The third cut's figures come from the same loop decks with its OTA and
+divider put back, run by hand.
+
+A probe run of the committed circuit at ss_hot, 5.5 V (standing-current
+devices only) shows where the remaining low-side shortfall comes from. At no
+load the load pair, which carries 0.15 uA of the sense diode's fixed share
+in weak inversion, adds 6.0 mV sigma (xlsd and xlns 2.4 mV each, xlpd and
+xlps 3.5 mV each) against 3.2 mV for the rest pairs. At 10 mA the 48 by 3 um
+twins xlsd and xlns add 6.1 mV each. Both are limited by the loop: less
+fixed current slows the sense node at no load, and 64 by 4 um twins took
+the 1 mA margin at tt from 49.3 to 45.4 degrees.
+
+A larger rest current was not tried. The rest part has to balance at ea,
+and the pair errors grow with it at fixed area, so it stays near 0.6 uA.
+
+With the divider set for 1.800 V at tt (mean of 0 and 10 mA at 3.0 and
+5.5 V), the regulation bench on the schematic of 1926cec reads as below. The
+nominal columns have no mismatch, and the last two are its rows with 30
+samples. The 10 mA point at ss_cold, 3.0 V, sits 15.9 mV low, just outside
+the 15 mV budget (the third cut lost 15.7 mV between 0 and 10 mA there).
+An operating point there puts 30.18 uA into ea through xlps against
+29.69 uA out of x through xlns. The sink sits at 0.21 V with 0.14 V of
+saturation voltage and carries 1% less than its twin, and xlps has 2.46 V
+across it against its diode's 1.80 V. At 0.03 mV per nA that 0.5 uA is most
+of the drop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 3.0 V, 0 / 10 mA (V)
+     - 5.5 V, 0 / 10 mA (V)
+     - Mean less 3 sigma (V)
+     - Mean plus 3 sigma (V)
+   * - tt
+     - 1.8038 / 1.7971
+     - 1.8014 / 1.7966
+     - 1.7510
+     - 1.8406
+   * - ss_cold
+     - 1.7995 / 1.7841
+     - 1.7973 / 1.7899
+     - 1.7461
+     - 1.8333
+   * - ss_hot
+     - 1.8033 / 1.7936
+     - 1.8006 / 1.7925
+     - 1.7446
+     - 1.8414
+   * - ff_cold
+     - 1.8041 / 1.7977
+     - 1.8054 / 1.7988
+     - 1.7562
+     - 1.8389
+   * - ff_hot
+     - 1.8075 / 1.8026
+     - 1.8108 / 1.8006
+     - 1.7513
+     - 1.8451
+
+Design failures met while sizing it:
+
+- **No model beyond L = 20 um.** The kit's thick-oxide bins end below 24 um,
+  and devices of 24 and 36 um stopped ngspice with "could not find a valid
+  modelname". The long devices are 20 um.
+- **Load sink in triode.** A 30 by 6 um load sink at x needed more than the
+  0.28 V that x has at tt, 10 mA, and the source exceeded it by 0.94 uA,
+  which put vout at 1.737 V (tt, 3.0 V, 10 mA). The sink is a wide copy
+  (W/L of 16 to 19) and its diode sits at x.
+- **A three-mirror sink broke the loop.** Deriving the load sink from the
+  PMOS diode (PMOS copy into an NMOS diode, copied at x) matched well and met
+  both accuracy rows at every corner, but the sink then lagged the source at
+  loop frequencies and the loop bench read 7 degrees at 1 mA (tt). The sink
+  copies the sense diode directly, as before, so it leads the source.
+- **Cascoded load source latched.** With the load PMOS cascoded on prc, the
+  source ran out of room before the sink at high sense current, and the
+  regulator latched with vout at 5.46 V (tt, 5.5 V). The load PMOS pair is
+  plain, and its drain sits within about 0.6 V of its diode's.
+- **Sense diode too slow at no load.** With all of the fixed 1.2 uA moved
+  off the sense diode, its node carried 0.1 uA at no load and made a pole
+  near 0.3 MHz, beside the 0.18 MHz crossing, and the no-load margin fell to
+  32.5 degrees (tt). 0.3 uA of fixed current into it restored 48.8 degrees,
+  and puts 0.15 uA of rest current through the load pair.
+
 Layout drawing
 --------------
 

@@ -32,7 +32,8 @@ verr fb ref_ss 0
 * One operating point a case: a DC sweep of this circuit took minutes, each point after a
 * pseudo-transient start takes about a second.
 save @m.xota.xfa1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xota.xfa2.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xota.xcgsns.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xbuffer.xsb.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xota.xrsns.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xota.xlns.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xbuffer.xsb.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xbuffer.xsf.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbuffer.xcg.msky130_fd_pr__nfet_g5v0d10v5[id]
 optran 0 0 0 100n 100u 0
 foreach sense @SENSE@
@@ -41,7 +42,7 @@ foreach sense @SENSE@
     alter verr dc = $error
     op
     let tail = @m.xota.xfa1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xota.xfa2.msky130_fd_pr__nfet_g5v0d10v5[id]
-    let standing = @m.xota.xcgsns.msky130_fd_pr__nfet_g5v0d10v5[id]
+    let standing = @m.xota.xrsns.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xota.xlns.msky130_fd_pr__nfet_g5v0d10v5[id]
     let floor = abs(@m.xbuffer.xsb.msky130_fd_pr__pfet_g5v0d10v5[id])
     let boost_copy = abs(@m.xbuffer.xsf.msky130_fd_pr__pfet_g5v0d10v5[id])
     let detector = @m.xbuffer.xcg.msky130_fd_pr__nfet_g5v0d10v5[id]

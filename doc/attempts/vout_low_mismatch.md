@@ -7,6 +7,12 @@ Each attempt ran the regulation bench (DC, 0 to 10 mA, vin 3.0 and 5.5 V, static
 | 1 | Second cut as in doc/attempts/undershoot.md attempt 6 (schematic, all five corners, commit 49df4f7) | 1.7357 at ss_cold, 3.0 V | 1.8640 at ff_hot, 5.5 V | The spread is about 16 mV sigma at vout. The nominal output at ss_cold, 10 mA, sits 17 mV low, because the standing current of the current buffer still differs by 0.6 uA between its PMOS source and NMOS sink. |
 | 2 | Every pair load, its copies and the output mirrors of the OTA drawn with twice W and twice L (four times the area) | 1.7444 at ss_cold, 3.0 V | 1.8713 at ff_hot, 5.5 V (1.8593 at ss_cold) | The nominal output rose by 7 to 10 mV, which helps the low side and hurts the high side, and the spread barely moved (about 19 mV sigma at ss_cold), so these mirrors are not its main source. The no-load margin fell to 42 degrees, so the change was not kept. |
 | 3 | The divider's three main segments as res_high_po_1p41 at four times the length, 16 times the area | 1.7215 at ss_cold, 3.0 V | 1.8233 at ss_cold, 3.0 V | The spread fell to about 14 mV sigma, but the heads of the wider segments moved the ratio and the nominal output to 1.764 V. Retrimming the ratio would leave about 1.76 +- 0.042 V, still short at the low side. Not kept. |
+| 4 | Standing current split into a rest part and a load share. The rest part (0.54 uA at tt) runs from its own fixed diode through one NMOS pair (2.5 by 20 um) and one cascoded PMOS pair (8 by 20 um); the load share runs from a copy of the sense diode into a PMOS diode, whose two copies feed ea and an NMOS diode copied at x (96 by 5 um). The tails' and follower's fixed shares come from the fixed diode. Divider drawn in res_high_po_1p41 with its lengths set again (schematic on 8ac0a3e with the change, uncommitted) | 1.7511 at ss_cold, 3.0 V | 1.8490 at ff_hot, 3.0 V | Both rows met at all five corners, sigma 10.9 to 13.8 mV. The loop bench read 7.0 degrees at 1 mA and 36.8 at no load (tt): the sink, three mirrors from the sense diode, lagged the source at loop frequencies. Not kept. |
+| 5 | As 4, with the sink copied straight from the sense diode (48 by 3 um twins) and the load PMOS pair cascoded | none | none | The regulator latched with vout at 5.46 V at tt, 5.5 V: the cascoded source ran out of room before the sink at high sense current. Not kept. |
+| 6 | As 5, load PMOS pair plain | 1.790 nominal at tt | 1.799 nominal at tt | The loop bench read 32.5 degrees at no load (tt): without its fixed current the sense diode's node was a pole near 0.3 MHz. Not kept. |
+| 7 | As 6, with 0.3 uA of the fixed current back into the sense diode (the tails' and follower's fixed shares reduced to match) and the divider set again for 1.800 V at tt (commit 62108d7) | 1.7452 at ss_hot, 5.5 V (1.7466 at ss_cold, 3.0 V) | 1.8450 at ff_hot, 3.0 V | Low side missed at ss_hot by 0.8 mV, sigma 11.1 to 13.7 mV. The loop bench read 48.8 degrees at tt (no load) but 45.3 at ff_cold, 10 mA, where the third cut reads 47.5. |
+| 8 | As 7, the load PMOS pair at L = 5.75 um instead of 6 (commit 1926cec) | 1.7446 at ss_hot, 5.5 V (1.7461 at ss_cold, 3.0 V; 1.7510 tt, 1.7562 ff_cold, 1.7513 ff_hot) | 1.8451 at ff_hot, 3.0 V (1.8406 tt, 1.8333 ss_cold, 1.8414 ss_hot, 1.8389 ff_cold) | Low side missed at ss_hot by 1.4 mV, sigma 10.8 to 13.8 mV. The loop's worst margins no longer fall (47.4 degrees at ss_hot, 1 mA). Kept. |
+| 9 | As 8, the load NMOS twins at 64 by 4 um for the 10 mA spread | not run | not run | The loop bench read 45.4 degrees at 1 mA (tt) against 49.3: the larger gates slow the sense node. Not kept. |
 
 Both rows stay pending. The spread is not in the divider or the OTA's mirrors, so the next candidates are the input pairs (10 um by 1 um thick-oxide devices) and the current buffer's standing source and sink, whose mismatch appears at the input divided by a transconductance of about 3 uS at no load.
 
@@ -14,3 +20,5 @@ A later hand run (doc/attempts/loop_phase_margin.md, attempt 3) supports the sec
 core at ss_hot, doubling and tripling the standing source and sink moved the output by -9 and -18 mV, so the
 difference of those two mirrors reaches vout at about 9 mV per 0.6 uA unit. Its random part is not yet measured
 on its own.
+
+After attempt 8 the high side is met at every corner on the schematic and the low side is met at four of five, 1.4 mV short at ss_hot, 5.5 V. The standing current now adds about 4 mV sigma at no load and the divider about 1 mV; what remains is the OTA's own input pairs, pair loads, branch copies and output mirrors (9 to 11 mV sigma together), and the 10 mA load share's twins. The offset table in the design notes ("Output accuracy") has the shares by group.
