@@ -499,6 +499,12 @@ Design failures met while sizing it:
   near 0.3 MHz, beside the 0.18 MHz crossing, and the no-load margin fell to
   32.5 degrees (tt). 0.3 uA of fixed current into it restored 48.8 degrees,
   and puts 0.15 uA of rest current through the load pair.
+- **The model lost agreement on the undershoot.** On the schematic at tt the
+  model bench read the transistors' undershoot as 147.6 mV and the model's as
+  185.8 mV (25.9% against 20%), where the third cut read 161.6 and 170.8 mV
+  (5.7%). The fitted rest standing current rose from 0.61 to 0.78 uA and the
+  follower's fixed current from 8.1 to 8.8 uA, but which term of the model
+  misses the split standing current is not yet found.
 
 Layout drawing
 --------------
