@@ -26,7 +26,7 @@ RECORD_SEED = 7
 RECORD_S = float(os.environ.get("BLEVREG_RECORD_S", "1.05e-3"))
 RIPPLE_START_S = 50e-6
 LOOP_LOADS = ["1e-4", "1e-3", "5e-3"]
-FIT_LOAD = "5e-3"                   # the crossing that sets ea's capacitance
+FIT_LOAD = "1e-4"                   # the step's starting load, whose crossing sets ea's capacitance
 SENSE_CURRENTS = ["0", "5e-5"]
 ERRORS = ["0", "0.03", "0.4"]
 SMALL_ERROR = 0.03
@@ -36,7 +36,7 @@ CLOAD_NOMINAL = 1e-9                # cap_mim_m3_1 of 500 by 1000 um, nominal
 LINEAR_PARAMETERS = {               # sizes of the drawn core, scaled with the corner's MIM
     "cc": 1.6e-12,
     "cd": 4e-12,
-    "cea_vin": 0.4e-12,
+    "cea_vin": 0.35e-12,
 }
 DESIGN_PARAMETERS = {               # not extracted: the circuit's own ratios and estimates
     "beta": 1.2 / 1.8,
