@@ -682,6 +682,212 @@ core and not the schematic is the one that holds the margin.
   ea and x risers ran 30 um side by side (ea to x 7.9 fF). Lanes are drawn in
   pieces over the groups they cross, and Cc and Cd leave from side tabs.
 
+Loop and fast paths, third cut
+------------------------------
+
+The table gives the loop's hand poles on the drawn core at the fast corners,
+from the operating point of each loop run (scripts/pole_table.py on the loop
+runs of commit 28daff4, extracted core). C_ea is the drawn ea capacitor, the
+extracted wire on ea and the follower's gate capacitance; C_g is the pass
+device's cgg and the extracted wire on gate. The extraction puts 94 fF of
+wire on ea (70 fF without vin), 105 fF on x, 196 fF on ds (176 fF of it to
+vout) and 158 fF on gate, with Cc at 1.61 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, load
+     - gm_p (mS)
+     - C_ea (pF)
+     - r
+     - f_L (MHz)
+     - CB pole (MHz)
+     - C_g (pF)
+     - Gate pole (MHz)
+     - Bench crossing (MHz)
+     - Phase, gain margin
+   * - ff_cold, 1 mA
+     - 19.5
+     - 0.66
+     - 2.43
+     - 7.5
+     - 11.1
+     - 2.36
+     - 92
+     - 6.0
+     - 60.6 deg, 13.8 dB
+   * - ff_cold, 10 mA
+     - 108
+     - 0.71
+     - 2.28
+     - 39.4
+     - 71
+     - 2.96
+     - 349
+     - 20.4
+     - 67.4 deg, 16.9 dB
+   * - ff_hot, 1 mA
+     - 15.0
+     - 0.67
+     - 2.40
+     - 5.7
+     - 8.9
+     - 2.43
+     - 70
+     - 4.9
+     - 57.5 deg, 13.8 dB
+   * - ff_hot, 10 mA
+     - 89.7
+     - 0.71
+     - 2.28
+     - 32.5
+     - 52.7
+     - 2.94
+     - 274
+     - 16.0
+     - 66.7 deg, 16.7 dB
+
+- At 1 mA the bench crosses within 20% of f_L, and the current buffer's pole
+  sits only 1.8 times above the crossing. That pole sets the gain margin at
+  1 mA, the worst load at every corner (11.4 dB at ss_hot, 1 mA).
+- At 10 mA the bench crosses at half of f_L. The hand f_L takes the whole
+  Cc current into ea, while the common-gate device at 25 uA is in moderate
+  inversion and passes less of it near the crossing.
+- Holding vcn firmly raised the current buffer's gain near the crossing and
+  took the 10 mA margin from 61 to 32 degrees (tt, schematic). Behind
+  50 kohm the hold still acts within the load step's edge (vcn moves 41 mV
+  against 122 mV) and the margin stays (Bias references).
+
+The fast paths act only once their input has moved. The table gives each
+class-B path in the 0.1 to 5 mA step from its rest current at 0.1 mA, its
+peak within 200 ns of the edge's start, the threshold n UT ln(peak/rest) with
+n = 1.3, and how far vout has fallen when the path first carries half its
+peak (scripts/fast_paths.py on the load_step runs of commit 28daff4, extracted
+core; the second cut's drawn core at ss_hot from the run of commit 8ac0a3e).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Rest (uA)
+     - Peak (uA)
+     - Threshold (mV)
+     - vout drop at half peak (mV)
+   * - Current buffer, ss_hot (second cut drawn)
+     - 1.2
+     - 23
+     - 118
+     - 185
+   * - Current buffer, ss_hot
+     - 1.38
+     - 25.6
+     - 117
+     - 102
+   * - Current buffer, tt
+     - 1.37
+     - 23.4
+     - 96
+     - 87
+   * - Detector input, ss_hot
+     - 0.116
+     - 3.26
+     - 134
+     - 137
+   * - Detector input, tt
+     - 0.117
+     - 2.9
+     - 108
+     - 111
+   * - Detector onto the gate, ss_hot
+     - 1.3
+     - 26.2
+     - 120
+     - 179
+   * - Detector onto the gate, tt
+     - 1.35
+     - 24.4
+     - 97
+     - 146
+   * - Follower, ss_hot
+     - 18.1
+     - 53.2
+     - 43
+     - 91
+   * - Follower, tt
+     - 18
+     - 68.2
+     - 45
+     - 122
+
+- The current buffer now reaches half its peak 83 mV earlier at ss_hot than
+  on the second cut's drawn core. Its threshold did not move, so the gain
+  came from the wire taken off x and ea and from the held vcn.
+- The detector carries half its peak only after vout has fallen 140 to
+  180 mV at ss_hot, which is most of the dip. Its rest current of 0.12 uA
+  is what the detector_rest row allows with ten output copies.
+- The follower is class A with a lagged boost, so its threshold is small.
+  What it adds within the edge is set by its floor and by the gate's own
+  charge, not by a threshold.
+
+Levers that move neither r at 10 mA nor the balance at ea were ranked on the
+model at ss_hot before any transistor run (the model's decks of the second
+cut's run at ss_hot on commit 8ac0a3e, one parameter changed a run; the model
+read 231.9 mV against 231.0 mV on the transistors there):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Model undershoot (mV)
+   * - none
+     - 231.9
+   * - ea capacitance 0.93 to 0.65 pF (the wire the floor plan removes)
+     - 220.9
+   * - the same and x from 0.2 to 0.1 pF
+     - 218.6
+   * - Cd doubled
+     - 226.1
+   * - detector rest current 1.5 times, mirror gain halved (same rest total)
+     - 248.3
+   * - the same with Cd doubled
+     - 241.1
+   * - follower floor doubled
+     - 233.2
+   * - follower boost copy's fixed part doubled
+     - 234.9
+
+Only the wire came out as a lever, and the floor plan took it. The detector
+and follower levers within their rows do not help, so no further transistor
+attempt was made on them. The 120 mV stretch needs a path with gain ahead of
+its threshold, which is an architecture change.
+
+Design failures met in the third cut:
+
+- **Gate pads of L = 3 um fingers broke met1 spacing.** The met1 pad over a
+  gate's contacts reached past the gate by the mcon enclosure, and pads of
+  neighbouring 3 um fingers sat 0.12 um apart. Pads now keep only the mcons
+  whose met1 stays within the gate.
+- **Twice-wide load-share pairs lost their balance.** With the load-share
+  twins at 96 by 3 um and the PMOS pair at 40 um, the cascode on the load
+  share's reference no longer matched its density. The output at 10 mA,
+  ss_cold, fell to 1.759 V at 3.0 V and rose to 1.842 V at 5.5 V, with
+  47 mV sigma at 5.5 V (attempt 10 of the mismatch record). Not kept.
+- **bok_h dropped in a 1 V/us supply fall at ss_cold.** In the line-step
+  bench vin falls from 5.5 to 3.0 V in 2.5 us, the PMOS gate nodes of the
+  bias and OTA lag it, the bias current dips and bok_h falls to 0 V for a
+  moment, while vout dips to 1.672 V. In the whole regulator the sequencer
+  would close the soft-start clamp. A probed copy of the extracted deck with
+  capacitors from ib_ota, tref, ib_buf and the beta multiplier's PMOS gates
+  to vin kept bok_h high and raised the dip to 1.711 V, still short of
+  1.746 V, because vcn still moves 150 mV. The fix, with the bias block's
+  start-up rechecked, is open (line_step_low in the pending list).
+- **The model's ea capacitance hid the current buffer's gain.** The model
+  bench set ea's capacitance from the loop's crossing at 5 mA. With vcn held
+  the transistors cross lower there for the same r, the fit gave 0.97 pF, and
+  the model read 230 mV against 185 mV on the transistors at ss_hot (25%).
+  The fit now uses the crossing at 0.1 mA, the step's starting load, and the
+  model agrees within 8 to 15% at every corner (model notes).
+
 Bias
 ----
 
@@ -946,7 +1152,7 @@ Model
 - **Singular matrix at the common-gate node.** Only current sources fed x at
   the start of the operating point. Every inner node has a gmin to ground.
 - **vout at 647 V in the first operating point.** The channel-length term
-  (1 + lambda VSD) turned negative for VSD below zero. lambda acts on |VSD|.
+  (1 + lambda VSD) turned negative for VSD below zero. lambda acts on the magnitude of VSD.
 - **The OTA's DC sweep took 4 minutes.** Dynamic gmin stepping failed at the
   start of every sweep. The bench takes one operating point a case after a
   short transient (19 s for all six).

@@ -543,14 +543,11 @@ def fast(block):
     block.mosfet(p, 5, 2, "ea", "pa1", "vin")
     block.mosfet(p, 5, 2, "ea", "pb1", "vin")
     block.array(p, 10, 5.75, ["ea", "vin", "pld", "vin", "ea"], ["pld"] * 4)
-    block.array(p, 4, 20, ["prs", "vin", "prm", "vin", "prs"], ["prm"] * 4)
     block.close_group("n", "vin")
 
-    # rest source's cascode and its diode, each in its own well on its source
+    # rest source's cascode, in its own well on its source
     block.mosfet(p, 20, 1, "ea", "prc", "prs", fingers=2)
     block.close_group("n", "prs")
-    block.mosfet(p, 20, 1, "prc", "prc", "prm", fingers=2)
-    block.close_group("n", "prm")
 
     # common-gate device, pull-downs, load-share sink and the rest sink's pair in ABBA, NMOS
     block.mosfet(n, 60, 0.5, "ea", "vcn", "x", fingers=4)
@@ -652,6 +649,7 @@ def ota(heights=None):
     block.mosfet(p, 4, 4, "ib_ota", "ib_ota", "vin")
     block.mosfet(p, 4.8, 4, "nfix", "ib_ota", "vin")
     block.mosfet(p, 1.2, 4, "isense", "ib_ota", "vin")
+    block.array(p, 4, 20, ["prs", "vin", "prm", "vin", "prs"], ["prm"] * 4)
     block.mosfet(p, 16, 4, "tref", "tref", "vin", fingers=4)
     block.mosfet(p, 1.2, 4, "sa", "tref", "vin")
     block.mosfet(p, 1.2, 4, "sb", "tref", "vin")
@@ -679,6 +677,10 @@ def ota(heights=None):
         gates = [tail, "ref_ss", "ref_ss", "fb", "fb", "fb", "fb", "ref_ss", "ref_ss", tail]
         block.array(p, 2.5, 1, columns, gates)
         block.close_group("n", tail)
+
+    # rest reference's cascode diode, in its own well on its source
+    block.mosfet(p, 20, 1, "prc", "prc", "prm", fingers=2)
+    block.close_group("n", "prm")
 
     # replica of the pass device and follower, each in its own well
     block.mosfet(p, 12, 0.5, "nrf", "nrf", "nrp", fingers=2)

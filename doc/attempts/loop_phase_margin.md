@@ -16,3 +16,7 @@ cause as the mismatch rows: the current buffer's standing current is set by a PM
 sink at x from separate mirrors, about twelve times the OTA's tail current at no load. A standing current that
 needs no balance at ea (an output branch folded so that the buffer's current is the OTA's own) would let it grow
 with load without shifting the OTA, and is the next change to the loop.
+
+## Third cut
+
+The row is met on the extracted core since the fast-node floor plan (design notes, "Fast-node floor plan"), the bias hold capacitors and the split standing current were drawn: 51.9 degrees at ss_cold is the worst load and corner (`signoff sim signoff/blevreg.toml loop` at all five corners on commit 28daff4; 57.4 tt, 58.1 ss_hot, 60.6 ff_cold, 53.6 ff_hot). The wire came off ea and x (ea_other 70 fF against 273 fF, x_other 35 fF against 110 fF), so the drawn ea capacitor could stay near the schematic's, and r is 2.3 to 2.4 at 1 and 10 mA (pole table in the design notes). The gain margin, printed since this cut, is 11.4 dB at ss_hot, 1 mA, at worst.

@@ -27,3 +27,21 @@ Attempt 6 met 200 mV at every corner on the schematic (signoff run on commit 49d
 Once the core was drawn and extracted (layout/core.py), the same circuit with the tails cut to 0.075 of the tail diode, which the extracted loop needed for its no-load margin, read 195.7, 166.6, 231.0, 147.1 and 203.9 mV (tt, ss_cold, ss_hot, ff_cold, ff_hot; signoff run of signoff/blevreg_core.toml on commit 42331a1). It misses at ss_hot and ff_hot. Extraction put 154 fF on ea and 188 fF on the common-gate node x against the 10 and 5 fF estimated, which slows the current buffer's turn-on, and the smaller tails take a little of the main loop's help. The row stays pending with 195.7 mV at tt and 231.0 mV at ss_hot as its figures. The next things to try are a tighter OTA floor plan around ea and x, and a detector whose rest current tracks its corner (its rest spreads 1.6 to 2.9 uA over the corners, which caps its bias at the slow corners).
 
 Hand runs of the load_step deck on the extracted core at ss_hot (commit b7f9e3a, copies of the netlist with one group changed), read with the sign-off's own waveform at caa5fb4, show where the 231 mV comes from. The first dip reaches 1.564 V (231 mV) at 113 ns, just after the 100 ns edge. The pass gate then overshoots its new level by about 58 mV, vout recovers to 1.668 V at 150 ns, the local loop pulls ea and the gate back up, and a second dip of a ring near 10 MHz reaches 1.575 V (219 mV) at 199 ns, so it misses too. With the detector's ten output copies cut to five or to none the figure rose to 240.6 and 256.5 mV, so the detector is worth 26 mV. Doubling the current buffer's standing current gave 211.3 mV but unbalanced the OTA (doc/attempts/loop_phase_margin.md, attempt 3), and a larger ea capacitor gave 240.4 and 249.0 mV (attempt 2 there). Both the first response and the damping of the ring that follows it must improve for the row to be met.
+
+## Third cut
+
+| Attempt | What was changed | Undershoot (mV): tt, ss_cold, ss_hot, ff_cold, ff_hot | Why it missed |
+| --- | --- | --- | --- |
+| 7 | Fast nodes drawn as one group (ea_other 273 to 70 fF, x_other 110 to 35 fF), ea capacitor 13 um, bias hold capacitors (vcn behind 50 kohm), standing current split into a matched rest part and a load share (extracted core, `signoff sim signoff/blevreg.toml load_step` at all five corners on commit 28daff4) | 152.5, 132.8, 184.7, 113.1, 159.1 | Met at every corner. The floor plan alone gave 195.5 mV at ss_hot and the hold capacitors 187.2 mV. |
+
+The review's estimate for this cut was about 177 mV at ss_hot; it reads 184.7 mV, because the hold on vcn sits behind 50 kohm to keep the 10 mA margin (design notes, "Bias references"), so vcn still moves 41 mV in the step against the 10 mV aimed for. The first 100 ns at ss_hot, from a probed copy of the same run (scripts/fast_paths.py), show the response starting late, as before:
+
+| Node | 25 ns (mV) | 50 ns (mV) | 100 ns (mV) | settled (mV) |
+| --- | --- | --- | --- | --- |
+| vout | -14 | -54 | -183 | -1 |
+| gate | -3 | -22 | -236 | -265 |
+| ea | -4 | -33 | -286 | -442 |
+| x | -11 | -38 | -83 | -145 |
+| ds | -13 | -53 | -164 | 5 |
+
+In the first 50 ns vout falls 54 mV while the gate moves 22 of its final 265 mV, against 15 mV before this cut. The current buffer now carries half its peak once vout has fallen 102 mV, against 185 mV on the drawn core of the second cut (design notes, "Fast paths"). The 120 mV stretch goal stays out of reach of this architecture: each class-B path still needs 100 to 135 mV of input before it carries its peak.

@@ -22,3 +22,15 @@ difference of those two mirrors reaches vout at about 9 mV per 0.6 uA unit. Its 
 on its own.
 
 After attempt 8 the high side is met at every corner on the schematic and the low side is met at four of five, 1.4 mV short at ss_hot, 5.5 V. The standing current now adds about 4 mV sigma at no load and the divider about 1 mV; what remains is the OTA's own input pairs, pair loads, branch copies and output mirrors (9 to 11 mV sigma together), and the 10 mA load share's twins. The offset table in the design notes ("Output accuracy") has the shares by group.
+
+## Drawn core, third cut
+
+Attempts 10 to 12 were run on the extracted core with the fast-node floor plan, the bias hold capacitors and the split standing current of attempt 8 all drawn (`signoff sim signoff/blevreg.toml regulation --samples 30`, commit 28daff4 and copies of it with one device changed). The same circuit as drawn read 1.7424 V at ss_cold, 3.0 V on the low side and 1.8526 V at ff_hot, 5.5 V on the high side over all five corners and both supplies, with sigma 12.7 to 15.2 mV. Its nominal output at 10 mA is 1.7818 V at ss_cold, 3.0 V and 1.8022 V at ff_hot, 3.0 V, so the systematic range over the corners at 10 mA is about 20 mV.
+
+| Attempt | What was changed | Low side (V) | High side (V) | Why it missed |
+| --- | --- | --- | --- | --- |
+| 10 | Both load-share pairs twice as wide (NMOS twins 96 by 3 um, PMOS pair 40 by 5.75 um), for the 10 mA spread and more room for the sink at x | 1.6527 at ss_cold, 5.5 V | 1.8902 at ss_cold, 5.5 V | The nominal output at 10 mA fell to 1.759 V at 3.0 V and rose to 1.842 V at 5.5 V (ss_cold), and the 10 mA spread at 5.5 V grew to 47 mV sigma, with some samples out of regulation. The wider pair's cascode no longer matches its density, so the load share lost its balance. Not kept. |
+| 11 | The load-share sink at x 1% wider than its twin (48.5 um), to cancel the 0.5 uA by which the source exceeds the sink at ss_cold, 3.0 V, 10 mA | 1.7503 at ss_cold, 3.0 V (met) | 1.8579 at ff_hot, 3.0 V | The skew lifts vout at 10 mA by 9 mV at ss_cold and by 13 mV at ff_hot, so the high side moves out as the low side moves in. Run at ss_cold and ff_hot only. Not kept. |
+| 12 | As 11 with the sink 0.5% wider (48.25 um) | 1.7460 at ss_cold, 3.0 V | 1.8543 at ff_hot, 3.0 V | Both sides miss by 0.01 and 0.3 mV. With sigma near 13.5 mV, six sigma and the systematic range over the corners fill the whole 108 mV window. Run at ss_cold and ff_hot, 3.0 V only. Not kept, because a figure 0.01 mV from its limit gives no margin. |
+
+The drawn core keeps the sinks of attempt 8 (48 by 3 um twins). vout_high_mismatch is met on it at every corner (1.8526 V at ff_hot, 5.5 V) and vout_low_mismatch stays pending at 1.7424 V (ss_cold, 3.0 V). Attempts 11 and 12 show that a skew of the load share only trades one side for the other. The row needs about 1.5 mV less sigma at 10 mA. The offset table in the design notes ("Output accuracy") puts 9 to 11 mV of the sigma in the OTA's own input pairs, pair loads and branch copies, which attempt 2 enlarged only in part (the pair loads and mirrors, not the input pairs). The next change is the input pairs at four times their area with their mirrors, checked against the no-load margin.
