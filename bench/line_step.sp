@@ -33,6 +33,7 @@ alter @vin[pwl] = [ 0 $&vnear $&up_start $&vnear $&up_end $&vaway $&down_start $
 * operating point from a transient alone, as in the load step
 optran 0 0 0 1u 100u 0
 tran 2n $&run_end
+wrdata line_step.txt v(vout) v(vin)
 
 * STATE CHECK
 * 1 only if both shifters are high, the bias is good and vout regulates before the edge

@@ -151,15 +151,29 @@ this inrush. The overshoot and settling rows do.
 
 .. image:: datasheet/psrr.png
 .. image:: datasheet/loop.png
+
+The loop is opened at the pass gate and read at 0, 0.1, 1, 5 and 10 mA. The
+gain margin is lowest at 1 mA at every corner, where the current buffer's
+pole sits less than twice above the crossing (design notes, "Loop and fast
+paths, third cut").
+
+.. image:: datasheet/line_step.png
+
+The supply steps from its corner value to the other end of the 3.0 to 5.5 V
+range and back at 1 V/us, the fastest edge stated above, with 5 mA of load.
+At the slow and cold corner the fall to 3.0 V takes vout below the 3% band,
+and the bias-good flag drops for a moment (line_step_low in the figures
+table). Supply edges of that speed at the low end of the range are not yet
+covered.
 .. image:: layout.png
 
 Area
 ----
 
-The drawn core (OTA, bias, buffer and divider) is 343 by 243 um, 83,193 um2.
+The drawn core (OTA, bias, buffer and divider) is 585 by 325 um, 189,855 um2.
 The rest of the macro is an estimate. The 1 nF load capacitor as
 cap_mim_m3_1 (500 by 1000 um) is 0.50 mm2 on met3 and met4, and can lie over
 the core and the pass device. The pass device (4000/0.5 um in 200 fingers) is
 about 6,600 um2, and the comparator and four level shifters about 3,000 um2.
 The macro is therefore about 0.50 mm2 with the capacitor placed over the
-active area, and about 0.59 mm2 with everything side by side.
+active area, and about 0.70 mm2 with everything side by side.

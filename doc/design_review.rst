@@ -242,7 +242,7 @@ third cut of the plan was then read again (T1 on).
      - Every cascode and common-gate bias is held to its device's rail by a
        capacitor, with a precharge inside the bias wait.
      - load_step at every corner (undershoot), the line-transient bench
-       (LINE_ROWS), and the wakeup rows at every corner.
+       (line_step_low, line_step_high), and the wakeup rows at every corner.
    * - D2
      - The same step. vout fell 54 mV in the first 50 ns while the gate moved
        15 of its 265 mV, because both class-B paths start from rest currents far
@@ -270,7 +270,7 @@ third cut of the plan was then read again (T1 on).
      - serious
      - The current buffer, the follower and the detector's input are placed as
        one group, with ea, x, ds and gate wired inside it.
-     - the drawn core's parasitics bench (PARASITIC_ROWS).
+     - the drawn core's parasitics bench (ea_other, x_other and fast_coupling rows).
    * - D5
      - Loop bench, 1 mA, ff_hot. 7.4 dB of gain margin, and no figure
        reported it. The ring after the first dip of the load step is this

@@ -1,6 +1,6 @@
 """Generates the datasheet's plots in doc/datasheet/ from the runs of `make datasheet`.
 
-The runs are `signoff sim signoff/blevreg.toml load_step wakeup psrr loop --corner tt,ss_hot,ff_cold`,
+The runs are `signoff sim signoff/blevreg.toml load_step wakeup psrr loop line_step --corner tt,ss_hot,ff_cold`,
 whose folders lie under build/signoff/datasheet/spec/BENCH/CORNER.
 """
 import argparse
@@ -99,6 +99,24 @@ def loop(runs, out, commit):
     figure.savefig(out / "loop.png", dpi=90)
 
 
+def line_step(runs, out, commit):
+    figure, axes = plt.subplots(2, 1, sharex=True, figsize=(6.5, 4.2))
+    for corner in CORNERS:
+        base = folder(runs, "line_step", corner)
+        time, (vout, vin) = waveform.read(base / "line_step.txt", 2)
+        axes[0].plot(time * 1e6, vout, label=base.name)
+        axes[1].plot(time * 1e6, vin, label=base.name)
+    for level in (1.8 * 0.97, 1.8 * 1.03):
+        axes[0].axhline(level, color="grey", linestyle=":", linewidth=1)
+    axes[0].set_ylabel("vout (V)")
+    axes[1].set_ylabel("vin (V)")
+    axes[1].set_xlabel("time (us)")
+    axes[0].legend(fontsize=8)
+    axes[0].set_title(f"supply steps at 1 V/us, 5 mA, extracted core ({commit})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out / "line_step.png", dpi=90)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", type=pathlib.Path, help="the spec folder of the datasheet runs")
@@ -107,7 +125,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     args.out.mkdir(parents=True, exist_ok=True)
     with waveform.checked("datasheet_plots"):
-        for plot in (load_step, wakeup, psrr, loop):
+        for plot in (load_step, wakeup, psrr, loop, line_step):
             plot(args.runs, args.out, args.commit)
 
 

@@ -101,7 +101,7 @@ Figures from `signoff run signoff/blevreg.toml` in CI's fresh clone of commit ca
 
 ## Drawn core
 
-The OTA, bias, buffer and divider are drawn by layout/core.py from layers with klayout.db. The core is 343 by 243 um (83,193 um2, figure blevreg_core.area_um2 of the sign-off run), clean in KLayout's and Magic's DRC and matched in LVS. Both OTA input pairs are common centroid with dummies, the mirrors are interleaved with end dummies, the divider string is interleaved and cut so that its segment heads keep the fb ratio, and every device group has its own guard ring. The pass device, the comparator and the level shifters stay schematic. The picture is doc/layout.png (scripts/plot_layout.py).
+The OTA, bias, buffer and divider are drawn by layout/core.py from layers with klayout.db. The core is 585 by 325 um (189,855 um2, figure blevreg_core.area_um2 of the sign-off run), clean in KLayout's and Magic's DRC and matched in LVS. The fast nodes (ea, the common-gate source x, the detector node ds and the pass gate) are wired inside one placed row with the current buffer, the follower and the detector's input, and only bias and supply nets use the routing channels; the drawn core's own configuration prints their extracted capacitances as rows. Both OTA input pairs are common centroid with dummies, the mirrors are interleaved with end dummies, the standing current's rest pairs and load-share source are drawn ABBA, the divider is three res_high_po_1p41 segments side by side, and every device group has its own guard ring. The pass device, the comparator and the level shifters stay schematic. The picture is doc/layout.png (scripts/plot_layout.py).
 
 ![Drawn core](doc/layout.png)
 
