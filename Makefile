@@ -86,7 +86,7 @@ datasheet: rtl netlist layout
 
 # longer sweeps, outside CI; their last results are recorded in doc/sweeps.rst
 mismatch300: rtl netlist layout
-	$(SIGNOFF) sim signoff/blevreg.toml regulation --corner tt --samples 300 -j $$(nproc) \
+	$(SIGNOFF) sim signoff/blevreg.toml regulation --corner $(CORNER) --samples 300 -j $$(nproc) \
 		--out build/signoff/mismatch300
 
 # the model under a 10 ms load record at tt (doc/sweeps.rst)

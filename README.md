@@ -148,6 +148,6 @@ The project needs the `signoff` command, installed on the build machine, which j
     make flow     # the sequencer through the stock OpenROAD flow, with its slack and violations
     make datasheet    # the datasheet's curves from the extracted core at three corners
     make crossings    # the blocks' shortest benches at the crossings of the ranges (doc/crossings.rst)
-    make mismatch300  # 300 mismatch samples of the regulation bench at tt (doc/sweeps.rst)
+    make mismatch300  # 300 mismatch samples of the regulation bench at CORNER, tt by default (doc/sweeps.rst)
 
 `make system CORNER=ss_hot` runs the same bench at another corner. `signoff sim signoff/blevreg.toml BENCH --corner tt` runs one bench while designing.
