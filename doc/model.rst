@@ -21,7 +21,7 @@ Currents are in the EKV form F(v) = ln(1 + exp(v/2))^2 with v in units of
 n UT.
 
 - **Pass device.** I = Is (F((VSG - VT0)/(n UT)) - F(((VSG - VT0)/n - VSD)/UT))
-  (1 + lambda |VSD|). The sense current is the sense ratio times I. The gate
+  (1 + lambda abs(VSD)). The sense current is the sense ratio times I. The gate
   has Cgs to vin and Cgd to vout.
 - **Output.** C_L dvout/dt = I - I_load - vout/R_div.
 - **Adaptive tails.** Each pair steers s = tanh((beta vout - vref)/(2 n_pair
@@ -74,7 +74,8 @@ Parameters
      - the same operating points
    * - cea
      - bisected so that the model's loop crosses 0 dB where the transistors'
-       loop does at 5 mA (loop testbench, opened at the pass gate)
+       loop does at 0.1 mA, the load step's starting load (loop testbench,
+       opened at the pass gate)
    * - is_cas, n_cas, is_det, n_det, cm_det, cx, cds, K_f = 7, M = 10, 200 ns
      - the circuit's sizes and ratios, not extracted
 
@@ -144,8 +145,28 @@ is ``signoff sim signoff/blevreg.toml psrr --corner CORNER`` at 1d1f265.
    command = "python3 -m model.bench"
    cell = ["blevreg_core", "blevreg_pass", "blevreg_pgcomp", "blevreg_lsup", "blevreg_lsdown"]
 
-The loop crossings show where the model is thinner than the circuit. ea's
-capacitance is set at 5 mA, where both cross at 12 to 16 MHz, and the model
+Third cut
+---------
+
+With the fast nodes drawn as one group, the bias hold capacitors and the split
+standing current, the fit at 5 mA stopped serving. The held common-gate bias
+lowers the transistors' crossing at 5 mA for the same r, the fit answered with
+0.97 pF on ea, and the model read 230.1 mV against 184.7 mV on the transistors
+at ss_hot (24.6%; ``signoff sim signoff/blevreg.toml model --corner ss_hot``
+on commit 25ee616 with a 0.1 ms record). The model then carries about half the
+drawn r (the pole table of the design notes reads 2.3 to 2.4). The fit now
+takes the crossing at 0.1 mA, where the step starts, and the drawn 13 um ea
+capacitor (0.35 pF) in place of the 14 um one. The same runs at all five
+corners on commit fb8b52f's model and 28daff4's circuit read an error of 8.3
+(ss_hot) to 15.2% (ff_hot): tt 152.5 against 166.2 mV, ss_cold 132.8 against
+146.1, ss_hot 184.7 against 200.0, ff_cold 113.1 against 126.8 and ff_hot
+159.1 against 183.3 mV, the model pessimistic at every corner. Fitted at 0.1 mA
+it crosses high at 1 and 5 mA (at ss_hot about 7 against 5 MHz and 23 against
+12 MHz on the probed copy), so the model's loop margins are not a guide to
+the transistors' in this cut. The table below is the second cut's.
+
+The loop crossings show where the model is thinner than the circuit. In the
+second cut ea's capacitance was set at 5 mA, where both cross at 12 to 16 MHz, and the model
 then crosses 20 to 35% low at 0.1 and 1 mA at every corner (tt: 0.61 against
 0.84 MHz and 4.5 against 6.3 MHz). At tt its phase margin is about 90 degrees
 at 0.1, 1 and 5 mA, against 91, 66 and 56 degrees for the transistors, because
