@@ -18,10 +18,12 @@ xnf nfix nfix vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=1
 * against 0.2 V across the sink and lost 9% of the standing current.
 xcr isense vcn xr vss sky130_fd_pr__nfet_g5v0d10v5 w=108 l=0.5 ad=31.3 as=31.3 pd=216.6 ps=216.6
 xns xr isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=64 l=2 ad=18.6 as=18.6 pd=128.6 ps=128.6
-* half of it into the tail diode, cascoded the same way, with the rest of the tails' 0.6 uA
+* half of it into the tail diode, cascoded the same way, with about 1 uA fixed from nfix
 xnsmc tref vcn ynsm vss sky130_fd_pr__nfet_g5v0d10v5 w=54 l=0.5 ad=15.7 as=15.7 pd=108.6 ps=108.6
 xnsm ynsm isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 ad=9.3 as=9.3 pd=64.6 ps=64.6
-xnft tref nfix vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.9 l=20 ad=0.55 as=0.55 pd=4.38 ps=4.38
+* The tails slew ea after the soft start and after an overshoot at no load. With 0.46 uA here
+* ea fell at 0.12 V/us at ss_cold, and vout sagged out of the 2% band until 22.5 us after release.
+xnft tref nfix vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=20 ad=0.73 as=0.73 pd=5.58 ps=5.58
 * the rest of the follower's fixed 1.2 uA
 xnff ib_fol nfix vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.75 l=20 ad=1.09 as=1.09 pd=8.08 ps=8.08
 xnsoff isense en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -598,7 +598,7 @@ def ota(heights=None):
     block.mosfet(n, 48, 3, "ylsd", "isense", "vss", fingers=4)
     block.mosfet(n, 54, 0.5, "prc", "vcn", "nrc", fingers=3)
     block.mosfet(n, 5, 20, "nfix", "nfix", "vss")
-    block.mosfet(n, 1.9, 20, "tref", "nfix", "vss")
+    block.mosfet(n, 2.5, 20, "tref", "nfix", "vss")
     block.mosfet(n, 3.75, 20, "ib_fol", "nfix", "vss")
     block.mosfet(n, 50, 1, "vout", "pdn", "vss", fingers=5)
     block.mosfet(n, 1, 1, "pdn", "pdn", "vss")
