@@ -881,6 +881,25 @@ Design failures met in the third cut:
   to vin kept bok_h high and raised the dip to 1.711 V, still short of
   1.746 V, because vcn still moves 150 mV. The fix, with the bias block's
   start-up rechecked, is open (line_step_low in the pending list).
+- **The output sagged out of its band after the soft start at ss_cold.** With
+  the tails' fixed share at 0.46 uA (the split standing current's sizing), ea
+  fell at 0.12 V/us after ss_rel, vout overshot to 1.832 V at no load, the
+  pass device turned off, and the divider drained vout to 1.760 V before the
+  OTA brought ea back. wake_settle read 20.35 us at ss_cold with no load
+  against 20 us (sign-off run on commit 4bcefa3). Twice the fixed share gave
+  14.26 us but took the no-load margin to 41.3 degrees at ff_hot and 43.7 at
+  ss_cold. The fixed copy xnft is 2.5 um wide (about 0.6 uA): 17.35 us at
+  ss_cold and 16.93 at ss_hot, with 46.8 degrees at ff_hot and 49.4 at
+  ss_cold (wakeup and loop benches at four corners on the extracted core of
+  commit aa41f06). The 15 us aim is missed (wake_settle_aim).
+- **bok_h stayed low in 5% of mismatch samples at ss_cold, 5.5 V.** In the
+  300-sample sweep (doc/sweeps.rst) 15 of 299 samples at 5.5 V regulated with
+  bok at 0 V. The regulation bench's state check caught it, but the
+  regulation_state row judges the nominal run only. In the whole regulator
+  such a part would never be released from the soft-start clamp. The cause is
+  not yet found; the start-up pull-up staying on at 5.5 V, which pulls the
+  bias-good gate low, is the first suspect. The same was seen in one of 30
+  samples at ss_cold and ff_cold, 5.5 V, on the schematic before this cut.
 - **The model's ea capacitance hid the current buffer's gain.** The model
   bench set ea's capacitance from the loop's crossing at 5 mA. With vcn held
   the transistors cross lower there for the same r, the fit gave 0.97 pF, and

@@ -51,6 +51,62 @@ other corners (signoff/pending). The sigma of 18 to 21 mV agrees with the
 30-sample runs, so the 30 samples of CI do not flatter the spread. Its source
 is recorded in doc/attempts/vout_low_mismatch.md.
 
+Mismatch, 300 samples at ss_cold
+--------------------------------
+
+``make mismatch300 CORNER=ss_cold`` ran the regulation bench with 300
+fixed-seed samples at 3.0 and 5.5 V on the extracted core of commit aa41f06
+(the third cut). It took 20 minutes on 8 cores. Sample 170 at 5.5 V had not
+finished after 10 minutes, against about 25 s for the others, and its ngspice
+was stopped by hand, so signoff printed no figure for the two mismatch rows.
+The table gives the other 599 samples, read from each run's log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vin (V)
+     - Figure
+     - Least
+     - Greatest
+     - Sigma (mV)
+     - Row figure
+   * - 3.0
+     - vout_min
+     - 1.7398
+     - 1.8181
+     - 13.5
+     - mean less 3 sigma 1.7402, against at least 1.746
+   * - 3.0
+     - vout_max
+     - 1.7624
+     - 1.8406
+     - 13.0
+     - mean plus 3 sigma 1.8379
+   * - 5.5
+     - vout_min
+     - 1.7439
+     - 1.8230
+     - 13.0
+     - mean less 3 sigma 1.7482
+   * - 5.5
+     - vout_max
+     - 1.7598
+     - 1.8382
+     - 12.5
+     - mean plus 3 sigma 1.8339
+
+The low side misses at 3.0 V with 300 samples as it does with 30 (1.7402
+against 1.7413 V in the sign-off run's 30). The sigma of 12.5 to 13.5 mV
+agrees with the 30-sample runs.
+
+In 15 of the 299 samples at 5.5 V the state check read 0 while vout
+regulated. A rerun of sample 118 with the check's parts printed shows bok at
+0 V with both shifters high and the soft start released, so the bias-good
+flag stays low although the bias runs. In the whole regulator the sequencer
+would then never raise ss_rel. Its cause (the start-up branch, the bias-good
+detector or its gate) is not yet found, and no row covers it; the design notes
+list it.
+
 Long load record
 ----------------
 
