@@ -134,8 +134,10 @@ doc/attempts/.
 Curves
 ------
 
-Made by ``make datasheet`` (scripts/datasheet_plots.py), which names the
-commit of its runs in each title.
+Made by scripts/datasheet_plots.py, which names the commit of its runs in
+each title. This time it read the bench folders of CI's sign-off run on commit
+5c24c3e at tt, ss_hot and ff_cold, the same runs that ``make datasheet``
+makes.
 
 .. image:: datasheet/load_step.png
 .. image:: datasheet/wakeup.png
@@ -146,7 +148,7 @@ slews ea from the clamp down to where the pass device conducts, while ref_ss
 rises. vout then catches up with ref_ss, charging the 1 nF load at 0.7 to
 3.9 mA on top of the resistive load, reaches 1.4 V 0.3 to 1.9 us later, and
 follows the last part of the soft start to 1.8 V (wakeup bench, the runs of
-``make datasheet`` on commit caa5fb4). No row limits
+``make datasheet`` on commit caa5fb4, before the third cut). No row limits
 this inrush. The overshoot and settling rows do.
 
 .. image:: datasheet/psrr.png

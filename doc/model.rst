@@ -256,8 +256,12 @@ catch it (11.3% against 20%).
 
 In CI (run on commit e446e32) this fault was not caught. At ff_hot the
 faulted circuit's loop deck had no gain at 10 Hz at one load, so the bench
-stopped without figures there, and a run with no value is no catch. It stays
-in signoff/blevreg.toml as a listed miss in signoff/pending.
+stopped without figures there, and a run with no value is no catch. On the
+third cut's circuit CI caught it at every corner (.ci/run on commit 5c24c3e),
+so it is no longer listed. A sign-off run of the same circuit that shared the
+machine with a 300-sample sweep did not finish the faulted model bench at
+ff_cold and ff_hot within signoff's time-out, so the catch depends on the
+bench finishing in time on a loaded machine.
 
 tests/faults/sense_copy_halved.patch makes the opposite slip: two fingers
 with w = 10 um, the finger width written where the kit takes the total, so
