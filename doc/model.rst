@@ -260,8 +260,9 @@ stopped without figures there, and a run with no value is no catch. On the
 third cut's circuit CI caught it at every corner (.ci/run on commit 5c24c3e),
 so it is no longer listed. A sign-off run of the same circuit that shared the
 machine with a 300-sample sweep did not finish the faulted model bench at
-ff_cold and ff_hot within signoff's time-out, so the catch depends on the
-bench finishing in time on a loaded machine.
+ff_cold and ff_hot within the bench's 15 minute time-out (the faulted bench
+took 14.6 minutes at ff_cold in that CI run against about 2 minutes clean), so
+the time-out is now 25 minutes.
 
 tests/faults/sense_copy_halved.patch makes the opposite slip: two fingers
 with w = 10 um, the finger width written where the kit takes the total, so
