@@ -1,55 +1,57 @@
-blevreg line step, vin from its corner supply to the other end of 3.0 to 5.5 V and back at 1 V/us, 5 mA
+blevreg line step with its sequencer, vin from its corner supply to the other end of 3.0 to 5.5 V and back at 1 V/us, 5 mA
 .include ../circuit/blevreg_core.spice
 .include ../circuit/blevreg.spice
-.include common_static.inc
+.include sequencer.inc
+.include common_sequenced.inc
 
-ren en vaon 1k
-rss ss_rel vaon 1k
-iload vout 0 5m
-
-* SUPPLY STEP
-* The far end is 5.5 V from a low corner supply and 3.0 V from a high one. Its value reaches
-* the control block through a spare source, where vin's waveform is set with alter.
+* SUPPLIES
+* The far end is 5.5 V from a low corner supply and 3.0 V from a high one. vin's
+* waveform is set with alter, and the far end reaches the control block through a
+* spare source.
 .param vfar = {vdd > 4.25 ? 3.0 : 5.5}
+vaon vaon 0 {vaon}
+vin vin 0 dc {vdd}
 vfar far 0 {vfar}
 
-* The shifters are latches and the bias has a zero-current state: start the operating
-* point from the enabled, regulating state, so it converges without a transient fallback.
-.nodeset v(xdut.en_h)={vdd} v(xdut.en_hb)=0 v(xdut.ss_h)={vdd} v(xdut.ss_hb)=0
-.nodeset v(bok)={vaon} v(cmp)={vaon} v(vout)=1.8
+* release at 2 us, then a 5 mA load from the start
+vpd pdsrc 0 pwl(0 {vaon} 2u {vaon} 2.005u 0)
+iload vout 0 5m
 
 .control
-* 1 V/us both ways, first edge 3 us into the run, 10 us at each end
+* 1 V/us both ways, the first edge 25 us after the release (pg is due within 20 us),
+* 12 us at each end
 let vnear = @vin[dc]
 let vaway = @vfar[dc]
 let ramp = abs(vaway - vnear)*1u
-let up_start = 3u
+let up_start = 27u
 let up_end = up_start + ramp
-let down_start = up_end + 10u
+let down_start = up_end + 12u
 let down_end = down_start + ramp
-let run_end = down_end + 10u
+let run_end = down_end + 12u
 alter @vin[pwl] = [ 0 $&vnear $&up_start $&vnear $&up_end $&vaway $&down_start $&vaway $&down_end $&vnear ]
 
-* operating point from a transient alone, as in the load step
-optran 0 0 0 1u 100u 0
-tran 2n $&run_end
-wrdata line_step.txt v(vout) v(vin)
+* 20 ns largest step, below the sequencer's output delay
+tran 5n $&run_end 0 20n
+wrdata line_step.txt v(vout) v(vin) v(pg) v(bok)
 
 * STATE CHECK
-* 1 only if both shifters are high, the bias is good and vout regulates before the edge
-meas tran en_h_low min v(xdut.en_h) from=1u to=3u
-meas tran en_hb_high max v(xdut.en_hb) from=1u to=3u
-meas tran ss_h_low min v(xdut.ss_h) from=1u to=3u
-meas tran ss_hb_high max v(xdut.ss_hb) from=1u to=3u
-meas tran bok_low min v(bok) from=1u to=3u
-meas tran vout_low min v(vout) from=1u to=3u
-meas tran vout_high max v(vout) from=1u to=3u
-let supply = vecmin(v(vin))
-let shifted = (en_h_low gt 0.9*supply) * (en_hb_high lt 0.1*supply)
-let soft_started = (ss_h_low gt 0.9*supply) * (ss_hb_high lt 0.1*supply)
+* 1 only if both shifters are high, the bias is good, pg is high and vout regulates
+* in the 2 us before the first edge
+let before = up_start - 2u
+meas tran en_h_low min v(xdut.en_h) from=$&before to=$&up_start
+meas tran en_hb_high max v(xdut.en_hb) from=$&before to=$&up_start
+meas tran ss_h_low min v(xdut.ss_h) from=$&before to=$&up_start
+meas tran ss_hb_high max v(xdut.ss_hb) from=$&before to=$&up_start
+meas tran bok_low min v(bok) from=$&before to=$&up_start
+meas tran pg_low min v(pg) from=$&before to=$&up_start
+meas tran vout_low min v(vout) from=$&before to=$&up_start
+meas tran vout_high max v(vout) from=$&before to=$&up_start
+let shifted = (en_h_low gt 0.9*vnear) * (en_hb_high lt 0.1*vnear)
+let soft_started = (ss_h_low gt 0.9*vnear) * (ss_hb_high lt 0.1*vnear)
 let biased = bok_low gt 0.5*vecmin(v(vaon))
+let powered_good = pg_low gt 0.5*vecmin(v(vaon))
 let regulating = (vout_low gt 1.62) * (vout_high lt 1.98)
-let enabled = shifted * soft_started * biased * regulating
+let enabled = shifted * soft_started * biased * powered_good * regulating
 print enabled
 
 * OUTPUT ACROSS BOTH EDGES

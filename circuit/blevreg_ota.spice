@@ -112,6 +112,13 @@ xcps vcp nbm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.5
 * hold capacitors, vbn to vss and vcp to vin
 xcvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcvcp vcp vin sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+* PMOS gate holds, each more than the net's wiring to vss, so a 1 V/us supply edge
+* carries these gates with vin
+xcncp ncp vin sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcncpf ncpf vin sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcvcl vcl vin sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcprc prc vin sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcnrf nrf vin sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * OUTPUT BRANCH
 * pull-up from the ref_ss side, pull-down from the fb side, twice each pair

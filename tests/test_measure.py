@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import load_step, loop, ota, psrr, system, wakeup, waveform
+from measure import brownout, line_step, load_step, loop, ota, psrr, system, wakeup, waveform
 
 ROOT = Path(__file__).resolve().parents[1]
 US = 1e-6
@@ -734,3 +734,141 @@ def test_reader_checks_repeated_x(tmp_path):
     path.write_text(text)
     with pytest.raises(waveform.MeasureError, match="x column"):
         waveform.read(path, 2)
+
+
+# LINE STEP
+
+def line_step_waves(t, taus=(1 * US, 2 * US), bottom=3.0, top=5.5):
+    """vin from 3.0 to 5.5 V at 1 V/us from 10 us and back from 24.5 us; vout returns from each edge's
+    end as an exponential, 20 mV above 1.80 V after the rise and 50 mV below 1.79 V after the fall."""
+    vin = np.interp(t, [0, 10 * US, 12.5 * US, 24.5 * US, 27 * US, 1], [bottom, bottom, top, top, bottom, bottom])
+    vout = np.full_like(t, 1.80)
+    up = (t >= 12.5 * US) & (t < 24.5 * US)
+    vout[up] += 0.020 * np.exp(-(t[up] - 12.5 * US) / taus[0])
+    down = t >= 27 * US
+    vout[down] = 1.79 - 0.050 * np.exp(-(t[down] - 27 * US) / taus[1])
+    pg = np.full_like(t, 1.6)
+    pg[t < 5 * US] = 0
+    pg[(t > 28 * US) & (t < 28.5 * US)] = 0
+    bok = np.full_like(t, 1.6)
+    bok[t < 3 * US] = 0
+    return vout, vin, pg, bok
+
+
+def test_line_step_known_answer(folder, capsys):
+    t = uneven_time(40 * US, step=20e-9)
+    write_wrdata(folder / "line_step.txt", t, *line_step_waves(t))
+    values = run_figures(line_step, ["--vaon", "1.6"], capsys)
+    assert values["return_us"] == pytest.approx(2 * math.log(5), abs=0.05)
+    assert values["pg_drops"] == 1
+    assert values["bok_drops"] == 0
+
+
+@pytest.mark.parametrize("taus, expected", [((1 * US, 2 * US), 2 * math.log(5)), ((2 * US, 0.5 * US), 2 * math.log(2))])
+def test_line_step_slower_edge_in_either_order(folder, capsys, taus, expected):
+    t = uneven_time(40 * US, step=20e-9)
+    write_wrdata(folder / "line_step.txt", t, *line_step_waves(t, taus))
+    assert run_figures(line_step, ["--vaon", "1.6"], capsys)["return_us"] == pytest.approx(expected, abs=0.05)
+
+
+def test_line_step_from_a_high_supply(folder, capsys):
+    t = uneven_time(40 * US, step=20e-9)
+    vout, vin, pg, bok = line_step_waves(t)
+    write_wrdata(folder / "line_step.txt", t, vout, 8.5 - vin, pg, bok)
+    assert run_figures(line_step, ["--vaon", "1.6"], capsys)["return_us"] == pytest.approx(2 * math.log(5), abs=0.05)
+
+
+def test_line_step_band_from_the_command_line(folder, capsys):
+    t = uneven_time(40 * US, step=20e-9)
+    write_wrdata(folder / "line_step.txt", t, *line_step_waves(t))
+    values = run_figures(line_step, ["--vaon", "1.6", "--band-mv", "5"], capsys)
+    assert values["return_us"] == pytest.approx(2 * math.log(10), abs=0.05)
+
+
+def test_line_step_ringing_to_the_end_fails(folder, capsys):
+    t = uneven_time(40 * US, step=20e-9)
+    vout, vin, pg, bok = line_step_waves(t)
+    vout += np.where(t > 27 * US, 0.02 * np.sin(2 * np.pi * 2e6 * t), 0)
+    write_wrdata(folder / "line_step.txt", t, vout, vin, pg, bok)
+    fails(line_step, ["--vaon", "1.6"], capsys, "does not settle")
+
+
+def test_line_step_without_the_return_edge_fails(folder, capsys):
+    t = uneven_time(24 * US, step=20e-9)
+    write_wrdata(folder / "line_step.txt", t, *line_step_waves(t))
+    fails(line_step, ["--vaon", "1.6"], capsys, "and back")
+
+
+def test_line_step_pg_low_before_the_edge_fails(folder, capsys):
+    t = uneven_time(40 * US, step=20e-9)
+    vout, vin, pg, bok = line_step_waves(t)
+    pg[t < 11 * US] = 0
+    write_wrdata(folder / "line_step.txt", t, vout, vin, pg, bok)
+    fails(line_step, ["--vaon", "1.6"], capsys, "pg is low")
+
+
+def test_line_step_missing_column_fails(folder, capsys):
+    t = uneven_time(40 * US, step=20e-9)
+    write_wrdata(folder / "line_step.txt", t, *line_step_waves(t)[:3])
+    fails(line_step, ["--vaon", "1.6"], capsys, "not 8")
+
+
+# BROWN-OUT
+
+def brownout_waves(t, peak=1.85):
+    """vin from 3.3 V down to 2.4 V and back, bok low from 12 to 20 us, pg low from 12.5 to 30 us,
+    and a soft start from 21 us with a 0.2 us peak at 30 us."""
+    vin = np.interp(t, [0, 10 * US, 11 * US, 18 * US, 19 * US, 1], [3.3, 3.3, 2.4, 2.4, 3.3, 3.3])
+    bok = np.where((t > 12 * US) & (t < 20 * US), 0.0, 1.6)
+    bok[t < 3 * US] = 0
+    pg = np.where((t > 12.5 * US) & (t < 30 * US), 0.0, 1.6)
+    pg[t < 5 * US] = 0
+    vout = np.full_like(t, 1.8)
+    fallen = (t > 12.5 * US) & (t < 21 * US)
+    vout[fallen] = 1.8 * np.exp(-(t[fallen] - 12.5 * US) / (1 * US))
+    rise = t >= 21 * US
+    vout[rise] = 1.8 * (1 - np.exp(-(t[rise] - 21 * US) / (1 * US)))
+    vout[(t > 30 * US) & (t < 30.2 * US)] = peak
+    return vout, vin, pg, bok
+
+
+def test_brownout_known_answer(folder, capsys):
+    t = uneven_time(45 * US, step=20e-9)
+    write_wrdata(folder / "brownout.txt", t, *brownout_waves(t))
+    values = run_figures(brownout, ["--vaon", "1.6"], capsys)
+    assert values["bok_drops"] == 1
+    assert values["pg_drops"] == 1
+    assert values["pg_return_us"] == pytest.approx(10.0, abs=0.03)
+    assert values["vout_peak"] == pytest.approx(1.85, abs=0.01)
+    assert values["vout_floor"] < 0.01
+
+
+@pytest.mark.parametrize("peak", [1.82, 1.95])
+def test_brownout_peak_follows_the_soft_start(folder, capsys, peak):
+    t = uneven_time(45 * US, step=20e-9)
+    write_wrdata(folder / "brownout.txt", t, *brownout_waves(t, peak))
+    assert run_figures(brownout, ["--vaon", "1.6"], capsys)["vout_peak"] == pytest.approx(peak, abs=0.01)
+
+
+def test_brownout_pg_that_stays_low_fails(folder, capsys):
+    t = uneven_time(45 * US, step=20e-9)
+    vout, vin, pg, bok = brownout_waves(t)
+    pg[t > 12.5 * US] = 0
+    write_wrdata(folder / "brownout.txt", t, vout, vin, pg, bok)
+    fails(brownout, ["--vaon", "1.6"], capsys, "pg is low at the end")
+
+
+def test_brownout_bok_that_never_falls_fails(folder, capsys):
+    t = uneven_time(45 * US, step=20e-9)
+    vout, vin, pg, bok = brownout_waves(t)
+    bok[t > 5 * US] = 1.6
+    write_wrdata(folder / "brownout.txt", t, vout, vin, pg, bok)
+    fails(brownout, ["--vaon", "1.6"], capsys, "bok never falls")
+
+
+def test_brownout_garbled_file_fails(folder, capsys):
+    t = uneven_time(45 * US, step=20e-9)
+    write_wrdata(folder / "brownout.txt", t, *brownout_waves(t))
+    text = (folder / "brownout.txt").read_text().replace("e-06", "e-0x6", 1)
+    (folder / "brownout.txt").write_text(text)
+    fails(brownout, ["--vaon", "1.6"], capsys, "garbled")

@@ -25,7 +25,8 @@ def fails(argv, capsys, message):
 
 def write(tmp_path, lines):
     path = tmp_path / "core.spice"
-    path.write_text("\n".join([".subckt blevreg_core vin vss vout gate"] + lines + [".ends blevreg_core", ""]))
+    device = "X0 xota_x xota_vcn ea vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5"
+    path.write_text("\n".join([".subckt blevreg_core vin vss vout gate", device] + lines + [".ends blevreg_core", ""]))
     return str(path)
 
 
@@ -38,6 +39,9 @@ def test_known_answer(capsys):
     # x: 8 to vss, 2 to ea, 3 to vcn and 1.5 to isense; vout left out
     assert values["x_other_ff"] == pytest.approx(14.5, rel=1e-6)
     assert values["coupling_max_ff"] == pytest.approx(4.0, rel=1e-6)
+    # vcn has nothing to either rail; tref has a 2 by 2 um MIM (8.24 fF) to vin against 5 fF to vss,
+    # and the shorted dummy on sa is left out
+    assert values["rail_hold_misses"] == 1
 
 
 def test_netlist_from_the_environment(capsys, monkeypatch):
@@ -94,3 +98,47 @@ def test_absent_net_fails(tmp_path, capsys):
 
 def test_absent_cell_fails(capsys):
     fails(["--netlist", CASE, "--cell", "blevreg_ota"], capsys, "no subcircuit blevreg_ota")
+
+
+# RAIL HOLDS
+
+def test_rail_holds_known_answer():
+    pairs = parasitics.read_capacitors(CASE, "blevreg_core")
+    mims, gates = parasitics.read_devices(CASE, "blevreg_core")
+    holds = parasitics.rail_holds(pairs, mims, gates)
+    assert set(holds) == {"xota_vcn", "xota_tref"}
+    kind, to_vin, to_vss, held = holds["xota_tref"]
+    assert (kind, held) == ("p", True)
+    assert to_vin == pytest.approx(8.24, rel=1e-6)
+    assert to_vss == pytest.approx(5.0, rel=1e-6)
+    assert holds["xota_vcn"] == ("n", 0.0, 0.0, False)
+
+
+@pytest.mark.parametrize("mim_rail, other_rail, misses", [("vin", "vss", 0), ("vss", "vin", 1)])
+def test_rail_hold_follows_the_rail_of_the_gate(tmp_path, capsys, mim_rail, other_rail, misses):
+    path = write(tmp_path, ["C0 ea vss 1e-15", "C1 xota_x vout 1e-15", "C2 xota_vcn vss 5e-15",
+                            "X1 nload pld vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=5.75",
+                            f"X2 pld {mim_rail} sky130_fd_pr__cap_mim_m3_1 w=4 l=4",
+                            f"C3 pld {other_rail} 20e-15"])
+    assert run(["--netlist", path], capsys)["rail_hold_misses"] == misses
+
+
+@pytest.mark.parametrize("pwidth, nwidth, kind", [(8, 2, "p"), (2, 8, "n")])
+def test_kind_of_a_mixed_gate_by_area(tmp_path, pwidth, nwidth, kind):
+    path = write(tmp_path, [f"X1 a ngate vin vin sky130_fd_pr__pfet_g5v0d10v5 w={pwidth} l=4",
+                            f"X2 b ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w={nwidth} l=4",
+                            "C0 ngate vss 1e-15"])
+    mims, gates = parasitics.read_devices(path, "blevreg_core")
+    holds = parasitics.rail_holds(parasitics.read_capacitors(path, "blevreg_core"), mims, gates)
+    assert holds["ngate"][0] == kind
+    assert holds["ngate"][3] == (kind == "n")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("X1 a b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1", "without a readable w and l"),
+    ("X1 a b vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1", "MOSFET with 3 nets"),
+    ("X1 a b vin sky130_fd_pr__cap_mim_m3_1 w=1 l=1", "MIM capacitor with 3 nets"),
+])
+def test_garbled_device_fails(tmp_path, capsys, line, message):
+    path = write(tmp_path, ["C0 ea vss 1e-15", "C1 xota_x vout 1e-15", line])
+    fails(["--netlist", path], capsys, message)
