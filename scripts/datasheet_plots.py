@@ -45,17 +45,11 @@ def limits():
 
 
 def run_name(where):
-    """The run folder's name for a values.csv place: 'ss_cold' or 'tt, load_ma=10' to 'tt_load_ma_10.0'."""
-    corner, *settings = [part.strip() for part in where.split(",")]
-    name = corner
-    for setting in settings:
-        key, _, value = setting.partition("=")
-        try:
-            value = repr(float(value))
-        except ValueError:
-            raise waveform.MeasureError(f"values.csv place {where!r} has a setting {setting!r} that is not a number")
-        name += f"_{key.strip()}_{value}"
-    return name
+    """The run folder's name for a values.csv place: 'tt load_ma=10.0' to 'tt_load_ma_10.0'."""
+    words = where.split()
+    if not words or any("=" not in word for word in words[1:]):
+        raise waveform.MeasureError(f"values.csv place {where!r} is not a corner and its settings")
+    return "_".join(word.replace("=", "_") for word in words)
 
 
 def worst_runs(runs, bench):
