@@ -19,7 +19,8 @@ iload vout 0 5m
 
 .control
 * 1 V/us both ways, the first edge 25 us after the release (pg is due within 20 us),
-* 12 us at each end
+* 12 us at the far end and 25 us after the return, so that a restart by the sequencer
+* is still measured to its end
 let vnear = @vin[dc]
 let vaway = @vfar[dc]
 let ramp = abs(vaway - vnear)*1u
@@ -27,7 +28,7 @@ let up_start = 27u
 let up_end = up_start + ramp
 let down_start = up_end + 12u
 let down_end = down_start + ramp
-let run_end = down_end + 12u
+let run_end = down_end + 25u
 alter @vin[pwl] = [ 0 $&vnear $&up_start $&vnear $&up_end $&vaway $&down_start $&vaway $&down_end $&vnear ]
 
 * 20 ns largest step, below the sequencer's output delay

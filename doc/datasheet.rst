@@ -135,9 +135,11 @@ Curves
 ------
 
 Made by scripts/datasheet_plots.py, which names the commit of its runs in
-each title. This time it read the bench folders of CI's sign-off run on commit
-5c24c3e at tt, ss_hot and ff_cold, the same runs that ``make datasheet``
-makes.
+each title. The pictures below were drawn from the bench folders of CI's
+sign-off run on commit 5c24c3e at tt, ss_hot and ff_cold. ``make datasheet``
+now runs every corner, and each curve shows tt and the run that gave the worst
+figure of each of its rows, named in the legend. The line-step row's worst
+figure is at ss_cold, which the present picture leaves out.
 
 .. image:: datasheet/load_step.png
 .. image:: datasheet/wakeup.png
@@ -163,8 +165,11 @@ paths, third cut").
 
 The supply steps from its corner value to the other end of the 3.0 to 5.5 V
 range and back at 1 V/us, the fastest edge stated above, with 5 mA of load.
-At the slow and cold corner the fall to 3.0 V takes vout below the 3% band,
-and the bias-good flag drops for a moment (line_step_low in the figures
+The picture above is the third cut's, with en and ss_rel held high. The
+line_step bench now wakes the regulator through its sequencer first and
+draws pg below vout and vin. At the slow and cold corner the fall to 3.0 V
+drops the bias-good flag, the sequencer closes the soft-start clamp and the
+output restarts from 0 V (line_step_low and line_step_pg_held in the figures
 table). Supply edges of that speed at the low end of the range are not yet
 covered.
 .. image:: layout.png
