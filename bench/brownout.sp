@@ -35,6 +35,7 @@ let rise_start = at_bottom + 5u
 let back_edge = rise_start + (3.0 - vlow)*slew
 let rise_end = back_edge + (vnear - 3.0)*1u + 10n
 let run_end = rise_end + 25u
+let last = run_end - 0.1u
 alter @vin[pwl] = [ 0 $&vnear $&fall_start $&vnear $&at_edge 3.0 $&at_bottom $&vlow $&rise_start $&vlow $&back_edge 3.0 $&rise_end $&vnear ]
 
 * 20 ns largest step, below the sequencer's output delay
@@ -42,7 +43,7 @@ tran 5n $&run_end 0 20n
 wrdata brownout.txt v(vout) v(vin) v(pg) v(bok)
 
 meas tran vin_bottom min v(vin)
-meas tran vin_end find v(vin) at=$&run_end
+meas tran vin_end find v(vin) at=$&last
 if (abs(vin_bottom - vlow) gt 0.01)
   echo "vin never reached the bottom of the brown-out"
   quit 1
