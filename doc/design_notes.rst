@@ -1099,6 +1099,258 @@ Design failures met on the way:
   precharge diode's gate sits behind it too, because its channel alone put
   about 0.2 pF on vcn by its gate area and cost 11 degrees at 10 mA.
 
+Supply edges
+------------
+
+The line_step bench runs the whole regulator with its sequencer (the RTL
+through Icarus, as in the system bench). pd falls at 2 us, and 25 us later,
+with pg high, vin steps at 1 V/us from the corner's supply to the other end
+of 3.0 to 5.5 V, stays there 12 us, and steps back, with 5 mA of load. The run
+ends 25 us after the return edge, so a restart by the sequencer is measured
+to its end. measure/line_step.py counts the falls of pg and bok from the first
+edge, and times the return of vout to within 10 mV of its mean over the last
+microsecond of each plateau, from the end of each edge.
+
+The brownout bench wakes the regulator the same way with 360 ohm on vout
+(5 mA at 1.8 V), takes vin from the corner's supply to 3.0 V at 1 V/us and
+then to 2.4 V at 1 V/us or at 1 V per 100 us (fall_us_per_v), holds it there
+5 us and brings it back the same way. measure/brownout.py counts the falls of
+bok and pg, times pg's last rise from bok's last rise, and takes the highest
+vout from bok's first fall to the end of the run.
+
+.. list-table:: Line step and brown-out, extracted core
+   :header-rows: 1
+
+   * - Bench, corner
+     - Bias
+     - vout low, high (V)
+     - Return (us)
+     - pg, bok falls
+   * - line_step, tt
+     - third cut
+     - 1.7589, 1.8195
+     - 0.570
+     - 0, 0
+   * - line_step, ss_cold
+     - third cut
+     - -0.8578, 1.8092
+     - 14.871
+     - 1, 2
+   * - line_step, ss_cold
+     - bias branch at 6fa53e6
+     - 1.7177, 1.8092
+     - 3.464
+     - 0, 0
+
+The first two rows are commit 0fded76, the last is commit e2da250 merged with
+the bias block's supply-edge rework (6fa53e6). At ss_cold with the third cut's
+bias the low figure is the restart, where the ideal 5 mA sink pulls vout
+below ground. A line_step run takes 1.1 to 1.5 minutes.
+
+.. list-table:: Brown-out, extracted core, third-cut bias
+   :header-rows: 1
+
+   * - Corner, fall
+     - bok, pg falls
+     - pg after bok (us)
+     - Highest vout (V)
+   * - tt, 1 V/us
+     - 1, 1
+     - 10.13
+     - 1.7987
+   * - tt, 1 V per 100 us
+     - 1, 1
+     - 10.03
+     - 1.8179
+   * - ss_cold, 1 V/us
+     - 1, 1
+     - 11.29
+     - 1.7897
+   * - ss_cold, 1 V per 100 us
+     - 1, 1
+     - 11.43
+     - 1.7899
+
+The brown-out rows are commit 0fded76, except ss_cold at 1 V per 100 us,
+which is e2da250 (the same circuit, before the bench's end check moved). vout
+falls to 0 V in each case and comes back through the soft start. A run takes
+about 1.2 minutes at 1 V/us and 3.5 to 4 minutes at 1 V per 100 us.
+
+Rail holds
+~~~~~~~~~~
+
+Every PMOS gate net must be held to vin and every NMOS gate net to vss by more
+capacitance than it has to the other rail. measure/parasitics.py reads the
+core's extraction (wiring capacitors and the drawn MIM capacitors at 2 fF per
+um2), sorts each gate net by the larger gate area on it, and counts the nets
+that miss (rail_holds, on the parasitics bench). Device capacitance is not
+counted. The table is commit e2da250 merged with the bias branch at 6fa53e6,
+in fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Kind
+     - To vin
+     - To vss
+   * - ib_ota
+     - p
+     - 103.2
+     - 32.0
+   * - ib_buf
+     - p
+     - 114.1
+     - 37.6
+   * - ib_fol
+     - p
+     - 81.8
+     - 80.0
+   * - fol_gate
+     - p
+     - 1028.9
+     - 37.1
+   * - isense
+     - n
+     - 1.8
+     - 64.2
+   * - vcn
+     - n
+     - 3.6
+     - 45.9
+   * - vcnh
+     - n
+     - 9.5
+     - 3432.1
+   * - vbn
+     - n
+     - 21.7
+     - 586.7
+   * - nbm
+     - n
+     - 0.0
+     - 22.4
+   * - nbmf
+     - n
+     - 0.0
+     - 34.9
+   * - vcp
+     - p
+     - 685.9
+     - 46.1
+   * - ncp
+     - p
+     - 81.6
+     - 56.4
+   * - ncpf
+     - p
+     - 81.5
+     - 24.5
+   * - vcl
+     - p
+     - 119.9
+     - 46.3
+   * - nrp
+     - p
+     - 32.3
+     - 13.8
+   * - nrf
+     - p
+     - 79.9
+     - 21.1
+   * - tref
+     - p
+     - 17.4
+     - 15.5
+   * - nfix
+     - n
+     - 3.4
+     - 78.2
+   * - pld
+     - p
+     - 91.9
+     - 29.1
+   * - prm
+     - p
+     - 28.9
+     - 24.9
+   * - prc
+     - p
+     - 78.4
+     - 22.2
+   * - vb (buffer)
+     - n
+     - 9.4
+     - 496.8
+   * - vm (buffer)
+     - n
+     - 0.5
+     - 22.6
+   * - pgate (bias)
+     - p
+     - 188.3
+     - 39.4
+   * - pcasc (bias)
+     - p
+     - 154.9
+     - 17.1
+   * - ngate (bias)
+     - n
+     - 0.9
+     - 76.6
+   * - ncasc (bias)
+     - n
+     - 1.5
+     - 23.0
+   * - sense (bias)
+     - n
+     - 1.4
+     - 244.8
+   * - sense_drop (bias)
+     - p
+     - 5.0
+     - 9.9
+   * - pa1, pa2, pb1, pb2
+     - p
+     - 8.3, 4.4, 7.6, 6.4
+     - 15.9, 10.2, 20.5, 19.7
+   * - qa1, qa2, qb1, qb2
+     - p
+     - 45.1, 6.2, 8.5, 5.8
+     - 10.6, 11.0, 10.8, 15.1
+
+Without the bias branch, pgate read 22.9 and 23.8 fF and pcasc 3.7 and
+11.6 fF. The OTA's pair-load copies (pa1 to pb2) and three detector nodes (qa2,
+qb1, qb2) still miss, and so do three logic nets of the bias (sense_drop, good
+and good_b). The mirror nodes carry the OTA's signal, and a MIM on each would
+lower their poles at no load, where the tails run at 0.05 uA, so none was
+added without a loop run. Their wiring to vss moves them by 10 to 20 nA at
+1 V/us. ib_fol holds by 2 fF only.
+
+Design failures met on supply edges:
+
+- **The sequencer restarted the regulator on a 1 V/us fall at ss_cold.** With
+  the third cut's bias, bok fell during the fall from 5.5 to 3.0 V, the
+  sequencer dropped ss_rel and pg, the clamp pulled ref_ss to 0 V, and the
+  5 mA sink pulled vout to -0.86 V (line_step, ss_cold, commit 0fded76).
+  vout was back within 10 mV 14.9 us after the edge. The bias branch's rework
+  (6fa53e6) keeps bok high and pg held, and the return takes 3.46 us.
+- **The references droop on the fall, so vout dips to 1.718 V at ss_cold.**
+  With the bias branch merged, bok stays high, but ngate still falls 40 mV
+  during the 2.5 us edge and ib_ota's VSG 97 mV, so vcn falls 0.15 V, vbn
+  0.2 V and vb 0.25 V, and vcp lags vin by 0.55 V (probed copy of the ss_cold
+  deck). Their feeds are PMOS copies on ib_ota and ib_buf, and a hold
+  capacitor with a diode across it only rides through a feed that stays put.
+  x follows vcn from 0.29 to 0.12 V, and vcn takes about 5 us to come back,
+  which sets the 3.5 us return. Earlier probes on the third cut's bias read
+  a 125 mV VSG drop with 1 pF from pgate and pcasc to vin, and 76 mV with the
+  start-up stack's gates fed from a copy of ngate. The fix lies in the bias
+  current during the edge, or in feeds that hold their own VSG for the edge
+  and still settle within the 5 us return. Open (line_step_low).
+- **The 6 um MIMs moved ea's wiring.** Drawn as a row of their own below the
+  fast row, they raised ea_other from 63.99 to 64.44 fF. Drawn beside the
+  existing hold capacitors they left it at 63.82 fF.
+
 Comparator and level shifters
 -----------------------------
 
