@@ -34,9 +34,8 @@ xrbb vm vm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 xrbc vm vm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * holds the common-gate and cascode gates still while their sources jump
 xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* hold the follower's bias diodes to vin, against their wiring to vss
+* holds the follower bias to vin, against its wiring to vss
 xcib ib_buf vin sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xcif ib_fol vin sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * DIP DETECTOR
 * common-gate device and its rest sink, copies of the replica

@@ -119,7 +119,6 @@ xcncpf ncpf vin sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcvcl vcl vin sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcprc prc vin sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcnrf nrf vin sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xcpld pld vin sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * OUTPUT BRANCH
 * pull-up from the ref_ss side, pull-down from the fb side, twice each pair

@@ -484,7 +484,6 @@ def buffer(heights=None):
     block.capacitor(22, 22, "fol_gate", "vin")
     block.capacitor(14, 14, "vb", "vss")
     block.capacitor(6, 6, "ib_buf", "vin")
-    block.capacitor(6, 6, "ib_fol", "vin")
     block.close_plain()
 
     block.route(["vin", "vss", "ib_buf", "ib_fol", "fol_gate", "vb", "en_h", "en_hb"])
@@ -705,7 +704,7 @@ def ota(heights=None):
     block.capacitor(40, 40, "vcnh", "vss")
     block.capacitor(16, 16, "vbn", "vss")
     block.capacitor(18, 18, "vcp", "vin")
-    for net in ("ncp", "ncpf", "vcl", "prc", "nrf", "pld"):
+    for net in ("ncp", "ncpf", "vcl", "prc", "nrf"):
         block.capacitor(6, 6, net, "vin")
     block.close_plain()
 
