@@ -1118,7 +1118,7 @@ then to 2.4 V at 1 V/us or at 1 V per 100 us (fall_us_per_v), holds it there
 bok and pg, times pg's last rise from bok's last rise, and takes the highest
 vout from bok's first fall to the end of the run.
 
-.. list-table:: Line step and brown-out, extracted core
+.. list-table:: Line step, extracted core
    :header-rows: 1
 
    * - Bench, corner
@@ -1128,21 +1128,21 @@ vout from bok's first fall to the end of the run.
      - pg, bok falls
    * - line_step, tt
      - third cut
-     - 1.7589, 1.8195
-     - 0.570
+     - 1.7577, 1.8205
+     - 0.568
      - 0, 0
    * - line_step, ss_cold
      - third cut
-     - -0.8578, 1.8092
-     - 14.871
+     - -0.8578, 1.8098
+     - 14.875
      - 1, 2
    * - line_step, ss_cold
      - bias branch at 6fa53e6
-     - 1.7177, 1.8092
-     - 3.464
+     - 1.7166, 1.8097
+     - 3.457
      - 0, 0
 
-The first two rows are commit 0fded76, the last is commit e2da250 merged with
+The first two rows are commit b628372, the last is that commit merged with
 the bias block's supply-edge rework (6fa53e6). At ss_cold with the third cut's
 bias the low figure is the restart, where the ideal 5 mA sink pulls vout
 below ground. A line_step run takes 1.1 to 1.5 minutes.
@@ -1172,184 +1172,418 @@ below ground. A line_step run takes 1.1 to 1.5 minutes.
      - 1.7899
 
 The brown-out rows are commit 0fded76, except ss_cold at 1 V per 100 us,
-which is e2da250 (the same circuit, before the bench's end check moved). vout
-falls to 0 V in each case and comes back through the soft start. A run takes
-about 1.2 minutes at 1 V/us and 3.5 to 4 minutes at 1 V per 100 us.
+which is e2da250 (the same circuit, before the bench's end check moved). Both
+carried MIMs on pld and ib_fol, which were removed later. vout falls to 0 V in
+each case and comes back through the soft start. With the bias branch
+(b628372 merged with 6fa53e6) the brown-out at ss_cold and 1 V/us still drops
+bok and pg once, pg is back 11.38 us after bok, and vout peaks at 1.7897 V.
+A run takes about 1.2 minutes at 1 V/us and 3.5 to 4 minutes at 1 V per
+100 us.
 
 Rail holds
 ~~~~~~~~~~
 
 Every PMOS gate net must be held to vin and every NMOS gate net to vss by more
 capacitance than it has to the other rail. measure/parasitics.py reads the
-core's extraction (wiring capacitors and the drawn MIM capacitors at 2 fF per
-um2), sorts each gate net by the larger gate area on it, and counts the nets
-that miss (rail_holds, on the parasitics bench). Device capacitance is not
-counted. The table is commit e2da250 merged with the bias branch at 6fa53e6,
-in fF.
+core's extraction (wiring capacitors, and the drawn MIM capacitors at 2 fF per
+um2), takes each gate net's kind from the larger gate area on it, and counts
+the nets that miss (rail_holds, on the parasitics bench). Device capacitance
+is not counted. Shorted dummies and the logic and signal nets (en_h, en_hb,
+ss_h, ss_hb, bok_h, fb, ref_ss, vref) are left out. The table is the
+extraction of commit b628372, in fF, with the bias nets as the bias branch at
+6fa53e6 draws them (merged into e2da250) in the last column.
 
 .. list-table::
    :header-rows: 1
 
-   * - Net
+   * - Block
+     - Net
      - Kind
      - To vin
      - To vss
-   * - ib_ota
+     - Held
+     - Bias branch, to vin and vss
+   * - bias
+     - good
+     - p
+     - 2.6
+     - 4.1
+     - no
+     - 2.7, 4.3
+   * - bias
+     - good_b
+     - p
+     - 2.9
+     - 3.0
+     - no
+     - 3.0, 3.2
+   * - bias
+     - ncasc
+     - n
+     - 1.3
+     - 21.9
+     - yes
+     - 1.5, 23.0
+   * - bias
+     - ngate
+     - n
+     - 38.1
+     - 64.7
+     - yes
+     - 0.9, 76.6
+   * - bias
+     - pcasc
+     - p
+     - 3.7
+     - 11.6
+     - no
+     - 154.9, 17.1
+   * - bias
+     - pgate
+     - p
+     - 22.9
+     - 23.8
+     - no
+     - 188.3, 39.4
+   * - bias
+     - sense
+     - n
+     - 0.7
+     - 14.2
+     - yes
+     - 1.4, 244.8
+   * - bias
+     - sense_drop
+     - p
+     - 4.8
+     - 9.2
+     - no
+     - 5.0, 9.9
+   * - bias
+     - start
+     - n
+     - 0.9
+     - 6.9
+     - yes
+     - 1.1, 9.5
+   * - bias
+     - vin_low
+     - n
+     - 1.7
+     - 3.5
+     - yes
+     - 1.8, 3.6
+   * - port
+     - ib_buf
+     - p
+     - 109.5
+     - 38.8
+     - yes
+     - 
+   * - port
+     - ib_fol
+     - p
+     - 4.6
+     - 76.2
+     - no
+     - 
+   * - port
+     - ib_ota
      - p
      - 103.2
-     - 32.0
-   * - ib_buf
-     - p
-     - 114.1
-     - 37.6
-   * - ib_fol
-     - p
-     - 81.8
-     - 80.0
-   * - fol_gate
-     - p
-     - 1028.9
-     - 37.1
-   * - isense
+     - 31.6
+     - yes
+     - 
+   * - port
+     - isense
      - n
      - 1.8
      - 64.2
-   * - vcn
+     - yes
+     - 
+   * - OTA
+     - a1
      - n
-     - 3.6
-     - 45.9
-   * - vcnh
+     - 0.1
+     - 66.2
+     - yes
+     - 
+   * - OTA
+     - a2
      - n
-     - 9.5
-     - 3432.1
-   * - vbn
+     - 0.3
+     - 33.6
+     - yes
+     - 
+   * - OTA
+     - b1
      - n
-     - 21.7
-     - 586.7
-   * - nbm
+     - 0.1
+     - 19.2
+     - yes
+     - 
+   * - OTA
+     - b2
+     - n
+     - 0.3
+     - 27.6
+     - yes
+     - 
+   * - OTA
+     - nbm
      - n
      - 0.0
      - 22.4
-   * - nbmf
+     - yes
+     - 
+   * - OTA
+     - nbmf
      - n
      - 0.0
      - 34.9
-   * - vcp
-     - p
-     - 685.9
-     - 46.1
-   * - ncp
+     - yes
+     - 
+   * - OTA
+     - ncp
      - p
      - 81.6
      - 56.4
-   * - ncpf
+     - yes
+     - 
+   * - OTA
+     - ncpf
      - p
      - 81.5
      - 24.5
-   * - vcl
-     - p
-     - 119.9
-     - 46.3
-   * - nrp
-     - p
-     - 32.3
-     - 13.8
-   * - nrf
-     - p
-     - 79.9
-     - 21.1
-   * - tref
-     - p
-     - 17.4
-     - 15.5
-   * - nfix
+     - yes
+     - 
+   * - OTA
+     - nfix
      - n
      - 3.4
      - 78.2
-   * - pld
+     - yes
+     - 
+   * - OTA
+     - nrf
      - p
-     - 91.9
-     - 29.1
-   * - prm
+     - 79.9
+     - 25.2
+     - yes
+     - 
+   * - OTA
+     - nrp
      - p
-     - 28.9
-     - 24.9
-   * - prc
+     - 32.3
+     - 13.8
+     - yes
+     - 
+   * - OTA
+     - pa1
+     - p
+     - 8.3
+     - 15.9
+     - no
+     - 
+   * - OTA
+     - pa2
+     - p
+     - 4.4
+     - 10.2
+     - no
+     - 
+   * - OTA
+     - pb1
+     - p
+     - 7.6
+     - 20.5
+     - no
+     - 
+   * - OTA
+     - pb2
+     - p
+     - 6.4
+     - 19.7
+     - no
+     - 
+   * - OTA
+     - pdn
+     - n
+     - 1.4
+     - 16.6
+     - yes
+     - 
+   * - OTA
+     - pld
+     - p
+     - 14.1
+     - 19.7
+     - no
+     - 
+   * - OTA
+     - prc
      - p
      - 78.4
      - 22.2
-   * - vb (buffer)
+     - yes
+     - 
+   * - OTA
+     - prm
+     - p
+     - 28.9
+     - 24.9
+     - yes
+     - 
+   * - OTA
+     - qa1
+     - p
+     - 45.1
+     - 10.6
+     - yes
+     - 
+   * - OTA
+     - qa2
+     - p
+     - 6.2
+     - 11.0
+     - no
+     - 
+   * - OTA
+     - qb1
+     - p
+     - 8.5
+     - 10.8
+     - no
+     - 
+   * - OTA
+     - qb2
+     - p
+     - 5.8
+     - 15.1
+     - no
+     - 
+   * - OTA
+     - tref
+     - p
+     - 17.4
+     - 15.5
+     - yes
+     - 
+   * - OTA
+     - vbn
+     - n
+     - 21.6
+     - 586.7
+     - yes
+     - 
+   * - OTA
+     - vcl
+     - p
+     - 119.7
+     - 46.5
+     - yes
+     - 
+   * - OTA
+     - vcn
+     - n
+     - 3.6
+     - 45.9
+     - yes
+     - 
+   * - OTA
+     - vcnh
+     - n
+     - 9.5
+     - 3432.1
+     - yes
+     - 
+   * - OTA
+     - vcp
+     - p
+     - 685.8
+     - 46.1
+     - yes
+     - 
+   * - buffer
+     - dd
+     - p
+     - 12.1
+     - 4.4
+     - yes
+     - 
+   * - buffer
+     - dn
+     - n
+     - 2.7
+     - 52.7
+     - yes
+     - 
+   * - buffer
+     - dsk
+     - n
+     - 0.0
+     - 11.0
+     - yes
+     - 
+   * - buffer
+     - fol_gate
+     - p
+     - 1028.8
+     - 32.3
+     - yes
+     - 
+   * - buffer
+     - vb
      - n
      - 9.4
-     - 496.8
-   * - vm (buffer)
+     - 496.5
+     - yes
+     - 
+   * - buffer
+     - vm
      - n
      - 0.5
      - 22.6
-   * - pgate (bias)
-     - p
-     - 188.3
-     - 39.4
-   * - pcasc (bias)
-     - p
-     - 154.9
-     - 17.1
-   * - ngate (bias)
-     - n
-     - 0.9
-     - 76.6
-   * - ncasc (bias)
-     - n
-     - 1.5
-     - 23.0
-   * - sense (bias)
-     - n
-     - 1.4
-     - 244.8
-   * - sense_drop (bias)
-     - p
-     - 5.0
-     - 9.9
-   * - pa1, pa2, pb1, pb2
-     - p
-     - 8.3, 4.4, 7.6, 6.4
-     - 15.9, 10.2, 20.5, 19.7
-   * - qa1, qa2, qb1, qb2
-     - p
-     - 45.1, 6.2, 8.5, 5.8
-     - 10.6, 11.0, 10.8, 15.1
+     - yes
+     - 
 
-Without the bias branch, pgate read 22.9 and 23.8 fF and pcasc 3.7 and
-11.6 fF. The OTA's pair-load copies (pa1 to pb2) and three detector nodes (qa2,
-qb1, qb2) still miss, and so do three logic nets of the bias (sense_drop, good
-and good_b). The mirror nodes carry the OTA's signal, and a MIM on each would
-lower their poles at no load, where the tails run at 0.05 uA, so none was
-added without a loop run. Their wiring to vss moves them by 10 to 20 nA at
-1 V/us. ib_fol holds by 2 fF only.
+The OTA's pair-load copies (pa1 to pb2), three detector nodes (qa2, qb1 and
+qb2), the load-share diode pld and the follower-boost diode ib_fol miss, and
+so do the bias block's logic nets sense_drop, good and good_b. The mirror
+nodes carry the OTA's signal, and a MIM on each would lower their poles at no
+load, where the tails run at 0.05 uA, so none was added without a loop run.
+Their wiring to vss moves them by 10 to 20 nA at 1 V/us. MIMs on pld and
+ib_fol were tried and removed (see below). The 6 by 6 um MIMs on ncp, ncpf,
+vcl, prc, nrf and ib_buf are new.
 
 Design failures met on supply edges:
 
 - **The sequencer restarted the regulator on a 1 V/us fall at ss_cold.** With
   the third cut's bias, bok fell during the fall from 5.5 to 3.0 V, the
   sequencer dropped ss_rel and pg, the clamp pulled ref_ss to 0 V, and the
-  5 mA sink pulled vout to -0.86 V (line_step, ss_cold, commit 0fded76).
+  5 mA sink pulled vout to -0.86 V (line_step, ss_cold, commit b628372).
   vout was back within 10 mV 14.9 us after the edge. The bias branch's rework
   (6fa53e6) keeps bok high and pg held, and the return takes 3.46 us.
-- **The references droop on the fall, so vout dips to 1.718 V at ss_cold.**
+- **The references droop on the fall, so vout dips to 1.717 V at ss_cold.**
   With the bias branch merged, bok stays high, but ngate still falls 40 mV
   during the 2.5 us edge and ib_ota's VSG 97 mV, so vcn falls 0.15 V, vbn
   0.2 V and vb 0.25 V, and vcp lags vin by 0.55 V (probed copy of the ss_cold
-  deck). Their feeds are PMOS copies on ib_ota and ib_buf, and a hold
+  deck, e2da250 merged with 6fa53e6). Their feeds are PMOS copies on ib_ota and ib_buf, and a hold
   capacitor with a diode across it only rides through a feed that stays put.
   x follows vcn from 0.29 to 0.12 V, and vcn takes about 5 us to come back,
-  which sets the 3.5 us return. Earlier probes on the third cut's bias read
-  a 125 mV VSG drop with 1 pF from pgate and pcasc to vin, and 76 mV with the
-  start-up stack's gates fed from a copy of ngate. The fix lies in the bias
+  which sets the 3.5 us return. Probed copies on the third cut's bias read a
+  125 mV VSG drop with 1 pF from pgate and pcasc to vin added, and 76 mV with
+  the start-up stack's gates also fed from a copy of ngate. The fix lies in the bias
   current during the edge, or in feeds that hold their own VSG for the edge
   and still settle within the 5 us return. Open (line_step_low).
+- **MIMs on the load-share and follower-boost diodes cost phase margin.**
+  6 by 6 um from pld and from ib_fol to vin took the loop's worst margin at tt
+  from 55.1 to 52.8 degrees (loop bench, extracted core, commits b628372 and
+  e2da250). ff_hot read 46.8 degrees in CI's run on 5c24c3e, only 1.8 above
+  the row, so they were removed.
 - **The 6 um MIMs moved ea's wiring.** Drawn as a row of their own below the
   fast row, they raised ea_other from 63.99 to 64.44 fF. Drawn beside the
-  existing hold capacitors they left it at 63.82 fF.
+  existing hold capacitors they leave it at 63.73 fF (commit b628372).
 
 Comparator and level shifters
 -----------------------------
