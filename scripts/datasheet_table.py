@@ -10,7 +10,7 @@ import pathlib
 import tomllib
 
 BLOCK_BENCHES = {"ota", "buffer", "startup", "shifters", "pgcomp", "sequencer"}
-SOURCES = {"model": "model", "logic": "RTL", "flow": "routed sequencer"}
+SOURCES = {"model": "model", "logic": "RTL", "flow": "routed sequencer", "sense": "pass device schematic"}
 
 
 def rows_of(config):
@@ -25,7 +25,6 @@ def rows_of(config):
 
 FIGURE_SOURCES = {
     "model.undershoot_err_pct": "model against extracted core",
-    "model.sense_ratio": "pass device schematic, read by the model bench",
 }
 
 

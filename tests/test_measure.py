@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import load_step, loop, ota, psrr, system, wakeup, waveform
+from measure import load_step, loop, ota, psrr, sense, system, wakeup, waveform
 
 ROOT = Path(__file__).resolve().parents[1]
 US = 1e-6
@@ -645,6 +645,52 @@ def test_ota_sweep_without_zero_fails(folder, capsys):
     fails(ota, [], capsys, "zero input")
 
 
+# SENSE RATIO
+
+def pass_sweep(ratio=0.005, count=381):
+    """Gate sweep from off to on: pass current rising from 1 nA to 20 mA, a sense copy near the ratio."""
+    vsg = np.linspace(0.3, 2.2, count)
+    drain = np.logspace(-9, math.log10(20e-3), count)
+    return vsg, drain, ratio * drain * (1 + 0.05 * np.sin(7 * vsg))
+
+
+def test_sense_ratio_known_answer(folder, capsys):
+    vsg, drain, copy = pass_sweep()
+    write_wrdata(folder / "sense.txt", vsg, drain, copy)
+    values = run_figures(sense, [], capsys)
+    keep = drain > 10e-6
+    assert values["sense_points"] == np.count_nonzero(keep)
+    assert values["sense_ratio"] == pytest.approx(np.median(copy[keep] / drain[keep]), rel=1e-5)
+    assert values["sense_ratio"] == pytest.approx(0.005, rel=0.06)
+
+
+@pytest.mark.parametrize("factor", [2, 0.5])
+def test_sense_ratio_follows_a_resized_copy(folder, capsys, factor):
+    vsg, drain, copy = pass_sweep()
+    write_wrdata(folder / "sense.txt", vsg, drain, copy * factor)
+    assert run_figures(sense, [], capsys)["sense_ratio"] == pytest.approx(0.005 * factor, rel=0.06)
+
+
+def test_sense_ratio_skips_the_off_region(folder, capsys):
+    # below 10 uA the copy's leakage makes the ratio large, and the median must not see it
+    vsg, drain, copy = pass_sweep()
+    copy = np.where(drain < 10e-6, 50 * copy, copy)
+    write_wrdata(folder / "sense.txt", vsg, drain, copy)
+    assert run_figures(sense, [], capsys)["sense_ratio"] == pytest.approx(0.005, rel=0.06)
+
+
+def test_sense_ratio_of_swapped_columns(folder, capsys):
+    vsg, drain, copy = pass_sweep()
+    write_wrdata(folder / "sense.txt", vsg, copy, drain)
+    assert run_figures(sense, [], capsys)["sense_ratio"] == pytest.approx(200, rel=0.06)
+
+
+def test_sense_ratio_with_the_pass_device_off_fails(folder, capsys):
+    vsg, drain, copy = pass_sweep()
+    write_wrdata(folder / "sense.txt", vsg, drain * 1e-4, copy * 1e-4)
+    fails(sense, [], capsys, "fewer than")
+
+
 # DAMAGED INPUT
 
 def valid_files(module, folder):
@@ -666,12 +712,16 @@ def valid_files(module, folder):
     if module is loop:
         write_wrdata(folder / "loop_0.txt", f, two_pole(f, 1000, 1e3, 1e6))
         return "loop_0.txt", []
+    if module is sense:
+        vsg, drain, copy = pass_sweep()
+        write_wrdata(folder / "sense.txt", vsg, drain, copy)
+        return "sense.txt", []
     x = np.linspace(-0.4, 0.4, 161)
     write_wrdata(folder / "ota.txt", x, tail_current(x))
     return "ota.txt", []
 
 
-MODULES = [load_step, wakeup, system, psrr, loop, ota]
+MODULES = [load_step, wakeup, system, psrr, loop, ota, sense]
 
 
 def damage(path, how):
