@@ -36,7 +36,7 @@ logic:
 	IVERILOG=$(IVERILOG) bash scripts/logic.sh
 
 # whole regulator waking and stepping its load, with a plot of vout, pg and the load
-system: rtl
+system: rtl netlist layout
 	$(SIGNOFF) sim signoff/blevreg.toml system --corner $(CORNER)
 	$(PYTHON) scripts/plot_system.py $(SYSTEM_RUN)/system_plot.txt build/system_$(CORNER).png \
 		--title "blevreg system bench, $(CORNER)"
@@ -50,19 +50,23 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/ except the included limits, side by side, each log printed whole
+# every configuration in signoff/ except the included limits, side by side, each log printed whole,
+# then the time of each configuration, check, bench and fault
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: rtl netlist layout
-	@mkdir -p build/logs; rm -f build/logs/*.status
+	@mkdir -p build/logs; rm -f build/logs/*.status build/logs/*.seconds
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		( $(SIGNOFF) run $$config -j $$(nproc) > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+		( begin=$$(date +%s); $(SIGNOFF) run $$config -j $$(nproc) > build/logs/$$name.log 2>&1; \
+		  echo $$? > build/logs/$$name.status; echo $$(( $$(date +%s) - begin )) > build/logs/$$name.seconds ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); cat build/logs/$$name.log; \
 		if [ "$$(cat build/logs/$$name.status 2>/dev/null)" != 0 ]; then status=1; fi; \
-	done; exit $$status
+	done; \
+	$(PYTHON) scripts/run_times.py $(CONFIGS) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
