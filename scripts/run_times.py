@@ -15,7 +15,8 @@ class TimesError(Exception):
 
 def span(folder):
     """Seconds from the first file written in a folder tree to the last, or None for an empty tree."""
-    times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
+    # Links to built files (the sequencer's .vvp) carry their own, older times.
+    times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file() and not path.is_symlink()]
     return max(times) - min(times) if times else None
 
 

@@ -28,6 +28,8 @@ def sign_off_run(root):
     written(out / "spec" / "regulation" / "tt_vdd_3.0" / "run.log", "", 1012)
     written(out / "spec" / "regulation" / "ss_cold_vdd_3.0" / "run.sp", "", 1000)
     written(out / "spec" / "regulation" / "ss_cold_vdd_3.0" / "run.log", "", 1031)
+    written(root / "build" / "blevreg_seq.vvp", "", 10)
+    (out / "spec" / "regulation" / "tt_vdd_3.0" / "cosim1").symlink_to(root / "build" / "blevreg_seq.vvp")
     written(out / "faults" / "sense_copy_doubled" / "patch.log", "", 1500)
     written(out / "faults" / "sense_copy_doubled" / "run" / "spec" / "sense" / "tt" / "run.log", "", 1507)
     written(root / "build" / "logs" / "blevreg.seconds", "1234\n", 2000)
