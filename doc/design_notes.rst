@@ -1227,3 +1227,280 @@ Planted fault
   but the system bench still meets its 3% row (0.78%, tt), because the 30% dead
   zone of the difference detectors keeps the boost asleep through the soft
   start. The fault is therefore aimed at the ota_boost row.
+- **The sense-copy faults ran the model bench at every corner.** The row
+  sense_ratio read the model bench's figure, so each of the two planted
+  sense-copy faults reran the longest bench five times under the fault, at 12.5
+  to more than 25 minutes a corner, and at ff_cold it gave no value. In one CI
+  run the spec check took 2004 s and the faults 1862 s, 3918 s in all. The
+  row now reads the sense bench, a DC sweep of the pass device alone (source-gate
+  voltage 0.3 to 2.2 V in 5 mV steps, pass drain at 1.8 V, sense drain at
+  1.0 V), with the same median of sense over pass current above 10 uA that the
+  model bench takes. It reads 0.005387 (ff_hot) to 0.005678 (ss_hot), the model
+  bench's own figures, in about 1.5 s a corner (15a3d7c). On a patched copy the
+  doubled copy reads 0.010765 to 0.011362 and the halved copy 0.0027977 to
+  0.0029363, outside 0.004 to 0.00625 at all five corners, in 2 s for the five
+  (``signoff run --only =spec --items=sense_ratio``, 421924c). The model bench
+  still extracts and prints its own ratio, which no row reads.
+
+
+CI
+--
+
+CI runs ``make test`` in a clean clone: the measurement tests, then both
+configurations side by side, each with ``-j $(nproc)``. Within a configuration
+signoff runs every run of every row from one pool, in the order of the rows,
+and the planted faults after the spec check, each fault with the cores divided
+among the faults (2 of 8 for blevreg's four). After the sign-off,
+scripts/run_times.py prints the wall time of each configuration and the time
+of each check, bench and fault, read from report.json and the run folders. A
+configuration without a report fails the step. Before building, CI prints
+``make -n`` of the default target and fails if it does not build the core's
+netlist and layout.
+
+Bench times
+~~~~~~~~~~~
+
+Each bench was run alone with ``signoff sim CONFIG BENCH --corner C -j 2``,
+one bench and one corner at a time, on the build machine while other jobs
+shared it. The seconds are one run's, from its deck to its last file, and the
+slowest corner is given where several were run. The same runs vary by up to a
+factor of 2 with the machine's load (supply_ramp at tt took 65 and 35 s).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs a corner
+     - Corners run
+     - Slowest corner
+     - Seconds
+     - Commit
+   * - regulation
+     - 2, and 60 samples at each of the five corners
+     - all, and 2 samples at ss_cold
+     - ss_cold, 5.5 V, sample 2
+     - 9.9
+     - 87c0964
+   * - system
+     - 1
+     - all
+     - ss_hot
+     - 78.7
+     - 87c0964
+   * - load_step
+     - 1
+     - all
+     - ss_cold
+     - 27.3
+     - 87c0964
+   * - line_step
+     - 1
+     - tt, ss_cold, ff_cold
+     - ss_cold
+     - 84.4
+     - 87c0964
+   * - psrr
+     - 1
+     - all
+     - ff_cold
+     - 26.2
+     - a635971
+   * - quiescent
+     - 1
+     - tt (its only corner)
+     - tt
+     - 15.2
+     - 87c0964
+   * - powerdown
+     - 1
+     - all
+     - ss_cold
+     - 9.3
+     - a635971
+   * - wakeup
+     - 4 (load_ma 0 and 10, with and without the step)
+     - tt, ss_cold
+     - ss_cold, load_ma 0, load_step 1
+     - 48.0
+     - 87c0964
+   * - wakeup_pulse
+     - 2
+     - tt, ss_cold, ff_cold
+     - ss_cold, load_ma 0
+     - 71.3
+     - 87c0964
+   * - supply_ramp
+     - 1
+     - all
+     - tt
+     - 65 (a635971); 34.6 in a later run
+     - a635971
+   * - loop
+     - 1
+     - all
+     - tt
+     - 108.4
+     - a635971
+   * - buffer
+     - 1
+     - all
+     - ff_hot
+     - 53.0
+     - a635971
+   * - ota
+     - 1
+     - all
+     - ff_hot
+     - 27.7
+     - a635971
+   * - startup
+     - 1
+     - all
+     - tt
+     - 2.5
+     - a635971
+   * - shifters
+     - 1
+     - all
+     - ss_cold
+     - 12.6
+     - a635971
+   * - sense
+     - 1
+     - all
+     - ss_hot (whole ``signoff sim``)
+     - 1.5
+     - 15a3d7c
+   * - model
+     - 1
+     - ss_cold alone
+     - ss_cold
+     - 68.4
+     - 87c0964
+   * - logic
+     - 1
+     - none (RTL)
+     - 
+     - 1.4
+     - 87c0964
+   * - flow
+     - 1, on 2 cores
+     - none
+     - (whole ``signoff sim``)
+     - 89.8
+     - 87c0964
+   * - blevreg_core load_step
+     - 1
+     - ss_cold
+     - ss_cold
+     - 21.1
+     - 87c0964
+   * - blevreg_core parasitics
+     - 1
+     - none
+     - 
+     - 0.2
+     - 87c0964
+   * - blevreg_core DRC, LVS, PEX
+     - 
+     - 
+     - (check times of ``signoff run --only drawn``)
+     - 15, 6 and 5
+     - 87c0964
+
+The planted faults were timed on patched copies of the tree:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - What it reruns
+     - Seconds
+     - Commit
+   * - boost_gain_above_one
+     - ota at five corners
+     - 20.6 (ss_hot), 44.7 (ff_cold), 42.8 (ff_hot) a run alone; 33 to 64 a
+       run beside another sign-off run
+     - 87c0964, 15a3d7c
+   * - ss_rel_ignores_bok
+     - logic
+     - 1.4
+     - 15a3d7c
+   * - sense_copy_doubled, sense_copy_halved
+     - sense at five corners
+     - 2.0 for all five, each
+     - 421924c
+   * - missing_ea_via
+     - ``make layout``, then LVS
+     - 5.2 and 8.0
+     - 87c0964
+
+The benches pgcomp and sequencer have no row, so the sign-off does not run
+them.
+
+Time-outs
+~~~~~~~~~
+
+The spec check of one CI run took 2004 s, while the same runs in the order
+that signoff takes them come to about 780 s on 8 cores at the times above.
+We take CI's machine to be 2.4 times slower than these runs, so every bench's
+``minutes`` is at least 7.2 times its slowest run here, faulted runs included
+(10 minutes for ota against its 64 s faulted run, 12 for the model bench
+against 68 s here and 160 to 210 s a corner in CI). A time-out is a failure,
+so a run that hangs now stops CI within minutes instead of at the default 30.
+
+Wall time of ``make test``
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The estimate below is the runs of the table scheduled on 8 cores in the order
+of the rows, then scaled by 2.4. It was not checked by a whole run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Here (s)
+     - CI, estimated (s)
+   * - blevreg spec (408 runs, 5992 core-seconds)
+     - 781
+     - 1870
+   * - blevreg faults (ota under the boost fault, 5 runs on 2 cores)
+     - about 130
+     - about 310
+   * - blevreg_core (DRC, LVS, PEX, 5 load steps, missing_ea_via), beside blevreg
+     - about 110
+     - about 260
+   * - measurement tests
+     - 13
+     - 13
+   * - make test
+     - about 925
+     - about 2200
+
+That is about 37 minutes, over the 30-minute aim, before the two benches that
+are still to come: the bias start under mismatch (300 samples at 2 corners, a
+few seconds a run, about 1800 core-seconds) and the line step with the
+sequencer (about as long as the system bench) raise the spec check to about
+980 s here and the whole run to about 45 minutes. The regulation bench's
+mismatch samples (300 runs, 2040 core-seconds) are the largest part, and their
+rows are locked.
+
+Nothing has been cut yet. The cheapest coverage, in order:
+
+- The wakeup bench runs each load twice, once for pg_step_dip with the step
+  after power-good and once without it. One run with the step serves both if
+  the settling and power-good figures are taken before the step (10 runs,
+  about 440 core-seconds). The step's 0.1 mA base load would then sit under
+  the no-load wake-up as well, so no wake-up at exactly zero load would be
+  checked.
+- wakeup_pulse at ss_hot and ff_hot only, where its settling, power-good and
+  peak rows are worst (6 runs, about 390 core-seconds). The pulse's own
+  wake-up at tt, ss_cold and ff_cold would go unchecked.
+- supply_ramp at ff_hot and ff_cold only, where ramp_peak is highest
+  (3 runs, about 190 core-seconds). The ramp at tt and the slow corners would
+  go unchecked.
+
+These three bring the spec check to about 650 s here (about 32 minutes for the
+whole run) and, with the two new benches, to about 860 s (about 40 minutes).
+Running the bias start's 300 samples at ss_cold alone in CI, with ff_cold in
+the sweeps, gives about 745 s (about 35 minutes).
