@@ -1438,6 +1438,12 @@ The planted faults were timed on patched copies of the tree:
 The benches pgcomp and sequencer have no row, so the sign-off does not run
 them.
 
+- **The power-down current read as a misprinted unit at one corner.** At tt,
+  ss_cold and ss_hot alone the powerdown bench's 0.0005 uA looks to signoff
+  like a figure printed without its unit's prefix, and the rows ipd and
+  ipd_every_corner were not measured (``signoff sim`` at tt, 87c0964). Over all
+  corners ff_hot's 0.022 uA hid it. The bench lists ipd_ua as printed in uA.
+
 Time-outs
 ~~~~~~~~~
 
