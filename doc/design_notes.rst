@@ -1230,8 +1230,9 @@ Planted fault
 - **The sense-copy faults ran the model bench at every corner.** The row
   sense_ratio read the model bench's figure, so each of the two planted
   sense-copy faults reran the longest bench five times under the fault, at 12.5
-  to more than 25 minutes a corner, and at ff_cold it gave no value. In one CI
-  run the spec check took 2004 s and the faults 1862 s, 3918 s in all. The
+  to more than 25 minutes a corner, and at ff_cold it gave no value. In the CI
+  run that ended on the model bench's 25-minute time-out, the spec check took
+  2004 s and the faults 1862 s, 3918 s in all. The
   row now reads the sense bench, a DC sweep of the pass device alone (source-gate
   voltage 0.3 to 2.2 V in 5 mV steps, pass drain at 1.8 V, sense drain at
   1.0 V), with the same median of sense over pass current above 10 uA that the
@@ -1447,7 +1448,7 @@ them.
 Time-outs
 ~~~~~~~~~
 
-The spec check of one CI run took 2004 s, while the same runs in the order
+The spec check of that CI run took 2004 s, while the same runs in the order
 that signoff takes them come to about 780 s on 8 cores at the times above.
 We take CI's machine to be 2.4 times slower than these runs, so every bench's
 ``minutes`` is at least 7.2 times its slowest run here, faulted runs included
