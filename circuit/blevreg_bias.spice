@@ -22,18 +22,21 @@ xnwidec pcasc ncasc nmir2 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 nf=4 ad=4.64
 xrdegen degen vss vss sky130_fd_pr__res_high_po_0p35 l=67
 
 * START-UP
-* The pull-up stack has its gates on ngate, so its current drops once the loop runs
-* (0.12 uA at tt, 0.65 uA at 5.5 V, ff, 85 C).
+* The pull-up stack has its gates on vss, so its current does not depend on the loop. It
+* carries at most 0.95 uA (ff_cold, 5.5 V, 3 sigma strong) against a turn-off copy of six
+* loop units, and the copy must win by 3 at 3 sigma of its own devices and of the loop.
 * enable switch
 xpweak0 weak0 en_hb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* weak pull-up, 100 um in all
-xpweak1 weak1 ngate weak0 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpweak2 weak2 ngate weak1 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpweak3 weak3 ngate weak2 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpweak4 weak4 ngate weak3 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpweak5 start ngate weak4 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* loop copy, overpowers the pull-up
-xnstartoff start ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* weak pull-up, 140 um in all
+xpweak1 weak1 vss weak0 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpweak2 weak2 vss weak1 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpweak3 weak3 vss weak2 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpweak4 weak4 vss weak3 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpweak5 weak5 vss weak4 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpweak6 weak6 vss weak5 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpweak7 start vss weak6 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* loop copy of 6, overpowers the pull-up
+xnstartoff start ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 nf=6 ad=6.96 as=6.96 pd=51.5 ps=51.5
 * injector, pulls the PMOS gates
 xnkick pcasc start vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -41,8 +44,8 @@ xnkick pcasc start vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=
 * The sense chain drops VSG plus a resistor drop that tracks the loop current, so sense
 * passes the gate threshold of xndetect near vin = 2.7 V. Shorting the lower
 * resistor while bok_h is high gives about 0.13 V of hysteresis.
-* copy of 2, stronger than the sink
-xpsense sense_top pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* copy of 6, stronger than the sink
+xpsense sense_top pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 nf=6 ad=6.96 as=6.96 pd=51.5 ps=51.5
 * level-shift diode
 xpshift sense_drop sense_drop sense_top vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 0.4 V at 1 uA
@@ -59,6 +62,8 @@ xnsensestart sense start vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=
 xpdetect vin_low pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * detector, threshold near 0.8 V
 xndetect vin_low sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sense filter, about 0.1 us with the sense chain
+xcsense sense vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * BIAS GOOD GATE
 * good is pulled up by a loop copy and not by a logic PMOS. Below about 1.2 V the
@@ -83,6 +88,12 @@ xnbuf buf_src ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as
 xnbufc ib_buf ncasc buf_src vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xncmp cmp_src ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xncmpc ib_cmp ncasc cmp_src vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* GATE HOLD
+* The cascode gate otherwise sits mostly on vss through its NMOS drains and resistor, and lags
+* a fast supply fall, which starves the PMOS copies.
+xcpgate pgate vin sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcpcasc pcasc vin sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * DISABLE
 * PMOS gates to vin

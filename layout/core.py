@@ -402,7 +402,7 @@ def bias(heights=None):
 
     # start-up, sense, gate and disable, NMOS
     block.start_row()
-    block.mosfet("n", 4, 4, "start", "ngate", "vss")
+    block.mosfet("n", 24, 4, "start", "ngate", "vss", fingers=6)
     block.mosfet("n", 1, 1, "pcasc", "start", "vss")
     block.mosfet("n", 4, 4, "sense", "ngate", "vss")
     block.mosfet("n", 1, 0.5, "sense_tap", "bok_h", "sense")
@@ -422,7 +422,7 @@ def bias(heights=None):
     block.mosfet("p", 4, 4, "pgate", "pcasc", "pmir1")
     block.mosfet("p", 4, 4, "pmir2", "pgate", "vin")
     block.mosfet("p", 4, 4, "ncasc", "pcasc", "pmir2")
-    block.mosfet("p", 8, 4, "sense_top", "pgate", "vin", fingers=2)
+    block.mosfet("p", 24, 4, "sense_top", "pgate", "vin", fingers=6)
     block.mosfet("p", 4, 4, "sense_drop", "sense_drop", "sense_top")
     block.mosfet("p", 1, 4, "vin_low", "pgate", "vin")
     block.mosfet("p", 1, 4, "good", "pgate", "vin")
@@ -435,9 +435,9 @@ def bias(heights=None):
     # weak start-up pull-up, PMOS
     block.start_row()
     block.mosfet("p", 0.42, 1, "weak0", "en_hb", "vin")
-    chain = ["weak0", "weak1", "weak2", "weak3", "weak4", "start"]
+    chain = ["weak0", "weak1", "weak2", "weak3", "weak4", "weak5", "weak6", "start"]
     for source, drain in zip(chain, chain[1:]):
-        block.mosfet("p", 0.42, 20, drain, "ngate", source)
+        block.mosfet("p", 0.42, 20, drain, "vss", source)
     block.close_group("n", "vin")
 
     # resistors
@@ -448,6 +448,13 @@ def bias(heights=None):
     block.string(0.35, [400 / 14] * 14, "sense_drop", "sense_tap")
     block.string(0.35, [30] * 4, "sense_tap", "sense")
     block.close_group("p", "vss", thick=False, margin=0.9)
+
+    # gate hold and sense filter capacitors
+    block.start_row()
+    block.capacitor(8, 8, "pgate", "vin")
+    block.capacitor(8, 8, "pcasc", "vin")
+    block.capacitor(10, 10, "sense", "vss")
+    block.close_plain()
 
     block.route(["vin", "vss", "en_h", "en_hb", "ib_ota", "ib_buf", "ib_cmp", "bok_h"])
     return block
