@@ -64,11 +64,12 @@ meas tran slow_after min level3 from=178u to=180u
 let brownout_slow = (slow_before gt 0.5) * (slow_low lt 0.5) * (slow_after gt 0.5)
 print brownout_slow
 
-* trip and return levels on the slow ramp, for the record
-let half3 = v(vin3) / 2
+* trip and return levels of both ramps, for the record
 meas tran vin_trip find v(vin3) when level3=0.5 fall=1 from=5u
 meas tran vin_return find v(vin3) when level3=0.5 rise=1 from=95u
-print vin_trip vin_return
+meas tran vin_trip_fast find v(vin2) when level2=0.5 fall=1 from=5u
+meas tran vin_return_fast find v(vin2) when level2=0.5 rise=1 from=15.8u
+print vin_trip vin_return vin_trip_fast vin_return_fast
 .endc
 
 .end

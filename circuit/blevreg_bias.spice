@@ -35,8 +35,8 @@ xpweak4 weak4 vss weak3 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1
 xpweak5 weak5 vss weak4 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpweak6 weak6 vss weak5 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpweak7 start vss weak6 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* loop copy of 6, overpowers the pull-up
-xnstartoff start ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 nf=6 ad=6.96 as=6.96 pd=51.5 ps=51.5
+* loop copy of 6, overpowers the pull-up; L = 2 keeps its gate load on ngate small
+xnstartoff start ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7
 * injector, pulls the PMOS gates
 xnkick pcasc start vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -45,7 +45,7 @@ xnkick pcasc start vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=
 * passes the gate threshold of xndetect near vin = 2.7 V. Shorting the lower
 * resistor while bok_h is high gives about 0.13 V of hysteresis.
 * copy of 6, stronger than the sink
-xpsense sense_top pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 nf=6 ad=6.96 as=6.96 pd=51.5 ps=51.5
+xpsense sense_top pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7
 * level-shift diode
 xpshift sense_drop sense_drop sense_top vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 0.4 V at 1 uA
@@ -90,10 +90,9 @@ xncmp cmp_src ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as
 xncmpc ib_cmp ncasc cmp_src vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * GATE HOLD
-* The cascode gate otherwise sits mostly on vss through its NMOS drains and resistor, and lags
-* a fast supply fall, which starves the PMOS copies.
-xcpgate pgate vin sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xcpcasc pcasc vin sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* pcasc otherwise sits mostly on vss through its NMOS drains and resistor. pgate needs no
+* capacitor, since its PMOS gates hold it to vin.
+xcpcasc pcasc vin sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * DISABLE
 * PMOS gates to vin

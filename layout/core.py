@@ -402,7 +402,7 @@ def bias(heights=None):
 
     # start-up, sense, gate and disable, NMOS
     block.start_row()
-    block.mosfet("n", 24, 4, "start", "ngate", "vss", fingers=6)
+    block.mosfet("n", 12, 2, "start", "ngate", "vss", fingers=3)
     block.mosfet("n", 1, 1, "pcasc", "start", "vss")
     block.mosfet("n", 4, 4, "sense", "ngate", "vss")
     block.mosfet("n", 1, 0.5, "sense_tap", "bok_h", "sense")
@@ -422,7 +422,7 @@ def bias(heights=None):
     block.mosfet("p", 4, 4, "pgate", "pcasc", "pmir1")
     block.mosfet("p", 4, 4, "pmir2", "pgate", "vin")
     block.mosfet("p", 4, 4, "ncasc", "pcasc", "pmir2")
-    block.mosfet("p", 24, 4, "sense_top", "pgate", "vin", fingers=6)
+    block.mosfet("p", 12, 2, "sense_top", "pgate", "vin", fingers=3)
     block.mosfet("p", 4, 4, "sense_drop", "sense_drop", "sense_top")
     block.mosfet("p", 1, 4, "vin_low", "pgate", "vin")
     block.mosfet("p", 1, 4, "good", "pgate", "vin")
@@ -451,8 +451,7 @@ def bias(heights=None):
 
     # gate hold and sense filter capacitors
     block.start_row()
-    block.capacitor(8, 8, "pgate", "vin")
-    block.capacitor(8, 8, "pcasc", "vin")
+    block.capacitor(5, 5, "pcasc", "vin")
     block.capacitor(10, 10, "sense", "vss")
     block.close_plain()
 
