@@ -880,7 +880,9 @@ Design failures met in the third cut:
   capacitors from ib_ota, tref, ib_buf and the beta multiplier's PMOS gates
   to vin kept bok_h high and raised the dip to 1.711 V, still short of
   1.746 V, because vcn still moves 150 mV. The fix, with the bias block's
-  start-up rechecked, is open (line_step_low in the pending list).
+  start-up rechecked, is open (line_step_low in the pending list). The drop of
+  bok_h came from the same start-up race (Bias start-up and bias good, fourth
+  cut).
 - **The output sagged out of its band after the soft start at ss_cold.** With
   the tails' fixed share at 0.46 uA (the split standing current's sizing), ea
   fell at 0.12 V/us after ss_rel, vout overshot to 1.832 V at no load, the
@@ -900,6 +902,8 @@ Design failures met in the third cut:
   not yet found; the start-up pull-up staying on at 5.5 V, which pulls the
   bias-good gate low, is the first suspect. The same was seen in one of 30
   samples at ss_cold and ff_cold, 5.5 V, on the schematic before this cut.
+  The cause, a start-up race lost at 5.5 V, and its fix are in Bias start-up
+  and bias good, fourth cut.
 - **The model's ea capacitance hid the current buffer's gain.** The model
   bench set ea's capacitance from the loop's crossing at 5 mA. With vcn held
   the transistors cross lower there for the same r, the fit gave 0.97 pF, and
@@ -1098,6 +1102,305 @@ Design failures met on the way:
   (see the table above). The capacitor now sits behind 50 kohm, and the
   precharge diode's gate sits behind it too, because its channel alone put
   about 0.2 pF on vcn by its gate area and cost 11 degrees at 10 mA.
+
+Bias start-up and bias good, fourth cut
+---------------------------------------
+
+The beta multiplier has a zero-current state, so a start-up branch injects
+current until the loop runs. A pull-up of seven 0.42 by 20 um PMOS in series,
+gates on vss and enabled by en_hb, charges the start node, and a loop copy of
+six units (xnstartoff, 12 by 2 um) discharges it. While start is high, xnkick
+pulls the PMOS cascode gate down, xnstart holds the bias-good node low and
+xnsensestart holds sense low. The bias-good chain then decides in three more
+steps: the sense copy of six (xpsense) against its unit sink sets sense at vin
+less a diode and a resistor drop, the detector xndetect against its 0.25 uA
+load copy sets vin_low, and the good copy xpgood against the two pull-downs
+sets good, which two inverters take to bok_h.
+
+Every step is a race between two currents. We hold each winner at least three
+times above its loser at every corner, at 3.0 and 5.5 V and at 3 sigma of the
+devices. The table gives the currents of probe copies of each contender, placed
+in a copy of the block with their drains held (start at 0.7 V, vin_low at
+0.8 V, good at 1 V) and their gates offset by 3 sigma of their difference to
+their mirror's diode (12 mV um for PMOS and 8.2 mV um for NMOS), the loser made
+stronger and the winner weaker at once. The pull-up does not follow the loop,
+so its race is also given with the loop current 3 sigma low, 32% under its
+nominal value (the start bench's 300 samples read a sigma of 10.8% at ss_cold
+and 10.1% at ff_cold). These are hand runs of the kit's corner models on the
+schematic of commit fb3bb8f and are not part of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vin (V)
+     - Loop (uA)
+     - Pull-up (uA)
+     - Turn-off copy (uA)
+     - Ratio, and with the loop 3 sigma low
+     - Sense copy / sink
+     - Detector / load at 0.8 V
+     - Good copy / pull-downs
+   * - tt
+     - 3.0
+     - 1.017
+     - 0.171
+     - 5.96
+     - 34.8, 23.7
+     - 6.43 / 1.18 = 5.4
+     - 12.0 / 0.45 = 27
+     - 0.36 uA / 7 pA
+   * - tt
+     - 5.5
+     - 1.060
+     - 0.710
+     - 6.09
+     - 8.6, 5.8
+     - 6.54 / 1.21 = 5.4
+     - 187 / 0.46 = 410
+     - 0.38 uA / 7 pA
+   * - ss_cold
+     - 3.0
+     - 0.760
+     - 0.176
+     - 4.44
+     - 25.2, 17.1
+     - 4.41 / 0.92 = 4.8
+     - 11.2 / 0.37 = 30
+     - 0.28 uA / 2 pA
+   * - ss_cold
+     - 5.5
+     - 0.794
+     - 0.772
+     - 4.55
+     - 5.9, 4.0
+     - 4.51 / 0.94 = 4.8
+     - 239 / 0.38 = 630
+     - 0.30 uA / 2 pA
+   * - ss_hot
+     - 3.0
+     - 1.071
+     - 0.132
+     - 5.85
+     - 44.2, 30.0
+     - 7.07 / 1.21 = 5.8
+     - 8.7 / 0.45 = 19
+     - 0.37 uA / 54 pA
+   * - ss_hot
+     - 5.5
+     - 1.108
+     - 0.546
+     - 5.95
+     - 10.9, 7.4
+     - 7.17 / 1.23 = 5.8
+     - 138 / 0.46 = 300
+     - 0.39 uA / 53 pA
+   * - ff_cold
+     - 3.0
+     - 0.972
+     - 0.226
+     - 6.24
+     - 27.6, 18.8
+     - 5.86 / 1.17 = 5.0
+     - 17.0 / 0.46 = 37
+     - 0.36 uA / 2 pA
+   * - ff_cold
+     - 5.5
+     - 1.021
+     - 0.947
+     - 6.41
+     - 6.8, 4.6
+     - 6.00 / 1.20 = 5.0
+     - 255 / 0.46 = 550
+     - 0.51 uA / 2 pA
+   * - ff_hot
+     - 3.0
+     - 1.399
+     - 0.169
+     - 8.17
+     - 48.4, 32.9
+     - 9.37 / 1.57 = 6.0
+     - 11.5 / 0.57 = 20
+     - 0.49 uA / 320 pA
+   * - ff_hot
+     - 5.5
+     - 1.451
+     - 0.668
+     - 8.33
+     - 12.5, 8.5
+     - 9.51 / 1.60 = 5.9
+     - 146 / 0.58 = 250
+     - 0.67 uA / 310 pA
+
+The loop column is the nominal ib_ota copy. In the dead state the same
+pull-up (0.13 to 0.94 uA, 3 sigma weak) faces the turn-off copy's leakage with
+its gate on vss, at most 30 pA (ff_hot, 3 sigma strong), and xnstart and
+xnsensestart, gates at vin, take good and sense low against copies that carry
+nothing. The detector race is taken at 3.0 V, the lowest supply at which bok_h
+must stay high. Below the trip its loser becomes the winner, and the trip
+levels are given further down.
+
+The supply edges move every gate net, and each is held to its own rail by more
+capacitance than it has to the other one. The table lists the capacitance that
+Magic extracts from each bias net to vin and to vss (core of commit fb3bb8f),
+with what else holds it. MIM values are estimates from the drawn area.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Gates
+     - To vin (fF)
+     - To vss (fF)
+     - Also held by
+   * - pgate
+     - PMOS
+     - 29.6
+     - 28.6
+     - 64 um2 of PMOS mirror gates in saturation, roughly 0.13 pF to vin
+   * - pcasc
+     - PMOS
+     - 23.1
+     - 23.0
+     - xcpcasc to vin, 5 x 5 um (about 55 fF)
+   * - sense_drop
+     - PMOS
+     - 5.9
+     - 10.9
+     - 16 um2 of xpshift gate to sense_top, which sits just below vin
+   * - ngate
+     - NMOS
+     - 0.7
+     - 68.6
+     - 168 um2 of NMOS gates
+   * - ncasc
+     - NMOS
+     - 1.4
+     - 23.2
+     - 128 um2 of NMOS cascode gates
+   * - start
+     - NMOS
+     - 0.9
+     - 8.6
+     - xnstartoff in triode, at least 4.4 uA
+   * - sense
+     - NMOS
+     - 17.1
+     - 45.4
+     - xcsense to vss, 10 x 10 um (about 0.21 pF)
+   * - vin_low
+     - NMOS
+     - 1.7
+     - 3.4
+     - xndetect in triode, at least 8.7 uA at 3.0 V
+
+good, good_b and bok_h are driven from rail to rail and are not listed.
+
+The brown-out detector trips as vin falls and returns with about 0.14 V of
+hysteresis. At 1 V/us the drop comes 0.24 us (tt) to 0.28 us (ss_hot) after
+vin passes the slow trip level. The sense chain alone takes 0.14 us of it, and
+the filter xcsense adds 0.10 to 0.13 us (hand runs of the same bench without
+xcsense). The filter is kept that small so that a brown-out at 1 V/us still
+drops bok_h before vin reaches 2.3 V, while glitches of the sense node shorter
+than about 0.1 us pass unseen. Levels are from the bias_edges bench at commit
+fb3bb8f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Falls at, slow (V)
+     - Returns at, slow (V)
+     - Falls at, 1 V/us (V)
+     - Lowest bok_h in the 5.5 to 3.0 V edges (of vin)
+   * - tt
+     - 2.540
+     - 2.678
+     - 2.299
+     - 1.000
+   * - ss_cold
+     - 2.607
+     - 2.724
+     - 2.331
+     - 1.000
+   * - ss_hot
+     - 2.556
+     - 2.717
+     - 2.274
+     - 1.000
+   * - ff_cold
+     - 2.525
+     - 2.639
+     - 2.322
+     - 1.000
+   * - ff_hot
+     - 2.508
+     - 2.671
+     - 2.304
+     - 1.000
+
+Under mismatch the trip follows the loop current, whose drop across the sense
+resistors sets sense. In 30 hand-run samples of the slow case at ss_cold (the
+highest trip), bok_h fell at 2.613 V with a sigma of 48 mV and returned at
+2.730 V with a sigma of 58 mV, at most 2.854 V (commit fb3bb8f). Mean plus
+3 sigma of the return is 2.90 V, so bok_h is high at 3.0 V, with 0.1 V to
+spare at 3 sigma.
+
+The bias block draws 3.74 uA from vin at tt, 3.3 V, for the loop, start-up and
+bias good (3.65 uA before this cut), and its three outputs carry 3.05 uA,
+slightly over their 3 uA share, as before. In power-down the block leaks at
+most 0.6 nA (ff_hot, 5.5 V). These are hand runs of the block with the
+startup bench's loads. The macro reads 48.30 uA in the quiescent bench at tt
+and 0.022 uA in the powerdown bench at ff_hot (commit fb3bb8f).
+
+Design failures met in the fourth cut:
+
+- **bok_h stayed low in 5% of mismatch samples at ss_cold, 5.5 V.** The start
+  node never fell. The pull-up, gates then on ngate, carried up to 0.89 uA at
+  5.5 V with its devices 3 sigma strong (ff_cold), and the turn-off copy was a
+  single unit of 0.72 to 1.36 uA at 3 sigma weak, so the race stood at 1.0 at
+  ss_cold and 1.1 at ff_cold, 5.5 V (the probe above on commit 1a5cf10). In a part with a low loop current the start node
+  settled at 0.5 to 0.9 V, where xnstart (2 by 0.5 um) sinks more than the
+  0.25 uA good copy, so bok_h rose for a moment and fell again. Hand reruns of
+  samples 117 and 122 of the startup bench at ss_cold, 5.5 V, showed start
+  drifting to 0.82 and 0.89 V and bok_h falling at 5 to 8 us, with the loop
+  at 0.56 to 0.75 uA. The startup bench did not flag them, since it reads only
+  bok's first rise. The start bench of the block alone (bok over the last 2 us
+  of 10 us after a real enable) failed samples 90, 122, 173 and 241 of 300 at
+  both ss_cold and ff_cold, 5.5 V (commit 1a5cf10). Device order changes the
+  draws, so these are not the numbers seen in the whole regulator. The turn-off
+  copy is now six units, the pull-up is 140 um long with its gates on vss, and
+  the start bench holds all 300 samples at both corners (commit fb3bb8f). In
+  the whole regulator, 100 hand-run samples of the regulation bench at
+  ss_cold, 5.5 V, on the extracted core of the same commit all came up with
+  bok high, where the same sweep had failed 15 of 299 before. The sense copy,
+  a ratio of 2 to its sink (1.6 at 3 sigma), is now 6 as well.
+- **A 1 V/us supply fall dropped bok_h through the same race.** In the
+  line-step bench at ss_cold on the extracted core of commit 1a5cf10, ngate
+  sagged by up to 120 mV as vin fell, partly through 38 fF of coupling from the
+  pull-up's gates over their well. The single-unit turn-off copy lost, start
+  rose to 0.99 V, and good fell with it, so bok_h was below half of vin on
+  and off from 16.02 to 18.46 us, while sense and vin_low stayed where they
+  should. With the pull-up's gates on vss, ngate couples 0.7 fF to vin, start
+  stays below 11 mV and bok_h stays at vin through both edges of the same
+  bench (commit fb3bb8f). vout still dips to 1.7207 V there, against 1.746 V
+  (line_step_low, pending), which is outside the bias block.
+- **The larger copies slowed bok.** Copies of six at L = 4 put 96 um2 of
+  gate each on ngate and pgate, and with hold capacitors of 8 by 8 um
+  on both PMOS gate nets the loop took longer to settle after the kick. bok
+  followed enable by 2.34 us at ss_hot, 3.0 V, against 1.36 us before
+  (startup bench). Copies of the same ratio at L = 2, and a hold capacitor on
+  pcasc alone, give 1.81 us at ss_hot (0.51 to 1.81 us over the corners) and a
+  settle time of 0.94 us at most (startup bench, every corner, commit
+  fb3bb8f). The pull-up's own delay stays: at ss_hot, 3.0 V, it needs about
+  0.6 us to lift start. The wake-up bench reads pg at 17.38 us at ss_hot and
+  settles at 17.91 us at ss_cold, no load (against 16.63 and 17.35 us before),
+  inside the 20 us rows.
+- **The bias-alone edge bench does not see the line-step failure.** On the
+  schematic the block of commit 1a5cf10 also held bok_h through the 1 V/us
+  edges, because the coupling that weakened its race is in the extraction. The
+  bias_edges rows guard the brown-out and the edges of the schematic, and the
+  extracted block is judged by the line-step bench.
 
 Comparator and level shifters
 -----------------------------
