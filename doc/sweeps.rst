@@ -103,9 +103,22 @@ In 15 of the 299 samples at 5.5 V the state check read 0 while vout
 regulated. A rerun of sample 118 with the check's parts printed shows bok at
 0 V with both shifters high and the soft start released, so the bias-good
 flag stays low although the bias runs. In the whole regulator the sequencer
-would then never raise ss_rel. Its cause (the start-up branch, the bias-good
-detector or its gate) is not yet found, and no row covers it; the design notes
-list it.
+would then never raise ss_rel. The cause was a start-up race lost at 5.5 V
+(design notes, Bias start-up and bias good, fourth cut), and the row
+bias_start_mismatch now runs the bias block's start bench with 300 samples at
+ss_cold and ff_cold, 5.5 V, in CI. After the fix, 100 samples of the
+regulation bench at ss_cold, 5.5 V, run by hand on the extracted core of
+commit fb3bb8f, all read 1 (about 15 s a sample). The full sweep was not
+rerun.
+
+Wake-up, 300 samples at ss_cold, 5.5 V
+--------------------------------------
+
+Not run. One case of the wake-up bench takes about 38 s (its four cases took
+2 minutes 32 s of processor time at ss_hot, commit fb3bb8f), so 300 samples
+of the no-load case alone would take about 95 minutes on 2 cores. The start
+of the bias, which the sweep was meant to judge under mismatch, is judged by
+the bias_start_mismatch row instead.
 
 Long load record
 ----------------
