@@ -3,10 +3,12 @@ bias good through supply edges and brown-outs
 .include ../circuit/blevreg_bias.spice
 
 * EDGE CASE
-* 5.5 to 3.0 V and back at 1 V/us, the datasheet's fastest supply edge
-vvin1 vin1 0 pwl(0 5.5 5u 5.5 7.5u 3.0 12.5u 3.0 15u 5.5)
-ven1 en1 0 pwl(0 0 1u 0 1.01u 5.5)
-venb1 enb1 0 pwl(0 5.5 1u 5.5 1.01u 0)
+* vdd (5.5 V) to 3.0 V and back at 1 V/us, the datasheet's fastest supply edge
+.param fall_end = {5u + (vdd - 3.0) * 1u}
+.param rise_end = {12.5u + (vdd - 3.0) * 1u}
+vvin1 vin1 0 pwl(0 {vdd} 5u {vdd} {fall_end} 3.0 12.5u 3.0 {rise_end} {vdd})
+ven1 en1 0 pwl(0 0 1u 0 1.01u {vdd})
+venb1 enb1 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
 xbias1 vin1 0 en1 enb1 ota1 buf1 cmp1 bok1 blevreg_bias
 cbok1 bok1 0 5f
 xlota1 ota1 ota1 vin1 vin1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
