@@ -1365,7 +1365,11 @@ Design failures met in the fourth cut:
   samples 117 and 122 of the startup bench at ss_cold, 5.5 V, showed start
   drifting to 0.82 and 0.89 V and bok_h falling at 5 to 8 us, with the loop
   at 0.56 to 0.75 uA. The startup bench did not flag them, since it reads only
-  bok's first rise. The start bench of the block alone (bok over the last 2 us
+  bok's first rise, but its settle figure exceeded 2 us in 6 of those 300
+  samples (117, 122, 173, 218, 234 and 241, up to 8.8 us), which its row,
+  judged without samples, does not see. After the fix the same 300 samples
+  settle within 0.27 to 0.35 us and raise bok within 0.66 to 0.69 us (commit
+  6bc5375). The start bench of the block alone (bok over the last 2 us
   of 10 us after a real enable) failed samples 90, 122, 173 and 241 of 300 at
   both ss_cold and ff_cold, 5.5 V (commit 1a5cf10). Device order changes the
   draws, so these are not the numbers seen in the whole regulator. The turn-off
