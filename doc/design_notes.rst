@@ -1387,8 +1387,12 @@ Design failures met in the fourth cut:
   and off from 16.02 to 18.46 us, while sense and vin_low stayed where they
   should. With the pull-up's gates on vss, ngate couples 0.7 fF to vin, start
   stays below 11 mV and bok_h stays at vin through both edges of the same
-  bench (commit fb3bb8f). vout still dips to 1.7207 V there, against 1.746 V
-  (line_step_low, pending), which is outside the bias block.
+  bench (commit fb3bb8f). Hand reruns of the bench with bok saved at tt,
+  ss_hot, ff_cold and ff_hot (commit 0b43dd3, the same circuit and layout)
+  held bok_h within 0.02% of vin, with start below 10 mV. vout still dips to
+  1.7207 V at ss_cold, against 1.746 V (line_step_low, pending, 1.695 V
+  before), which is outside the bias block. The other corners read 1.7621 V
+  (ss_hot) to 1.7747 V (ff_hot).
 - **The larger copies slowed bok.** Copies of six at L = 4 put 96 um2 of
   gate each on ngate and pgate, and with hold capacitors of 8 by 8 um
   on both PMOS gate nets the loop took longer to settle after the kick. bok
