@@ -9,7 +9,7 @@ import csv
 import pathlib
 import tomllib
 
-BLOCK_BENCHES = {"ota", "buffer", "startup", "shifters", "pgcomp", "sequencer"}
+BLOCK_BENCHES = {"ota", "buffer", "startup", "start", "bias_edges", "shifters", "pgcomp", "sequencer"}
 SOURCES = {"model": "model", "logic": "RTL", "flow": "routed sequencer"}
 
 
