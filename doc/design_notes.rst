@@ -1294,7 +1294,8 @@ with what else holds it. MIM values are estimates from the drawn area.
      - 3.4
      - xndetect in triode, at least 8.7 uA at 3.0 V
 
-good, good_b and bok_h are driven from rail to rail and are not listed.
+good, good_b and bok_h are driven from rail to rail, en_h and en_hb come from
+the up-shifter, and the pull-up's gates sit on vss, so none of them is listed.
 
 The brown-out detector trips as vin falls and returns with about 0.14 V of
 hysteresis. At 1 V/us the drop comes 0.24 us (tt) to 0.28 us (ss_hot) after
