@@ -1360,19 +1360,20 @@ Design failures met in the fourth cut:
   node never fell. The pull-up, gates then on ngate, carried up to 0.89 uA at
   5.5 V with its devices 3 sigma strong (ff_cold), and the turn-off copy was a
   single unit of 0.72 to 1.36 uA at 3 sigma weak, so the race stood at 1.0 at
-  ss_cold and 1.1 at ff_cold, 5.5 V (the probe above on commit 1a5cf10). In a part with a low loop current the start node
-  settled at 0.5 to 0.9 V, where xnstart (2 by 0.5 um) sinks more than the
-  0.25 uA good copy, so bok_h rose for a moment and fell again. Hand reruns of
+  ss_cold and 1.1 at ff_cold, 5.5 V (the probe above, on the block of commit
+  1a5cf10). In a part with a low loop current the start node settled at 0.5
+  to 0.9 V, where xnstart (2 by 0.5 um) sinks more than the 0.25 uA good
+  copy, so bok_h rose for a moment and fell again. Hand reruns of
   samples 117 and 122 of the startup bench at ss_cold, 5.5 V, showed start
   drifting to 0.82 and 0.89 V and bok_h falling at 5 to 8 us, with the loop
   at 0.56 to 0.75 uA. The startup bench did not flag them, since it reads only
-  bok's first rise, but its settle figure exceeded 2 us in 6 of those 300
-  samples (117, 122, 173, 218, 234 and 241, up to 8.8 us), which its row,
-  judged without samples, does not see. After the fix the same 300 samples
+  bok's first rise, but its settle figure exceeded 2 us in 4 of those 300
+  samples (117, 122, 218 and 234, up to 8.8 us) and 1.2 us in two more (173
+  and 241), which its row, judged without samples, does not see. After the fix the same 300 samples
   settle within 0.27 to 0.35 us and raise bok within 0.66 to 0.69 us (commit
-  6bc5375). The start bench of the block alone (bok over the last 2 us
-  of 10 us after a real enable) failed samples 90, 122, 173 and 241 of 300 at
-  both ss_cold and ff_cold, 5.5 V (commit 1a5cf10). Device order changes the
+  6bc5375). The start bench of the block alone (bok over the last 2 us of
+  10 us after a real enable) failed samples 90, 122, 173 and 241 of 300 at
+  both ss_cold and ff_cold, 5.5 V, on the block of commit 1a5cf10. Device order changes the
   draws, so these are not the numbers seen in the whole regulator. The turn-off
   copy is now six units, the pull-up is 140 um long with its gates on vss, and
   the start bench holds all 300 samples at both corners (commit fb3bb8f). In
