@@ -1369,9 +1369,9 @@ Design failures met in the fourth cut:
   at 0.56 to 0.75 uA. The startup bench did not flag them, since it reads only
   bok's first rise, but its settle figure exceeded 2 us in 4 of those 300
   samples (117, 122, 218 and 234, up to 8.8 us) and 1.2 us in two more (173
-  and 241), which its row, judged without samples, does not see. After the fix its 300 samples
-  settle within 0.27 to 0.35 us and raise bok within 0.66 to 0.69 us (commit
-  6bc5375). The start bench of the block alone (bok over the last 2 us of
+  and 241), which its row, judged without samples, does not see. After the
+  fix its 300 samples settle within 0.27 to 0.35 us and raise bok within 0.66
+  to 0.69 us (commit 6bc5375). The start bench of the block alone (bok over the last 2 us of
   10 us after a real enable) failed samples 90, 122, 173 and 241 of 300 at
   both ss_cold and ff_cold, 5.5 V, on the block of commit 1a5cf10. Device order changes the
   draws, so these are not the numbers seen in the whole regulator. The turn-off
