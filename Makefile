@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 SYSTEM_RUN = build/signoff/blevreg.sim.system/spec/system/$(CORNER)
 
-.PHONY: all rtl netlist layout logic system model flow test pytest signoff crossings datasheet mismatch300 record clean
+.PHONY: all rtl netlist layout logic system model flow test pytest signoff crossings datasheet mismatch300 wakeup300 record clean
 
 all: system
 
@@ -92,6 +92,10 @@ datasheet: rtl netlist layout
 mismatch300: rtl netlist layout
 	$(SIGNOFF) sim signoff/blevreg.toml regulation --corner $(CORNER) --samples 300 -j $$(nproc) \
 		--out build/signoff/mismatch300
+
+# the whole macro's wake-up with 300 mismatch samples at ss_cold, 5.5 V (doc/sweeps.rst)
+wakeup300: rtl netlist layout
+	$(SIGNOFF) sim signoff/sweeps/wakeup300.toml wakeup --samples 300 -j $$(nproc) --out build/signoff/wakeup300
 
 # the model under a 10 ms load record at tt (doc/sweeps.rst)
 record: rtl netlist layout
