@@ -22,21 +22,23 @@ vpd pdsrc 0 pwl(0 {vaon} 2u {vaon} 2.005u 0)
 rload vout 0 360
 
 .control
-* vin falls at 1 V/us from the corner's supply to 3.0 V, then at the bench's slew
-* to 2.4 V, stays there 5 us and returns the same way. The first edge starts 25 us
+* vin falls at 1 V/us from the corner's supply to 2.8 V, then at the bench's slew
+* to 2.4 V, stays there 5 us and returns the same way. The slow part starts at 2.8 V,
+* above every bias-good trip level, to keep the run short. The first edge starts 25 us
 * after the release, and the run ends 25 us after vin is back.
 let vnear = @vin[dc]
 let slew = @vslew[dc]*1u
 let vlow = @vbottom[dc]
 let fall_start = 27u
-let at_edge = fall_start + (vnear - 3.0)*1u + 10n
-let at_bottom = at_edge + (3.0 - vlow)*slew
+let vslow = 2.8
+let at_edge = fall_start + (vnear - vslow)*1u + 10n
+let at_bottom = at_edge + (vslow - vlow)*slew
 let rise_start = at_bottom + 5u
-let back_edge = rise_start + (3.0 - vlow)*slew
-let rise_end = back_edge + (vnear - 3.0)*1u + 10n
+let back_edge = rise_start + (vslow - vlow)*slew
+let rise_end = back_edge + (vnear - vslow)*1u + 10n
 let run_end = rise_end + 25u
 let last = run_end - 0.1u
-alter @vin[pwl] = [ 0 $&vnear $&fall_start $&vnear $&at_edge 3.0 $&at_bottom $&vlow $&rise_start $&vlow $&back_edge 3.0 $&rise_end $&vnear ]
+alter @vin[pwl] = [ 0 $&vnear $&fall_start $&vnear $&at_edge $&vslow $&at_bottom $&vlow $&rise_start $&vlow $&back_edge $&vslow $&rise_end $&vnear ]
 
 * 20 ns largest step, below the sequencer's output delay
 tran 5n $&run_end 0 20n

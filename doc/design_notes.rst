@@ -1116,9 +1116,12 @@ edge, and times the return of vout to within 10 mV of its mean over the last
 microsecond of each plateau, from the end of each edge.
 
 The brownout bench wakes the regulator the same way with 360 ohm on vout
-(5 mA at 1.8 V), takes vin from the corner's supply to 3.0 V at 1 V/us and
+(5 mA at 1.8 V), takes vin from the corner's supply to 2.8 V at 1 V/us and
 then to 2.4 V at 1 V/us or at 1 V per 100 us (fall_us_per_v), holds it there
-5 us and brings it back the same way. measure/brownout.py counts the falls of
+5 us and brings it back the same way. The slow part began at 3.0 V until the
+CI time was cut; from 2.8 V it still crosses every bias-good trip level of the
+bias_edges bench (2.51 to 2.61 V falling, 2.64 to 2.72 V rising) at the slow
+slew, and saves 40 us of each slow run. measure/brownout.py counts the falls of
 bok and pg, times pg's last rise from bok's last rise, and takes the highest
 vout from bok's first fall to the end of the run.
 

@@ -312,3 +312,77 @@ third cut of the plan was then read again (T1 on).
        fed by a current sized for it.
      - wakeup and wakeup_pulse at every corner (wake rows,
        wake_pre_soft_start, pg_step_dip).
+
+Review of the third-cut landing
+-------------------------------
+
+The landed third cut was read as netlists and waveforms: its sign-off on a
+clean clone with an empty HOME, the pending list, the circuit files of the
+OTA, bias and pass device, the datasheet's curves, and copies of landed decks
+at one corner with more nodes saved. The findings lie between the blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - E1
+     - 300 mismatch samples at ss_cold, 5.5 V, real enable from power-down.
+       bok stayed low in 15 samples while vout regulated, so the sequencer
+       would hold the soft-start clamp for ever. The start-up pull-up (gates
+       on ngate) and its one-unit turn-off copy were nearly equal at 5.5 V,
+       and start settled at 0.5 to 0.9 V, where it pulled the bias-good node
+       low.
+     - serious
+     - The pull-up has its gates on vss, the turn-off copy and the bias-good
+       sense copy are six units, and every start-up and bias-good race keeps
+       a factor of at least 3 at 3 sigma (design notes, bias start-up and
+       bias good, fourth cut).
+     - start bench with 300 samples at ss_cold and ff_cold, 5.5 V
+       (bias_start_mismatch); startup bench (bias_startup); the wake-up sweep
+       of 300 samples (longer sweeps).
+   * - E2
+     - vin falling from 5.5 to 3.0 V at 1 V/us, ss_cold, extracted core. bok_h
+       was low for the whole fall, so the sequencer would drop ss_rel and pg
+       and clamp the reference, and vout dipped to 1.695 V. The start node
+       rose through the pull-up's coupling to vin, and the PMOS gate nodes of
+       the bias and OTA lagged vin.
+     - serious
+     - The start-up race fix above, a hold capacitor from pcasc to vin, a
+       filter capacitor on the bias-good sense node, and MIM holds to vin on
+       the OTA's and buffer's PMOS gate nets.
+     - line_step bench with the sequencer at every corner (line_step_low,
+       line_step_high, line_step_pg_held, line_step_return); bias_edges
+       (bias_edge_hold, bias_brownout_fast, bias_brownout_slow); brownout
+       bench at 1 V/us and 1 V per 100 us (brownout rows); parasitics bench
+       (rail_holds).
+   * - E4
+     - .ci/run on a clean clone took 3918 s and failed: the planted
+       sense-copy faults reran the model bench, which under the fault did
+       not finish within its time-out at ff_cold.
+     - serious
+     - The sense ratio comes from a DC gate sweep of the pass device (sense
+       bench, about 2 s), which both faults rerun. Every bench has a time-out
+       at least three times its slowest run, and CI prints the time of each
+       configuration, check, bench and fault.
+     - sense_ratio row and its two planted faults; the times in the CI log.
+   * - E5
+     - The line-step curve plotted tt, ss_hot and ff_cold, while its row's
+       worst figure was at ss_cold.
+     - minor
+     - Each datasheet curve draws tt and the run of each of its rows' worst
+       figures, named in the legend, and the plot script fails where a row
+       has no value at a corner.
+     - scripts/datasheet_plots.py, run by ``make datasheet``.
+   * - E6
+     - ``make`` on a fresh clone stopped because the default target did not
+       build the core's netlist and layout.
+     - serious
+     - Every target of the README's Use section depends on what it
+       simulates.
+     - The dry run of ``make`` in CI's clean clone, which fails unless it
+       builds the netlist and the layout.

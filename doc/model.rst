@@ -254,22 +254,25 @@ corners, above 1/200 because the sense drain sits about 0.8 V lower than the
 pass drain and lambda is about 0.2/V. The model agreement row alone would not
 catch it (11.3% against 20%).
 
-In CI (run on commit e446e32) this fault was not caught. At ff_hot the
-faulted circuit's loop deck had no gain at 10 Hz at one load, so the bench
-stopped without figures there, and a run with no value is no catch. On the
-third cut's circuit CI caught it at every corner (.ci/run on commit 5c24c3e),
-so it is no longer listed. A sign-off run of the same circuit that shared the
-machine with a 300-sample sweep did not finish the faulted model bench at
-ff_cold and ff_hot within the bench's 15 minute time-out (the faulted bench
-took 14.6 minutes at ff_cold in that CI run against about 2 minutes clean), so
-the time-out is now 25 minutes.
+The model bench no longer holds the row. Under the fault its loop decks ran
+12.5 to more than 25 minutes a corner (against about 2 minutes clean), and on
+a clean clone the faulted bench gave no value at ff_cold within its time-out,
+which failed the sign-off. The sense_ratio row now reads the sense bench
+(bench/sense.sp), a DC sweep of the pass device's gate with vout at 1.8 V and
+the sense drain at 1.0 V, whose median above 10 uA of pass current is the same
+figure as the model bench's (0.005597 at tt). Both sense-copy faults rerun that
+bench, about 2 s a corner. The model bench still fits its own ratio for the
+model's parameters.
 
 tests/faults/sense_copy_halved.patch makes the opposite slip: two fingers
 with w = 10 um, the finger width written where the kit takes the total, so
 the copy is 10 um and 1:400. The circuit still regulates at every corner and
-the bench reads a sense ratio of 0.0028 to 0.0029, outside the row at all five
-corners (``signoff sim signoff/blevreg.toml model`` on a patched copy of the
-tree of commit e446e32 with the 3 us load step; model agreement 2.8 to 10.5%).
+the model bench read a sense ratio of 0.0028 to 0.0029, outside the row at all
+five corners (``signoff sim signoff/blevreg.toml model`` on a patched copy of
+the tree of commit e446e32 with the 3 us load step; model agreement 2.8 to
+10.5%). The sense bench reads 0.0027977 to 0.0029363 under this patch and
+0.010765 to 0.011362 under the doubled one, at the five corners (sign-off of
+the sense_ratio row alone on patched copies of commit 421924c).
 
 Gaps
 ----
