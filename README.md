@@ -147,11 +147,12 @@ The project needs the `signoff` command, installed on the build machine, which j
 
     make          # the whole regulator at tt: wake-up and load plateaus, plot in build/system_tt.png
     make layout   # the drawn core, build/gds/blevreg_core.gds, from layout/core.py
-    make test     # the measurement tests and the whole sign-off on every configuration in signoff/
+    make test     # the measurement tests and the whole sign-off of both configurations in signoff/
     make logic    # the sequencer's self-checking testbench and reset test in Icarus
     make flow     # the sequencer through the stock OpenROAD flow, with its slack and violations
-    make datasheet    # the datasheet's curves from the extracted core at three corners
+    make datasheet    # the datasheet's curves from the extracted core at every corner
     make crossings    # the blocks' shortest benches at the crossings of the ranges (doc/crossings.rst)
     make mismatch300  # 300 mismatch samples of the regulation bench at CORNER, tt by default (doc/sweeps.rst)
+    make wakeup300    # 300 mismatch samples of the whole macro's wake-up at ss_cold, 5.5 V (doc/sweeps.rst)
 
 `make system CORNER=ss_hot` runs the same bench at another corner. `signoff sim signoff/blevreg.toml BENCH --corner tt` runs one bench while designing.
