@@ -18,6 +18,7 @@ C10 vin vss 400e-15
 X1 xota_tref xota_tref vin vin sky130_fd_pr__pfet_g5v0d10v5 ad=4.64 pd=32.58 as=4.64 ps=32.58 w=16 l=4
 X2 xota_tref vin sky130_fd_pr__cap_mim_m3_1 l=2 w=2
 C12 xota_tref vss 5e-15
+C13 xota_vcn vin 3e-15
 X3 xota_sa xota_sa xota_sa xota_sa sky130_fd_pr__pfet_g5v0d10v5 ad=0.36 pd=2.79 as=0.36 ps=2.79 w=2.5 l=1
 C11 ea ea 7e-15
 .ends blevreg_core
