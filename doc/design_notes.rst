@@ -1188,403 +1188,561 @@ Rail holds
 ~~~~~~~~~~
 
 Every PMOS gate net must be held to vin and every NMOS gate net to vss by more
-capacitance than it has to the other rail. measure/parasitics.py reads the
-core's extraction (wiring capacitors, and the drawn MIM capacitors at 2 fF per
-um2), takes each gate net's kind from the larger gate area on it, and counts
-the nets that miss (rail_holds, on the parasitics bench). Device capacitance
-is not counted. Shorted dummies and the logic and signal nets (en_h, en_hb,
-ss_h, ss_hb, bok_h, fb, ref_ss, vref) are left out. The table is the
-extraction of commit b628372, in fF, with the bias nets as the bias branch at
-6fa53e6 draws them (merged into e2da250) in the last column.
+capacitance than it has to the other rail, so that a 1 V/us supply edge moves
+no bias. measure/parasitics.py (the parasitics bench, row rail_holds) adds
+three parts on each gate net of the extracted core:
 
-Bias start-up and bias good, fourth cut
----------------------------------------
+- the wiring capacitors of the extraction,
+- the drawn MIM capacitors at 2 fF per um2,
+- the MOSFETs' own capacitance from an ngspice operating point of the kit's
+  tt models, that is each gate's intrinsic capacitance to its source, drain
+  and bulk with the overlap the model reports, and each drain and source
+  junction to its bulk.
 
-The beta multiplier has a zero-current state, so a start-up branch injects
-current until the loop runs. A pull-up of seven 0.42 by 20 um PMOS in series,
-gates on vss and enabled by en_hb, charges the start node, and a loop copy of
-six units (xnstartoff, 12 by 2 um) discharges it. While start is high, xnkick
-pulls the PMOS cascode gate down, xnstart holds the bias-good node low and
-xnsensestart holds sense low. The bias-good chain then decides in three more
-steps: the sense copy of six (xpsense) against its unit sink sets sense at vin
-less a diode and a resistor drop, the detector xndetect against its 0.25 uA
-load copy sets vin_low, and the good copy xpgood against the two pull-downs
-sets good, which two inverters take to bok_h.
+The operating point is the regulation bench's set-up on the extracted core at
+3.3 V with 5 mA of load, and the bench fails when the shifters are not
+enabled, bok is low or vout is outside 1.62 to 1.98 V. The bench simulates the
+same extracted netlist that it reads, so the devices are read by their
+extracted names (X0 onwards) and no mapping to the schematic is needed. BSIM4
+gives the intrinsic gate capacitances against the conducting source, which is
+the instance's drain where the extraction has swapped the two, and the bench
+follows that. A net's kind comes from the larger gate area on it. Shorted
+dummies and the logic and signal nets (en_h, en_hb, ss_h, ss_hb, bok_h, fb,
+ref_ss, vref) are left out.
 
-Every step is a race between two currents. We hold each winner at least three
-times above its loser at every corner, at 3.0 and 5.5 V and at 3 sigma of the
-devices. The table gives the currents of probe copies of each contender, placed
-in a copy of the block with their drains held (start at 0.7 V, vin_low at
-0.8 V, good at 1 V) and their gates offset by 3 sigma of their difference to
-their mirror's diode (12 mV um for PMOS and 8.2 mV um for NMOS), the loser made
-stronger and the winner weaker at once. The pull-up does not follow the loop,
-so its race is also given with the loop current 3 sigma low, 32% under its
-nominal value (the start bench's 300 samples read a sigma of 10.8% at ss_cold
-and 10.1% at ff_cold). These are hand runs of the kit's corner models on the
-schematic of commit fb3bb8f and are not part of CI.
+The table is one run of the parasitics bench (tt) at commit fb4a776, in fF.
 
-.. list-table::
+.. list-table:: Rail holds, extracted core (fF)
    :header-rows: 1
 
    * - Block
      - Net
      - Kind
-     - To vin
-     - To vss
+     - Wiring and MIM to vin
+     - Wiring and MIM to vss
+     - Devices to vin
+     - Devices to vss
+     - Total to vin
+     - Total to vss
      - Held
-     - Bias branch, to vin and vss
    * - bias
      - good
      - p
      - 2.6
      - 4.1
+     - 1.2
+     - 1.5
+     - 3.8
+     - 5.6
      - no
-     - 2.7, 4.3
    * - bias
      - good_b
      - p
      - 2.9
      - 3.0
-     - no
-     - 3.0, 3.2
+     - 1.1
+     - 0.5
+     - 4.0
+     - 3.5
+     - yes
    * - bias
      - ncasc
      - n
+     - 1.4
+     - 23.2
      - 1.3
-     - 21.9
+     - 50.7
+     - 2.6
+     - 73.9
      - yes
-     - 1.5, 23.0
    * - bias
      - ngate
      - n
-     - 38.1
-     - 64.7
+     - 0.7
+     - 68.6
+     - 0.0
+     - 214.4
+     - 0.7
+     - 283.0
      - yes
-     - 0.9, 76.6
    * - bias
      - pcasc
      - p
-     - 3.7
-     - 11.6
-     - no
-     - 154.9, 17.1
+     - 73.6
+     - 23.0
+     - 6.9
+     - 2.0
+     - 80.5
+     - 25.0
+     - yes
    * - bias
      - pgate
      - p
-     - 22.9
-     - 23.8
-     - no
-     - 188.3, 39.4
+     - 29.6
+     - 28.6
+     - 95.2
+     - 0.0
+     - 124.8
+     - 28.6
+     - yes
    * - bias
      - sense
      - n
-     - 0.7
-     - 14.2
+     - 17.1
+     - 246.6
+     - 0.0
+     - 25.4
+     - 17.1
+     - 272.0
      - yes
-     - 1.4, 244.8
    * - bias
      - sense_drop
      - p
-     - 4.8
-     - 9.2
-     - no
-     - 5.0, 9.9
+     - 5.9
+     - 10.9
+     - 5.1
+     - 0.0
+     - 11.0
+     - 10.9
+     - yes
    * - bias
      - start
      - n
      - 0.9
-     - 6.9
+     - 8.6
+     - 0.2
+     - 7.3
+     - 1.1
+     - 15.8
      - yes
-     - 1.1, 9.5
    * - bias
      - vin_low
      - n
      - 1.7
-     - 3.5
+     - 3.4
+     - 0.6
+     - 3.1
+     - 2.3
+     - 6.6
      - yes
-     - 1.8, 3.6
+   * - port
+     - ea
+     - p
+     - 360.9
+     - 26.2
+     - 9.7
+     - 89.0
+     - 370.6
+     - 115.2
+     - yes
    * - port
      - ib_buf
      - p
-     - 109.5
-     - 38.8
+     - 114.1
+     - 38.4
+     - 32.6
+     - 1.1
+     - 146.7
+     - 39.4
      - yes
-     - 
    * - port
      - ib_fol
      - p
      - 4.6
-     - 76.2
+     - 76.4
+     - 12.7
+     - 8.8
+     - 17.3
+     - 85.2
      - no
-     - 
    * - port
      - ib_ota
      - p
      - 103.2
-     - 31.6
+     - 32.0
+     - 252.5
+     - 1.1
+     - 355.7
+     - 33.1
      - yes
-     - 
    * - port
      - isense
      - n
      - 1.8
      - 64.2
+     - 0.4
+     - 1328.6
+     - 2.2
+     - 1392.8
      - yes
-     - 
    * - OTA
      - a1
      - n
      - 0.1
      - 66.2
+     - 0.0
+     - 36.4
+     - 0.1
+     - 102.6
      - yes
-     - 
    * - OTA
      - a2
      - n
      - 0.3
      - 33.6
+     - 0.0
+     - 45.1
+     - 0.3
+     - 78.7
      - yes
-     - 
    * - OTA
      - b1
      - n
      - 0.1
      - 19.2
+     - 0.0
+     - 27.5
+     - 0.1
+     - 46.7
      - yes
-     - 
    * - OTA
      - b2
      - n
      - 0.3
      - 27.6
+     - 0.0
+     - 36.2
+     - 0.3
+     - 63.8
      - yes
-     - 
    * - OTA
      - nbm
      - n
      - 0.0
      - 22.4
+     - 0.0
+     - 88.4
+     - 0.0
+     - 110.8
      - yes
-     - 
    * - OTA
      - nbmf
      - n
      - 0.0
      - 34.9
+     - 0.0
+     - 181.4
+     - 0.0
+     - 216.3
      - yes
-     - 
    * - OTA
      - ncp
      - p
      - 81.6
      - 56.4
+     - 2.2
+     - 0.0
+     - 83.8
+     - 56.4
      - yes
-     - 
    * - OTA
      - ncpf
      - p
      - 81.5
      - 24.5
+     - 2.4
+     - 0.0
+     - 83.9
+     - 24.5
      - yes
-     - 
    * - OTA
      - nfix
      - n
      - 3.4
      - 78.2
+     - 1.5
+     - 691.3
+     - 4.9
+     - 769.5
      - yes
-     - 
    * - OTA
      - nrf
      - p
      - 79.9
      - 25.2
+     - 0.0
+     - 0.0
+     - 79.9
+     - 25.2
      - yes
-     - 
    * - OTA
      - nrp
      - p
      - 32.3
      - 13.8
+     - 163.3
+     - 0.0
+     - 195.6
+     - 13.8
      - yes
-     - 
    * - OTA
      - pa1
      - p
      - 8.3
      - 15.9
-     - no
-     - 
+     - 52.2
+     - 0.6
+     - 60.5
+     - 16.5
+     - yes
    * - OTA
      - pa2
      - p
      - 4.4
      - 10.2
-     - no
-     - 
+     - 33.1
+     - 0.6
+     - 37.4
+     - 10.7
+     - yes
    * - OTA
      - pb1
      - p
      - 7.6
      - 20.5
-     - no
-     - 
+     - 52.2
+     - 0.6
+     - 59.8
+     - 21.1
+     - yes
    * - OTA
      - pb2
      - p
      - 6.4
      - 19.7
-     - no
-     - 
+     - 33.1
+     - 0.6
+     - 39.5
+     - 20.2
+     - yes
    * - OTA
      - pdn
      - n
      - 1.4
      - 16.6
+     - 1.4
+     - 90.7
+     - 2.9
+     - 107.4
      - yes
-     - 
    * - OTA
      - pld
      - p
      - 14.1
      - 19.7
-     - no
-     - 
+     - 465.0
+     - 8.5
+     - 479.1
+     - 28.3
+     - yes
    * - OTA
      - prc
      - p
      - 78.4
      - 22.2
+     - 0.0
+     - 9.5
+     - 78.4
+     - 31.7
      - yes
-     - 
    * - OTA
      - prm
      - p
      - 28.9
      - 24.9
+     - 572.2
+     - 0.0
+     - 601.1
+     - 24.9
      - yes
-     - 
    * - OTA
      - qa1
      - p
      - 45.1
      - 10.6
+     - 28.7
+     - 0.5
+     - 73.8
+     - 11.1
      - yes
-     - 
    * - OTA
      - qa2
      - p
      - 6.2
      - 11.0
-     - no
-     - 
+     - 27.0
+     - 0.5
+     - 33.2
+     - 11.5
+     - yes
    * - OTA
      - qb1
      - p
      - 8.5
      - 10.8
-     - no
-     - 
+     - 40.9
+     - 0.5
+     - 49.4
+     - 11.3
+     - yes
    * - OTA
      - qb2
      - p
      - 5.8
      - 15.1
-     - no
-     - 
+     - 27.0
+     - 0.5
+     - 32.7
+     - 15.7
+     - yes
    * - OTA
      - tref
      - p
      - 17.4
      - 15.5
+     - 150.7
+     - 9.2
+     - 168.1
+     - 24.7
      - yes
-     - 
    * - OTA
      - vbn
      - n
      - 21.6
      - 586.7
+     - 0.8
+     - 18.9
+     - 22.4
+     - 605.5
      - yes
-     - 
    * - OTA
      - vcl
      - p
      - 119.7
      - 46.5
+     - 0.2
+     - 0.3
+     - 119.9
+     - 46.9
      - yes
-     - 
    * - OTA
      - vcn
      - n
      - 3.6
      - 45.9
+     - 0.7
+     - 84.2
+     - 4.3
+     - 130.1
      - yes
-     - 
    * - OTA
      - vcnh
      - n
      - 9.5
      - 3432.1
+     - 0.0
+     - 131.9
+     - 9.5
+     - 3564.0
      - yes
-     - 
    * - OTA
      - vcp
      - p
      - 685.8
      - 46.1
+     - 12.4
+     - 3.0
+     - 698.3
+     - 49.1
      - yes
-     - 
    * - buffer
      - dd
      - p
      - 12.1
      - 4.4
+     - 13.1
+     - 2.1
+     - 25.2
+     - 6.5
      - yes
-     - 
    * - buffer
      - dn
      - n
      - 2.7
      - 52.7
+     - 1.2
+     - 25.0
+     - 3.9
+     - 77.7
      - yes
-     - 
    * - buffer
      - dsk
      - n
      - 0.0
      - 11.0
+     - 0.0
+     - 11.0
+     - 0.0
+     - 21.9
      - yes
-     - 
    * - buffer
      - fol_gate
      - p
      - 1028.8
-     - 32.3
+     - 37.1
+     - 74.2
+     - 0.0
+     - 1103.0
+     - 37.1
      - yes
-     - 
    * - buffer
      - vb
      - n
      - 9.4
-     - 496.5
+     - 496.7
+     - 0.8
+     - 20.4
+     - 10.2
+     - 517.2
      - yes
-     - 
    * - buffer
      - vm
      - n
      - 0.5
      - 22.6
+     - 0.0
+     - 37.7
+     - 0.5
+     - 60.3
      - yes
-     - 
 
-The OTA's pair-load copies (pa1 to pb2), three detector nodes (qa2, qb1 and
-qb2), the load-share diode pld and the follower-boost diode ib_fol miss, and
-so do the bias block's logic nets sense_drop, good and good_b. The mirror
-nodes carry the OTA's signal, and a MIM on each would lower their poles at no
-load, where the tails run at 0.05 uA, so none was added without a loop run.
-Their wiring to vss moves them by 10 to 20 nA at 1 V/us. MIMs on pld and
-ib_fol were tried and removed (see below). The 6 by 6 um MIMs on ncp, ncpf,
-vcl, prc, nrf and ib_buf are new.
+Two nets miss:
+
+- **ib_fol**, the follower-boost diode, has 17.3 fF to vin against 85.2 fF to
+  vss and needs 67.9 fF more to vin. Its diode is a 5 by 1 um PMOS, and most
+  of the vss side is wiring (76.4 fF). The 6 by 6 um MIM that was tried
+  there (72.7 fF) would hold it by 4.8 fF, but with its twin on pld it cost
+  phase margin (see below).
+- **good**, in the bias block's good chain, has 3.8 fF to vin against 5.6 fF
+  to vss and needs 1.8 fF more to vin.
+
+Wiring and MIM alone miss 12 nets in the same run. The mirror devices' own
+gate capacitance to vin holds the OTA's pair-load copies (pa1 to pb2), the
+detector nodes qa2, qb1 and qb2, the load-share diode pld, good_b and
+sense_drop. sense_drop holds by 0.1 fF and good_b by 0.5 fF, so a small
+change in their wiring can turn them. Hand runs of the same bench at 0 and
+10 mA (not part of CI) miss the same two nets, with ib_fol needing 69.6 and
+68.0 fF.
 
 Design failures met on supply edges:
 
@@ -1614,6 +1772,35 @@ Design failures met on supply edges:
 - **The 6 um MIMs moved ea's wiring.** Drawn as a row of their own below the
   fast row, they raised ea_other from 63.99 to 64.44 fF. Drawn beside the
   existing hold capacitors they leave it at 63.73 fF (commit b628372).
+
+Bias start-up and bias good, fourth cut
+---------------------------------------
+
+The beta multiplier has a zero-current state, so a start-up branch injects
+current until the loop runs. A pull-up of seven 0.42 by 20 um PMOS in series,
+gates on vss and enabled by en_hb, charges the start node, and a loop copy of
+six units (xnstartoff, 12 by 2 um) discharges it. While start is high, xnkick
+pulls the PMOS cascode gate down, xnstart holds the bias-good node low and
+xnsensestart holds sense low. The bias-good chain then decides in three more
+steps: the sense copy of six (xpsense) against its unit sink sets sense at vin
+less a diode and a resistor drop, the detector xndetect against its 0.25 uA
+load copy sets vin_low, and the good copy xpgood against the two pull-downs
+sets good, which two inverters take to bok_h.
+
+Every step is a race between two currents. We hold each winner at least three
+times above its loser at every corner, at 3.0 and 5.5 V and at 3 sigma of the
+devices. The table gives the currents of probe copies of each contender, placed
+in a copy of the block with their drains held (start at 0.7 V, vin_low at
+0.8 V, good at 1 V) and their gates offset by 3 sigma of their difference to
+their mirror's diode (12 mV um for PMOS and 8.2 mV um for NMOS), the loser made
+stronger and the winner weaker at once. The pull-up does not follow the loop,
+so its race is also given with the loop current 3 sigma low, 32% under its
+nominal value (the start bench's 300 samples read a sigma of 10.8% at ss_cold
+and 10.1% at ff_cold). These are hand runs of the kit's corner models on the
+schematic of commit fb3bb8f and are not part of CI.
+
+.. list-table::
+   :header-rows: 1
 
    * - Corner
      - vin (V)
