@@ -94,15 +94,6 @@ xncmpc ib_cmp ncasc cmp_src vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.1
 * capacitor, since its PMOS gates hold it to vin.
 xcpcasc pcasc vin sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* EDGE COMPENSATION
-* On a supply fall the PMOS gate nets and the next blocks' PMOS diodes give up the charge of their
-* wiring to vss and to NMOS nets, so their diodes carry less than the sinks, and the loop current
-* fell 38% in a 1 V/us fall (ss_cold). Each capacitor to vin draws C dV/dt from an NMOS source
-* node, so the loop or the cascoded output sinks that much more while vin moves, and less on a rise.
-xcdegen degen vin sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcota ota_src vin sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xcbuf buf_src vin sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-
 * DISABLE
 * PMOS gates to vin
 xpoffgate pgate en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -147,12 +147,9 @@ xrpc ea prc prs prs sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58
 xlns x isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xlpd pld pld vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=5.75 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xlps ea pld vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=5.75 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* Cascode gate bias, long diode, four units on the capacitor's side of xrvcn. Wiring from vcn to
-* nets that follow vin draws about 0.15 uA from it in a 1 V/us fall, which one 0.25 uA unit
-* could not carry (vcn fell 0.1 V), and behind the resistor the diode adds nothing to vcn's load
-* at the loop's crossing.
-xcb vcnh ib_ota vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcn vcnh vcnh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 m=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xcb vcn ib_ota vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cascode gate bias, long diode
+xcn vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * Hold capacitor to vss, behind 50 kohm. The sources of xcas, xcr and xnsmc fall by 0.1 to 0.3 V
 * in a load step and pull vcn through their gate capacitance. Tied straight to vcn, the capacitor
 * held vcn within 8 mV but took the 10 mA phase margin from 61 to 32 degrees (loop, tt), because

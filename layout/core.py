@@ -449,13 +449,10 @@ def bias(heights=None):
     block.string(0.35, [30] * 4, "sense_tap", "sense")
     block.close_group("p", "vss", thick=False, margin=0.9)
 
-    # gate hold, sense filter and edge compensation capacitors
+    # gate hold and sense filter capacitors
     block.start_row()
     block.capacitor(5, 5, "pcasc", "vin")
     block.capacitor(10, 10, "sense", "vss")
-    block.capacitor(12, 12, "degen", "vin")
-    block.capacitor(8, 8, "ota_src", "vin")
-    block.capacitor(8, 8, "buf_src", "vin")
     block.close_plain()
 
     block.route(["vin", "vss", "en_h", "en_hb", "ib_ota", "ib_buf", "ib_cmp", "bok_h"])
@@ -593,7 +590,7 @@ def ota(heights=None):
     block.mosfet(n, 2, 4, "vbn", "vbn", "nbm")
     block.mosfet(n, 2, 4, "nbm", "nbm", "vss")
     block.mosfet(n, 4, 4, "vcp", "nbm", "vss")
-    block.mosfet(n, 2, 8, "vcnh", "vcnh", "vss", fingers=4)
+    block.mosfet(n, 0.5, 8, "vcn", "vcn", "vss")
     block.mosfet(n, 1, 16, "vcl", "nbm", "vss")
     block.close_group("p", "vss")
 
@@ -664,7 +661,7 @@ def ota(heights=None):
     block.mosfet(p, 1.2, 4, "sa", "tref", "vin")
     block.mosfet(p, 1.2, 4, "sb", "tref", "vin")
     block.mosfet(p, 1, 4, "vbn", "ib_ota", "vin")
-    block.mosfet(p, 4, 4, "vcnh", "ib_ota", "vin", fingers=4)
+    block.mosfet(p, 1, 4, "vcn", "ib_ota", "vin")
     block.mosfet(p, 1, 1, "ncp", "ncp", "vin")
     block.mosfet(p, 20, 4, "vcnp", "ib_ota", "vin", fingers=20)
     block.mosfet(p, 1, 0.5, "vcn", "ss_h", "vcnp")
