@@ -167,11 +167,12 @@ The supply steps from its corner value to the other end of the 3.0 to 5.5 V
 range and back at 1 V/us, the fastest edge stated above, with 5 mA of load.
 The picture above is the third cut's, with en and ss_rel held high. The
 line_step bench now wakes the regulator through its sequencer first and
-draws pg below vout and vin. At the slow and cold corner the fall to 3.0 V
-drops the bias-good flag, the sequencer closes the soft-start clamp and the
-output restarts from 0 V (line_step_low and line_step_pg_held in the figures
-table). Supply edges of that speed at the low end of the range are not yet
-covered.
+draws pg below vout and vin. The bias-good flag and pg now hold through
+both edges at every corner, but at the slow and cold corner the fall to
+3.0 V takes the output to 1.712 V, below its 3% band, because the bias
+currents sag while the supply falls (line_step_low, design notes, "Supply
+edges"). Supply edges of that speed are not yet covered at that corner.
+
 .. image:: layout.png
 
 Area

@@ -1145,9 +1145,20 @@ vout from bok's first fall to the end of the run.
      - 1.7166, 1.8097
      - 3.457
      - 0, 0
+   * - line_step, ss_cold
+     - fourth cut, 6 um MIMs
+     - 1.7121, 1.8097
+     - 3.510
+     - 0, 0
+   * - line_step, ss_cold
+     - edge compensation (withdrawn)
+     - 1.7644, 1.8099
+     - 1.955
+     - 0, 0
 
-The first two rows are commit b628372, the last is that commit merged with
-the bias block's supply-edge rework (6fa53e6). At ss_cold with the third cut's
+The first two rows are commit b628372, the third is that commit merged with
+the bias block's supply-edge rework (6fa53e6), the fourth is commit 110d628
+and the last commit 79efa30 (see the design failures below). At ss_cold with the third cut's
 bias the low figure is the restart, where the ideal 5 mA sink pulls vout
 below ground. A line_step run takes 1.1 to 1.5 minutes.
 
@@ -1605,7 +1616,36 @@ Design failures met on supply edges:
   125 mV VSG drop with 1 pF from pgate and pcasc to vin added, and 76 mV with
   the start-up stack's gates also fed from a copy of ngate. The fix lies in the bias
   current during the edge, or in feeds that hold their own VSG for the edge
-  and still settle within the 5 us return. Open (line_step_low).
+  and still settle within the 5 us return. Open (line_step_low), see the
+  next item.
+- **The bias loop loses the charge of its PMOS gate wiring on the fall.**
+  With the 6 um MIMs added, vout dips to 1.7121 V at ss_cold (line_step,
+  commit 110d628). A probed copy of that run reads the loop current across
+  the degeneration resistor: it falls 38% through the 2.5 us fall and rises
+  20% through the rise. While vin falls, pgate and pcasc must fall with it,
+  and their wiring to vss and to NMOS nets (about 120 fF in the extraction:
+  ncasc, sense, start and vss) gives up charge that their diode then does
+  not carry. At 1 V/us that is 0.12 uA against a loop current of 0.76 uA,
+  and the beta multiplier's positive feedback multiplies it by 2 to 3. ib_ota
+  loses its own 115 fF the same way, and vcn's wiring to nets that follow vin
+  (about 155 fF) draws 0.15 uA from its 0.25 uA feed. A capacitor from such a
+  net to its own rail does not help, because the diode takes it to the same
+  error within (C1 + C2)/gm, tens of ns.
+
+  The cure is a capacitor to vin on an NMOS source node, which draws C dV/dt
+  out of it so that the loop, or a cascoded output sink, carries that much
+  more while vin falls. 12 by 12 um on degen and 8 by 8 um on ota_src and
+  buf_src to vin, with vcn's diode and feed moved behind xrvcn at four units,
+  held vout to 1.7644 V at ss_cold and 1.7698 to 1.7764 V at the other
+  corners, with loop, undershoot, PSRR and wake-up rows no worse (commit
+  79efa30). The same capacitors took bias_startup to 2.89 us at ff_hot and
+  ff_cold, because the startup bench simulates the bias block alone, as its
+  schematic, with none of the wiring they cancel, and in its 1.1 V/us ramp
+  the output stays more than 5% low until the ramp ends. That bench allows
+  only about 20 fF on degen and 30 fF on each sink, worth a few mV, so the
+  change was withdrawn (commit 551d72a) and the row stays open. The fix left
+  is to take the wiring of pgate, pcasc and ib_ota off vss and the NMOS nets
+  in the layout, or to compensate falls only.
 - **MIMs on the load-share and follower-boost diodes cost phase margin.**
   6 by 6 um from pld and from ib_fol to vin took the loop's worst margin at tt
   from 55.1 to 52.8 degrees (loop bench, extracted core, commits b628372 and
