@@ -12,7 +12,7 @@ The cause is displacement current. While vin falls, every PMOS gate net must fal
 
 ## Attempts
 
-Attempts 1 to 6 are probe elements in copies of the ss_cold run's deck on commit 110d628 (extracted core), ranked by vout's lowest point. Attempt 7 is the drawn design, attempts 8 and 9 what was tried once attempt 7 had failed bias_startup.
+Attempts 1 to 6 are probe elements in copies of the ss_cold run's deck on commit 110d628 (extracted core), ranked by vout's lowest point. Attempt 7 is the drawn design, attempts 8 to 10 what was tried once attempt 7 had failed bias_startup.
 
 | Attempt | What was changed | vout low at ss_cold (V) | Why it missed, or what it cost |
 | --- | --- | --- | --- |
@@ -25,6 +25,7 @@ Attempts 1 to 6 are probe elements in copies of the ss_cold run's deck on commit
 | 7 | Attempt 6 with four units, drawn: MIMs of 12 by 12 um (degen) and 8 by 8 um (ota_src, buf_src) to vin, four units of xcb and xcn on vcnh (commit 79efa30) | 1.7644 | Met at every corner, but bias_startup read 2.892 us at ff_hot and 2.886 us at ff_cold against 2 us. The startup bench simulates the bias block alone, as its schematic, so it has none of the wiring that the capacitors cancel, and in its 1.1 V/us ramp to 5.5 V the output stays more than 5% low until the ramp ends. Withdrawn (commit 551d72a). |
 | 8 | Only what the startup bench allows: 32 fF on degen and 50 fF on each sink, without the vcn change (probe) | 1.7226 | The startup bench failed even these at ff_cold (2.193 us); 18 fF and 32 fF pass it, and are worth a few mV. With the vcn change as well the probe read 1.7219 V, and the vcn change alone 1.6948 V: a stronger diode only follows a drooping feed faster. Not drawn. |
 | 9 | The output copies' gates (ngate, ncasc) behind 1 Mohm and 5 pF to vss, bypassed by a switch on good_b until bok_h rises, with the vcn change (probe) | 1.7544 (4 Mohm: 1.7610) | The startup bench read 6.3 us at ff_hot: the 5 pF holds load ngate and ncasc while the loop starts, and freeze its start-up overshoot (ib_ota 1.88 uA at 10 us against 1.45 uA). Not drawn. |
+| 10 | Probe of the layout fix at its limit: every wiring capacitance from pgate, pcasc and ib_ota to nets that do not follow vin moved to vin, with no other change | 1.7462 (pgate and pcasc alone: 1.7389) | Just at the limit. The loop still dips 8% through device capacitance, and vcn still falls 0.11 V, so a real layout would need attempt 6's vcn change as well, worth about 12 mV with the feeds held. Not drawn: it needs the block router to place these nets beside vin. |
 
 Figures of attempt 7 (`signoff sim signoff/blevreg.toml BENCH --corner C` on commit 79efa30, extracted core):
 
@@ -46,9 +47,9 @@ pg and bok never fell in any of these line steps, and the core passed DRC and LV
 
 ## Where it stands
 
-The row still misses on the design of 110d628 (1.7121 V at ss_cold), which the branch keeps, because the one fix that met it cost a locked row. The cause is understood: about 120 fF of wiring from pgate and pcasc to vss and NMOS nets, and about 115 fF from ib_ota, each against a branch current of 0.76 to 1 uA at ss_cold. The fix must remove that displacement in the drawn core without changing what the bias block alone does on a supply ramp. Two ways are open:
+The row still misses on the design of 110d628 (1.7121 V at ss_cold), which the branch keeps, because the one fix that met it cost a locked row. We know the cause: about 120 fF of wiring from pgate and pcasc to vss and NMOS nets, and about 115 fF from ib_ota, each against a branch current of 0.76 to 1 uA at ss_cold. The fix must remove that displacement in the drawn core without changing what the bias block alone does on a supply ramp. Two ways are open:
 
-- Route pgate, pcasc and ib_ota beside vin, or shield them with it, so that their wiring goes to their own rail (a change to the block router's track order).
+- Route pgate, pcasc and ib_ota beside vin, or shield them with it, so that their wiring goes to their own rail (a change to the block router's track order). Attempt 10 bounds what this gives.
 - Compensate falls only, for example a copy of the output sink whose source capacitor to vin can pull current but not push it, with a path that resets it within the 12 us between edges.
 
 Attempt 7's vcn change is worth about 12 mV once the feeds hold, and should come back with either.
