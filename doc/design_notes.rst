@@ -1158,9 +1158,9 @@ vout from bok's first fall to the end of the run.
 
 The first two rows are commit b628372, the third is that commit merged with
 the bias block's supply-edge rework (6fa53e6), the fourth is commit 110d628
-and the last commit 79efa30 (see the design failures below). At ss_cold with the third cut's
-bias the low figure is the restart, where the ideal 5 mA sink pulls vout
-below ground. A line_step run takes 1.1 to 1.5 minutes.
+and the last commit 79efa30 (see the design failures below). At ss_cold with
+the third cut's bias the low figure is the restart, where the ideal 5 mA sink
+pulls vout below ground. A line_step run takes 1.1 to 1.5 minutes.
 
 .. list-table:: Brown-out, extracted core, third-cut bias
    :header-rows: 1
@@ -1637,15 +1637,17 @@ Design failures met on supply edges:
   more while vin falls. 12 by 12 um on degen and 8 by 8 um on ota_src and
   buf_src to vin, with vcn's diode and feed moved behind xrvcn at four units,
   held vout to 1.7644 V at ss_cold and 1.7698 to 1.7764 V at the other
-  corners, with loop, undershoot, PSRR and wake-up rows no worse (commit
-  79efa30). The same capacitors took bias_startup to 2.89 us at ff_hot and
+  corners, with the loop, undershoot and PSRR rows no worse and the 20 us
+  wake-up rows met (commit 79efa30). The same capacitors took bias_startup to 2.89 us at ff_hot and
   ff_cold, because the startup bench simulates the bias block alone, as its
   schematic, with none of the wiring they cancel, and in its 1.1 V/us ramp
   the output stays more than 5% low until the ramp ends. That bench allows
-  only about 20 fF on degen and 30 fF on each sink, worth a few mV, so the
-  change was withdrawn (commit 551d72a) and the row stays open. The fix left
-  is to take the wiring of pgate, pcasc and ib_ota off vss and the NMOS nets
-  in the layout, or to compensate falls only.
+  only about 20 fF on degen and 30 fF on each sink, worth less than 10 mV,
+  so the change was withdrawn (commit 551d72a) and the row stays open. The
+  fix left is to take the wiring of pgate, pcasc and ib_ota off vss and the
+  NMOS nets in the layout, or to compensate falls only. A probe with all of
+  that wiring moved to vin read 1.7462 V at ss_cold, so the layout route
+  needs the vcn change as well.
 - **MIMs on the load-share and follower-boost diodes cost phase margin.**
   6 by 6 um from pld and from ib_fol to vin took the loop's worst margin at tt
   from 55.1 to 52.8 degrees (loop bench, extracted core, commits b628372 and
