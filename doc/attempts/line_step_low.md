@@ -43,7 +43,7 @@ Figures of attempt 7 (`signoff sim signoff/blevreg.toml BENCH --corner C` on com
 | wakeup, ss_cold | wake_settle, wake_pg | 18.02 us, 15.13 us | 17.91 us settle (fb3bb8f) |
 | startup, all | bias_startup | 2.892 us (ff_hot) | 0.94 us (fb3bb8f) |
 
-pg and bok never fell in any of these line steps, and the core passed DRC and LVS.
+pg and bok never fell in any of these line steps, and the core passed DRC and LVS. The parasitics bench, the start bench's 300 samples and the wake-up bench at ss_hot were not run on it.
 
 ## Where it stands
 
