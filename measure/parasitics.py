@@ -33,16 +33,14 @@ def farads(word):
     return float(match.group(1)) * SCALE.get(match.group(2).lower(), 1.0)
 
 
-def read_capacitors(path, cell):
-    """The capacitors of one subcircuit of an extracted netlist as {(net, net): farads}, repeats of a
-    pair summed."""
-    path = Path(path)
+def cell_lines(path, cell):
+    """The lines of one subcircuit of a netlist as [(line number, words)], and whether it was found."""
     try:
         text = path.read_text()
     except OSError as error:
         raise MeasureError(f"can't read {path}: {error.strerror}") from None
 
-    pairs, inside, found = defaultdict(float), False, False
+    lines, inside, found = [], False, False
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words:
@@ -51,11 +49,21 @@ def read_capacitors(path, cell):
         if keyword == ".subckt":
             inside = len(words) > 1 and words[1] == cell
             found |= inside
-            continue
-        if keyword == ".ends":
+        elif keyword == ".ends":
             inside = False
-            continue
-        if not inside or keyword[0] != "c":
+        elif inside:
+            lines.append((number, words))
+    return lines, found
+
+
+def read_capacitors(path, cell):
+    """The capacitors of one subcircuit of an extracted netlist as {(net, net): farads}, repeats of a
+    pair summed."""
+    path = Path(path)
+    lines, found = cell_lines(path, cell)
+    pairs = defaultdict(float)
+    for number, words in lines:
+        if words[0][0].lower() != "c":
             continue
         if len(words) != 4:
             raise MeasureError(f"{path.name} line {number} is a capacitor with {len(words)} fields, not 4")
@@ -79,24 +87,10 @@ def read_devices(path, cell):
     net as {net: {"p": um2, "n": um2}}, and the MOSFETs as [(name, model, (drain, gate, source,
     bulk))], from one subcircuit of an extracted netlist."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"can't read {path}: {error.strerror}") from None
-
-    mims, gates, mosfets, inside = defaultdict(float), defaultdict(lambda: {"p": 0.0, "n": 0.0}), [], False
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if not inside or keyword[0] != "x":
+    lines, _ = cell_lines(path, cell)
+    mims, gates, mosfets = defaultdict(float), defaultdict(lambda: {"p": 0.0, "n": 0.0}), []
+    for number, words in lines:
+        if words[0][0].lower() != "x":
             continue
         sizes = dict(word.lower().split("=", 1) for word in words if "=" in word)
         nodes = [word for word in words[1:] if "=" not in word]
