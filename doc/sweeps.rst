@@ -114,11 +114,36 @@ rerun.
 Wake-up, 300 samples at ss_cold, 5.5 V
 --------------------------------------
 
-Not run. One case of the wake-up bench takes about 38 s (its four cases took
-2 minutes 32 s of processor time at ss_hot, commit fb3bb8f), so 300 samples
-of the no-load case alone would take about 95 minutes on 2 cores. The start
-of the bias, which the sweep was meant to judge under mismatch, is judged by
-the bias_start_mismatch row instead.
+``make wakeup300`` runs the whole macro's wake-up bench (the sequencer from
+its RTL, the drawn core from its extraction) with 300 fixed-seed mismatch
+samples at ss_cold and 5.5 V with no load, through its own configuration
+(signoff/sweeps/wakeup300.toml, one row on pg_us at 20 us). It was run on
+commit 110d628, whose circuits, layout and wake-up bench are those of the
+fourth cut as committed, with 4 cores in 68 minutes.
+
+pg rose within 20 us in every one of the 300 samples, so no sample failed to
+start. The third cut's bias failed to raise bok in 15 of 300 samples of a
+similar enable at this corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 300 samples
+     - Lowest
+     - Highest
+     - Sigma
+   * - pg_us (us)
+     - 12.131
+     - 14.883 (sample 103)
+     - 0.461
+   * - settle_us (us)
+     - 12.98
+     - 15.024
+     - 0.334
+   * - vout_peak (V)
+     - 1.7581
+     - 1.8375
+     - 0.0132
 
 Long load record
 ----------------
