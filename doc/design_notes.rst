@@ -2483,59 +2483,41 @@ We take CI's machine to be 2.4 times slower than these runs, so every bench's
 (10 minutes for ota against its 64 s faulted run, 12 for the model bench
 against 68 s here and 160 to 210 s a corner in CI). A time-out is a failure,
 so a run that hangs now stops CI within minutes instead of at the default 30.
+The whole run of c431230 (below) showed two benches of the drawn core's
+configuration closer than that: the parasitics bench, which now runs an
+operating point for the rail holds, took 24 s against 1 minute, and its
+load_step 76 s at ff_cold against 4 minutes. They now have 3 and 8 minutes.
 
 Wall time of ``make test``
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The estimate below is the runs of the table scheduled on 8 cores in the order
-of the rows, then scaled by 2.4. It was not checked by a whole run.
+Before the first whole run we estimated about 45 minutes, by scheduling the
+runs of the table on 8 cores and scaling by 2.4, the ratio of an earlier CI
+spec check (2004 s, on a machine shared with a 300-sample sweep) to the same
+schedule here. The whole run came in far below that, so the scaling was too
+pessimistic and no bench coverage was cut. .ci/run in a fresh clone of commit
+c431230 with an empty HOME, on 8 cores and alone on the machine, took:
 
 .. list-table::
    :header-rows: 1
 
    * - Part
-     - Here (s)
-     - CI, estimated (s)
-   * - blevreg spec (408 runs, 5992 core-seconds)
-     - 781
-     - 1870
-   * - blevreg faults (ota under the boost fault, 5 runs on 2 cores)
-     - about 130
-     - about 310
-   * - blevreg_core (DRC, LVS, PEX, 5 load steps, missing_ea_via), beside blevreg
-     - about 110
-     - about 260
+     - Seconds
+   * - install, dry run and build
+     - 16
    * - measurement tests
-     - 13
-     - 13
-   * - make test
-     - about 925
-     - about 2200
+     - 14
+   * - blevreg, wall (spec check 1142, faults 78)
+     - 1220
+   * - blevreg_core, wall, beside blevreg
+     - 96
+   * - .ci/run in all
+     - 1251
 
-That is about 37 minutes, over the 30-minute aim, before the two benches that
-are still to come: the bias start under mismatch (300 samples at 2 corners, a
-few seconds a run, about 1800 core-seconds) and the line step with the
-sequencer (about as long as the system bench) raise the spec check to about
-980 s here and the whole run to about 45 minutes. The regulation bench's
-mismatch samples (300 runs, 2040 core-seconds) are the largest part, and their
-rows are locked.
-
-Nothing has been cut yet. The cheapest coverage, in order:
-
-- The wakeup bench runs each load twice, once for pg_step_dip with the step
-  after power-good and once without it. One run with the step serves both if
-  the settling and power-good figures are taken before the step (10 runs,
-  about 440 core-seconds). The step's 0.1 mA base load would then sit under
-  the no-load wake-up as well, so no wake-up at exactly zero load would be
-  checked.
-- wakeup_pulse at ss_hot and ff_hot only, where its settling, power-good and
-  peak rows are worst (6 runs, about 390 core-seconds). The pulse's own
-  wake-up at tt, ss_cold and ff_cold would go unchecked.
-- supply_ramp at ff_hot and ff_cold only, where ramp_peak is highest
-  (3 runs, about 190 core-seconds). The ramp at tt and the slow corners would
-  go unchecked.
-
-These three bring the spec check to about 650 s here (about 32 minutes for the
-whole run) and, with the two new benches, to about 860 s (about 40 minutes).
-Running the bias start's 300 samples at ss_cold alone in CI, with ff_cold in
-the sweeps, gives about 745 s (about 35 minutes).
+The largest parts of the spec check were the regulation bench's mismatch
+samples, the wake-up benches (20 and 10 runs), the brown-out bench and the
+300-sample start bench. The slowest single runs were the loop bench at
+ff_cold (145 s) and the slow brown-out at ff_hot (141 s), and no run came
+within a factor of 3 of its time-out. A
+machine with 2 cores should take about four times as long, about 85 minutes,
+within CI's 120.
