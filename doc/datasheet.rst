@@ -178,7 +178,7 @@ edges"). Supply edges of that speed are not yet covered at that corner.
 Area
 ----
 
-The drawn core (OTA, bias, buffer and divider) is 629 by 328 um, 206,152 um2 (sign-off run of c431230).
+The drawn core (OTA, bias, buffer and divider) is 629 by 328 um, 206,152 um2 (sign-off run of 347b89c).
 The rest of the macro is an estimate. The 1 nF load capacitor as
 cap_mim_m3_1 (500 by 1000 um) is 0.50 mm2 on met3 and met4, and can lie over
 the core and the pass device. The pass device (4000/0.5 um in 200 fingers) is

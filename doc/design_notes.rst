@@ -2514,6 +2514,10 @@ c431230 with an empty HOME, on 8 cores and alone on the machine, took:
    * - .ci/run in all
      - 1251
 
+The run of c431230 ended SIGNOFF FAIL only because two pending rows had been
+met. The same run on commit 347b89c, with those rows removed, ended SIGNOFF
+OPEN in 1239 s (blevreg 1219 s, blevreg_core 103 s), with the same figures.
+
 The largest parts of the spec check were the regulation bench's mismatch
 samples, the wake-up benches (20 and 10 runs), the brown-out bench and the
 300-sample start bench. The slowest single runs were the loop bench at
