@@ -5,12 +5,10 @@ import numpy as np
 from measure import line_step, waveform
 from measure.waveform import MeasureError
 
-VIN_TOLERANCE = 0.005
-
 
 def fall_start(t, vin):
     """First time vin leaves its starting value."""
-    away = np.nonzero(np.abs(vin - vin[0]) > VIN_TOLERANCE)[0]
+    away = np.nonzero(np.abs(vin - vin[0]) > line_step.VIN_TOLERANCE)[0]
     if away.size == 0:
         raise MeasureError(f"vin never leaves {vin[0]:.3f} V")
     return float(t[away[0]])
