@@ -9,33 +9,36 @@ bias good through supply edges and brown-outs
 vvin1 vin1 0 pwl(0 {vdd} 5u {vdd} {fall_end} 3.0 12.5u 3.0 {rise_end} {vdd})
 ven1 en1 0 pwl(0 0 1u 0 1.01u {vdd})
 venb1 enb1 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
-xbias1 vin1 0 en1 enb1 ota1 buf1 cmp1 bok1 blevreg_bias
+xbias1 vin1 0 en1 enb1 ota1 buf1 cmp1 lim1 bok1 blevreg_bias
 cbok1 bok1 0 5f
 xlota1 ota1 ota1 vin1 vin1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlbuf1 buf1 buf1 vin1 vin1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlcmp1 cmp1 cmp1 vin1 vin1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xllim1 lim1 lim1 vin1 vin1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * FAST BROWN-OUT CASE
 * 3.0 to 2.2 V at 1 V/us, 10 us low, back at 1 V/us
 vvin2 vin2 0 pwl(0 3.0 5u 3.0 5.8u 2.2 15.8u 2.2 16.6u 3.0)
 ven2 en2 0 pwl(0 0 1u 0 1.01u 3.0)
 venb2 enb2 0 pwl(0 3.0 1u 3.0 1.01u 0)
-xbias2 vin2 0 en2 enb2 ota2 buf2 cmp2 bok2 blevreg_bias
+xbias2 vin2 0 en2 enb2 ota2 buf2 cmp2 lim2 bok2 blevreg_bias
 cbok2 bok2 0 5f
 xlota2 ota2 ota2 vin2 vin2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlbuf2 buf2 buf2 vin2 vin2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlcmp2 cmp2 cmp2 vin2 vin2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xllim2 lim2 lim2 vin2 vin2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SLOW BROWN-OUT CASE
 * 3.0 to 2.2 V and back at 1 V per 100 us
 vvin3 vin3 0 pwl(0 3.0 5u 3.0 85u 2.2 95u 2.2 175u 3.0)
 ven3 en3 0 pwl(0 0 1u 0 1.01u 3.0)
 venb3 enb3 0 pwl(0 3.0 1u 3.0 1.01u 0)
-xbias3 vin3 0 en3 enb3 ota3 buf3 cmp3 bok3 blevreg_bias
+xbias3 vin3 0 en3 enb3 ota3 buf3 cmp3 lim3 bok3 blevreg_bias
 cbok3 bok3 0 5f
 xlota3 ota3 ota3 vin3 vin3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlbuf3 buf3 buf3 vin3 vin3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlcmp3 cmp3 cmp3 vin3 vin3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xllim3 lim3 lim3 vin3 vin3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .option method=gear
 

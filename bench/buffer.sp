@@ -12,7 +12,7 @@ renb en_hb 0 1k
 * ea comes through the OTA's output resistance; vout is held through 1 ohm beside the 1 nF
 vsupply vin vin_buf 0
 xbuf vin_buf 0 ea gate vout ib_buf ib_fol en_h en_hb blevreg_buffer
-xpass vin gate vout isense blevreg_pass
+xpass vin gate vout isense vout blevreg_pass
 xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w=500 l=1000
 vhold vout_src 0 1.8
 rhold vout_src vout 1

@@ -15,5 +15,7 @@ rt1 trim1 0 1k
 rt0 trim0 0 1k
 
 xseq clk rst_n pd bok cmp en ss_rel pg vaon 0 blevreg_seq_aon
-xdut vin 0 vout vref vaon en ss_rel cmp bok trim0 trim1 trim2 blevreg
+xdut vin 0 vout vref vaon en ss_rel cmp bok lim trim0 trim1 trim2 blevreg
+* lim goes to the SoC, loaded as one gate
+clim lim 0 5f
 xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w=500 l=1000

@@ -16,10 +16,12 @@ rt0 trim0 0 1k
 * The instances of blevreg, with the wire from the buffer to the pass gate opened for the probe.
 xls_en vin vaon 0 vaon en_h en_hb blevreg_lsup
 xls_ss vin vaon 0 vaon ss_h ss_hb blevreg_lsup
-xcore vin 0 vref vout gate_drive isense pgtap ib_cmp bok_h en_h en_hb ss_h ss_hb trim0 trim1 trim2 blevreg_core
-xpass vin gate_pass vout isense blevreg_pass
+xcore vin 0 vref vout gate_drive isense pgtap ib_cmp ib_lim lim_g bok_h en_h en_hb ss_h ss_hb trim0 trim1 trim2 blevreg_core
+xpass vin gate_pass vout isense isl blevreg_pass
+xilim vin 0 vout isl lim_g ib_lim en_h en_hb lim_h blevreg_ilim
 xpgcomp vin 0 pgtap vref ib_cmp en_h en_hb cmp_h blevreg_pgcomp
 cbok bok_h 0 5f
+clim lim_h 0 5f
 ccmp cmp_h 0 5f
 xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w=500 l=1000
 iload vout 0 0

@@ -7,7 +7,7 @@ ven en_src 0 pwl(0 0 1u 0 1.01u {vdd})
 venb enb_src 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
 ren en_src en 1k
 renb enb_src enb 1k
-xbias vin 0 en enb ota buf cmp bok blevreg_bias
+xbias vin 0 en enb ota buf cmp lim bok blevreg_bias
 cbok bok 0 5f
 
 * next-stage diodes
@@ -15,6 +15,7 @@ vmota ota ota_m 0
 xlota ota_m ota_m vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlbuf buf buf vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlcmp cmp cmp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xllim lim lim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .option method=gear
 

@@ -8,7 +8,7 @@ ven1 en1_src 0 pwl(0 0 1u 0 1.01u {vdd})
 venb1 enb1_src 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
 ren1 en1_src en1 1k
 renb1 enb1_src enb1 1k
-xbias1 vin1 0 en1 enb1 ota1 buf1 cmp1 bok1 blevreg_bias
+xbias1 vin1 0 en1 enb1 ota1 buf1 cmp1 lim1 bok1 blevreg_bias
 cbok1 bok1 0 5f
 
 * next-stage diodes
@@ -18,12 +18,13 @@ vmbuf1 buf1 buf1_m 0
 xlbuf1 buf1_m buf1_m vin1 vin1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vmcmp1 cmp1 cmp1_m 0
 xlcmp1 cmp1_m cmp1_m vin1 vin1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xllim1 lim1 lim1 vin1 vin1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SUPPLY RAMP CASE
 vvin2 vin2 0 pwl(0 0 5u {vdd})
 ren2 vin2 en2 1k
 renb2 enb2 0 1k
-xbias2 vin2 0 en2 enb2 ota2 buf2 cmp2 bok2 blevreg_bias
+xbias2 vin2 0 en2 enb2 ota2 buf2 cmp2 lim2 bok2 blevreg_bias
 cbok2 bok2 0 5f
 
 * next-stage diodes
@@ -33,6 +34,7 @@ vmbuf2 buf2 buf2_m 0
 xlbuf2 buf2_m buf2_m vin2 vin2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vmcmp2 cmp2 cmp2_m 0
 xlcmp2 cmp2_m cmp2_m vin2 vin2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xllim2 lim2 lim2 vin2 vin2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * The trapezoidal rule rang in the load diode's current for microseconds after the
 * bias had settled, and the last 95% crossing landed on the next breakpoint (3.995 us at

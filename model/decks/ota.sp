@@ -14,14 +14,15 @@ xls_en vin vaon 0 vaon en_h en_hb blevreg_lsup
 xls_ss vin vaon 0 vaon ss_h ss_hb blevreg_lsup
 
 * OTA with its own bias, loaded by the buffer and the pass device; vout is held
-xbias vin 0 en_h en_hb ib_ota ib_buf ib_cmp bok_h blevreg_bias
-xota vin 0 vref ref_ss fb ea vout ib_ota isense ib_fol en_h en_hb ss_h ss_hb blevreg_ota
+xbias vin 0 en_h en_hb ib_ota ib_buf ib_cmp ib_lim bok_h blevreg_bias
+xota vin 0 vref ref_ss fb ea vout ib_ota isense ib_fol vin en_h en_hb ss_h ss_hb blevreg_ota
 vfol ib_fol ib_fol_buf 0
 xbuffer vin 0 ea gate vout ib_buf ib_fol_buf en_h en_hb blevreg_buffer
-xpass vin gate vout isense_pass blevreg_pass
+xpass vin gate vout isense_pass vout blevreg_pass
 vsense isense_pass 0 0
 vout vout 0 1.8
 xcmpload vin ib_cmp ib_cmp vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlimload vin ib_lim ib_lim vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cbok bok_h 0 5f
 
 * the pass device's sense current, stood in by a source into the reference

@@ -6,7 +6,8 @@ vin vin 0 {vdd}
 vgate gate 0 {vdd}
 vdrain vout 0 1.8
 vsense isense 0 @VSENSE@
-xpass vin gate vout isense blevreg_pass
+xpass vin gate vout isense isl blevreg_pass
+vlim isl 0 1.8
 
 * the output capacitor, for the corner's MIM capacitance per area
 vcap cap 0 dc 1.8 ac 0
