@@ -1,6 +1,6 @@
 """Generates the datasheet's plots in doc/datasheet/ from the runs of `make datasheet`.
 
-The runs are `signoff sim signoff/blevreg.toml load_step wakeup psrr loop line_step` at every corner, whose
+The runs are `signoff sim signoff/blevreg.toml load_step wakeup psrr loop line_step short` at every corner, whose
 folders lie under build/signoff/datasheet/spec/BENCH/CORNER. Each plot draws tt and the run that gave the worst
 figure of each of its rows, read from the runs' values.csv.
 """
@@ -27,7 +27,9 @@ ROWS = {
     "psrr": ["psrr_100k"],
     "loop": ["loop_phase_margin", "loop_gain_margin"],
     "line_step": ["line_step_low", "line_step_high", "line_step_return"],
+    "short": ["short_current_min", "short_current_max", "short_ripple", "short_return", "short_return_peak"],
 }
+SHORT_START_S, SHORT_END_S = 3e-6, 23e-6
 LOADS = [("loop0", "0 mA"), ("loop1e-4", "0.1 mA"), ("loop1e-3", "1 mA"), ("loop5e-3", "5 mA"),
          ("loop1e-2", "10 mA")]
 
@@ -63,6 +65,8 @@ def worst_runs(runs, bench):
         raise waveform.MeasureError(f"can't read {path}: {error.strerror}") from None
     worst = []
     for row in ROWS[bench]:
+        if row not in bounds:
+            raise waveform.MeasureError(f"row {row} is not in the configuration")
         low, high, only = bounds[row]
         margins = []
         for entry in table:
@@ -198,6 +202,28 @@ def line_step(runs, out, commit):
     figure.savefig(out / "line_step.png", dpi=90)
 
 
+def short(runs, out, commit):
+    figure, axes = plt.subplots(2, 1, sharex=True, figsize=(6.5, 4.6))
+    for base, label in drawn(runs, "short"):
+        time, (vout, current, _lim) = waveform.read(base / "short.txt", 3)
+        keep = time > SHORT_START_S - 1e-6
+        # the first edge's peak can be many times the limit, so the current is drawn on a log scale
+        axes[0].semilogy((time[keep] - SHORT_START_S) * 1e6, np.clip(current[keep] * 1e3, 1e-3, None), label=label)
+        axes[1].plot((time[keep] - SHORT_START_S) * 1e6, vout[keep])
+    axes[0].axhspan(20, 35, color="tab:green", alpha=0.15)
+    axes[1].axhspan(1.8 * 0.98, 1.8 * 1.02, color="tab:green", alpha=0.15)
+    axes[1].axhline(1.98, color="grey", linestyle=":", linewidth=1)
+    for axis in axes:
+        axis.axvline((SHORT_END_S - SHORT_START_S) * 1e6, color="grey", linewidth=0.8)
+    axes[0].set_ylabel("supply current (mA)")
+    axes[1].set_ylabel("vout (V)")
+    axes[1].set_xlabel("time from the short (us)")
+    axes[0].legend(fontsize=7)
+    axes[0].set_title(f"vout shorted through 50 mohm for 20 us, no load, extracted core ({commit})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out / "short.png", dpi=90)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", type=pathlib.Path, help="the spec folder of the datasheet runs")
@@ -206,7 +232,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     args.out.mkdir(parents=True, exist_ok=True)
     with waveform.checked("datasheet_plots"):
-        for plot in (load_step, wakeup, psrr, loop, line_step):
+        for plot in (load_step, wakeup, psrr, loop, line_step, short):
             plot(args.runs, args.out, args.commit)
 
 
