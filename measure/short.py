@@ -87,6 +87,7 @@ def main(argv=None):
         waveform.require_window(t, start - BEFORE_S, release + args.after_us * 1e-6, "fault and return")
 
         figures = supply_current(t, current, start, release, settle)
+        figures["vout_mean"] = waveform.average(t, vout, start + settle, release)
         unmeasured = []
         return_time, return_peak = recovery(t, vout, release, args.target, args.band_pct)
         if return_time is None:

@@ -95,6 +95,7 @@ def test_short_known_answer(folder, capsys):
     assert values["current_min"] == pytest.approx(22, abs=0.05)
     assert values["current_max"] == pytest.approx(28, abs=0.05)
     assert values["ripple_pct"] == pytest.approx(24, abs=0.1)
+    assert values["vout_mean"] == pytest.approx(0.01, abs=1e-6)
     # the late 80 mV bump leaves the 36 mV band 0.55 us after its top
     assert values["return_us"] == pytest.approx(12.55, abs=0.02)
     assert values["return_peak"] == pytest.approx(1.95, abs=0.002)
