@@ -208,8 +208,8 @@ def short(runs, out, commit):
         time, (vout, current, _lim) = waveform.read(base / "short.txt", 3)
         keep = time > SHORT_START_S - 1e-6
         # the first edge's peak can be many times the limit, so the current is drawn on a log scale
-        axes[0].semilogy((time[keep] - SHORT_START_S) * 1e6, np.clip(current[keep] * 1e3, 1e-3, None), label=label)
-        axes[1].plot((time[keep] - SHORT_START_S) * 1e6, vout[keep])
+        axes[0].semilogy((time[keep] - SHORT_START_S) * 1e6, np.clip(current[keep] * 1e3, 1e-3, None))
+        axes[1].plot((time[keep] - SHORT_START_S) * 1e6, vout[keep], label=label)
     axes[0].axhspan(20, 35, color="tab:green", alpha=0.15)
     axes[1].axhspan(1.8 * 0.98, 1.8 * 1.02, color="tab:green", alpha=0.15)
     axes[1].axhline(1.98, color="grey", linestyle=":", linewidth=1)
@@ -218,7 +218,7 @@ def short(runs, out, commit):
     axes[0].set_ylabel("supply current (mA)")
     axes[1].set_ylabel("vout (V)")
     axes[1].set_xlabel("time from the short (us)")
-    axes[0].legend(fontsize=7)
+    axes[1].legend(fontsize=7, loc="center right")
     axes[0].set_title(f"vout shorted through 50 mohm for 20 us, no load, extracted core ({commit})", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "short.png", dpi=90)
