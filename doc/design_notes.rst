@@ -2400,6 +2400,21 @@ factor of 2 with the machine's load (supply_ramp at tt took 65 and 35 s).
      - ss_hot (whole ``signoff sim``)
      - 1.5
      - 15a3d7c
+   * - short
+     - 1
+     - tt, ss_cold, ff_hot, each with the staging limiter and with the
+       limiter's first cut (5c378a7)
+     - ff_hot, first cut, the limit oscillating (10.3 s with the staging
+       limiter)
+     - 57.0
+     - 1c5be15 and 6b62ade (same decks), schematic
+   * - overload
+     - 1
+     - tt, ss_cold, ff_hot, ff_cold with the staging limiter, tt, ss_cold,
+       ff_hot with the first cut
+     - ss_cold, first cut
+     - 38.8
+     - 1c5be15 and 6b62ade (same decks), schematic
    * - model
      - 1
      - ss_cold alone
