@@ -2402,18 +2402,18 @@ factor of 2 with the machine's load (supply_ramp at tt took 65 and 35 s).
      - 15a3d7c
    * - short
      - 1
-     - tt, ss_cold, ff_hot, each with the staging limiter and with the
+     - tt, ss_cold, ff_hot with the staging limiter, all with the
        limiter's first cut (5c378a7)
-     - ff_hot, first cut, the limit oscillating (10.3 s with the staging
-       limiter)
-     - 57.0
+     - ff_cold, first cut, the limit oscillating (57.0 s at ff_hot, and
+       10.3 to 10.7 s with the staging limiter)
+     - 135.8
      - 1c5be15 and 6b62ade (same decks), schematic
    * - overload
      - 1
-     - tt, ss_cold, ff_hot, ff_cold with the staging limiter, tt, ss_cold,
-       ff_hot with the first cut
-     - ss_cold, first cut
-     - 38.8
+     - tt, ss_cold, ff_hot, ff_cold with the staging limiter, all but
+       ss_hot with the first cut
+     - ff_cold, first cut
+     - 44.4
      - 1c5be15 and 6b62ade (same decks), schematic
    * - model
      - 1
