@@ -2410,8 +2410,8 @@ factor of 2 with the machine's load (supply_ramp at tt took 65 and 35 s).
      - 1c5be15 and 6b62ade (same decks), schematic
    * - overload
      - 1
-     - tt, ss_cold, ff_hot, ff_cold with the staging limiter, all but
-       ss_hot with the first cut
+     - tt, ss_cold, ff_hot, ff_cold with the staging limiter, all with
+       the first cut
      - ff_cold, first cut
      - 44.4
      - 1c5be15 and 6b62ade (same decks), schematic
