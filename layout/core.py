@@ -15,6 +15,13 @@ GROUP_GAP = 3.0     # ring to ring, clears the 2.0 um spacing of two thick-oxide
 SPINE_PITCH = 0.8
 LANE_PITCH = 2.0    # local lanes of the fast nets, 1.5 um apart to keep them off each other
 
+# LIMITER AND EA SHUNT SIZES, w and l as in the schematic
+LIMIT_PULLUP = (5, 0.5)         # xlimpu
+RESTART_COPY = (0.5, 0.5)       # xrscp
+RESTART_MIRROR = (1, 2)         # xrsd and xrsk
+LIMIT_REFERENCE = (4, 4)        # xnlim and xnlimc
+EA_SHUNT = 13                   # xc1, square
+
 
 class Block:
     """A block cell drawn as rows of ringed device groups, each row with a met3 channel above it.
@@ -109,22 +116,26 @@ class Block:
 
     # DEVICES
 
-    def mosfet(self, kind, w, l, d, g, s, fingers=1, thick=True, gap=1.0, bare=(), rise=0):
+    def mosfet(self, kind, w, l, d, g, s, fingers=1, thick=True, gap=1.0, bare=(), rise=0, aside=None):
         """fingers of w / fingers on one diffusion, sources on the even columns."""
         columns = [s if i % 2 == 0 else d for i in range(fingers + 1)]
-        return self.array(kind, w / fingers, l, columns, [g] * fingers, thick, gap, bare, rise)
+        return self.array(kind, w / fingers, l, columns, [g] * fingers, thick, gap, bare, rise, aside)
 
-    def array(self, kind, w, l, columns, gates, thick=True, gap=1.0, bare=(), rise=0):
+    def array(self, kind, w, l, columns, gates, thick=True, gap=1.0, bare=(), rise=0, aside=None):
         """Fingers of width w on one diffusion, a net for every column and every gate, gates on top.
 
         Columns of the nets in bare stay in li, with met1 only where they rise. Fingers on one gate
-        net are strapped, and the gate rises from finger rise (-1 for the last)."""
+        net are strapped, and the gate rises from finger rise (-1 for the last). A single gate with
+        aside ("left" or "right") is taken out in met1 past the end column on that side and rises
+        there, as short gates always are on the left."""
         x, y = self.row["x"], self.row["y"]
         if self.group["outline"] is not None:
             x += gap
         if l < 0.5:
-            if len(gates) > 1:
-                raise ValueError("short gates are drawn single")
+            aside = "left"
+        if aside and len(gates) > 1:
+            raise ValueError("a gate taken aside is drawn single")
+        if aside == "left":
             x += 0.6
         stripped = [i for i, net in enumerate(columns) if net in bare or net in self.quiet]
         device = dv.mos(self.cell, kind, w, l, ["t"] * len(gates), x, y, thick=thick, bare=stripped)
@@ -144,11 +155,12 @@ class Block:
             pads, gates = [pads[rise]], gates[:1]
         for pad, net in zip(pads, gates):
             xc, yc = pad.center().x, pad.center().y
-            if l < 0.5:
-                # the gate sits too close to its columns for a riser, so it is taken out to the left in met1
-                left = diff.left - 0.45
-                dv.wire(self.cell, "m1", [(xc, yc), (left, yc)], 0.29)
-                xc = left
+            if aside:
+                # a short gate leaves no room for a riser between its columns, and a riser there
+                # couples to a fast drain
+                end = diff.left - 0.45 if aside == "left" else diff.right + 0.45
+                dv.wire(self.cell, "m1", [(xc, yc), (end, yc)], 0.29)
+                xc = end
             self.pin(net, xc, yc)
         return device
 
@@ -398,6 +410,8 @@ def bias(heights=None):
     for out in ("ota", "buf", "cmp"):
         block.mosfet("n", 4, 4, f"{out}_src", "ngate", "vss")
         block.mosfet("n", 4, 4, f"ib_{out}", "ncasc", f"{out}_src")
+    block.mosfet("n", *LIMIT_REFERENCE, "lim_src", "ngate", "vss")
+    block.mosfet("n", *LIMIT_REFERENCE, "ib_lim", "ncasc", "lim_src")
     block.close_group("p", "vss")
 
     # start-up, sense, gate and disable, NMOS
@@ -455,7 +469,7 @@ def bias(heights=None):
     block.capacitor(10, 10, "sense", "vss")
     block.close_plain()
 
-    block.route(["vin", "vss", "en_h", "en_hb", "ib_ota", "ib_buf", "ib_cmp", "bok_h"])
+    block.route(["vin", "vss", "en_h", "en_hb", "ib_ota", "ib_buf", "ib_cmp", "ib_lim", "bok_h"])
     return block
 
 
@@ -538,17 +552,23 @@ def fast(block):
     block.close_group("n", "gate")
 
     # ea shunt, top plate on ea
-    block.capacitor(13, 13, "ea", "vin")
+    block.capacitor(EA_SHUNT, EA_SHUNT, "ea", "vin")
     block.close_plain()
 
     # clamp, in its own well on ea
     block.mosfet(p, 1, 4, "nclp", "vcl", "ea")
     block.close_group("n", "ea")
 
-    # ea hold, pull-ups, and the standing sources' mirrors in ABBA, PMOS on vin
-    block.mosfet(p, 1, 0.5, "ea", "ss_h", "vin")
-    block.mosfet(p, 5, 2, "ea", "pa1", "vin")
-    block.mosfet(p, 5, 2, "ea", "pb1", "vin")
+    # ea hold, pull-ups, the limiter's pull-up and soft-restart copy, and the standing sources'
+    # mirrors in ABBA, PMOS on vin
+    # Gates on ea drains rise past a source column, which shields ea from them. Neighbouring ea
+    # drains are kept 2 um apart, or ea's lane would step up to a third level.
+    block.mosfet(p, 1, 0.5, "ea", "ss_h", "vin", aside="left")
+    block.array(p, 5, 2, ["ea", "vin"], ["pa1"], gap=1.8, aside="right")
+    block.mosfet(p, 5, 2, "ea", "pb1", "vin", aside="left")
+    block.array(p, *LIMIT_PULLUP, ["ea", "vin"], ["lim_g"], gap=1.8, aside="right")
+    # the negative gap puts the copy's gate riser on the pull-up's
+    block.array(p, *RESTART_COPY, ["nrs", "vin"], ["lim_g"], gap=-0.31, aside="left")
     block.array(p, 10, 5.75, ["ea", "vin", "pld", "vin", "ea"], ["pld"] * 4)
     block.close_group("n", "vin")
 
@@ -620,6 +640,8 @@ def ota(heights=None):
         block.mosfet(n, 0.42, 0.5, d, "en_hb", "vss")
     block.mosfet(n, 2, 0.5, "vref", "ss_h", "rs")
     block.mosfet(n, 1, 0.5, "ref_ss", "ss_hb", "vss")
+    block.mosfet(n, *RESTART_MIRROR, "ref_ss", "nrs", "vss")
+    block.mosfet(n, *RESTART_MIRROR, "nrs", "nrs", "vss")
     block.close_group("p", "vss")
 
     # precharge copies of the vcn, vbn and vcp branches
@@ -718,13 +740,13 @@ def ota(heights=None):
     fast(block)
 
     block.route(["vin", "vss", "vref", "ref_ss", "fb", "gate", "vout", "ib_ota", "isense", "ib_fol", "ib_buf",
-                 "fol_gate", "vb", "en_h", "en_hb", "ss_h", "ss_hb"])
+                 "fol_gate", "vb", "lim_g", "en_h", "en_hb", "ss_h", "ss_hb"])
     return block
 
 
 # 6. CORE
-CORE_PORTS = ["vin", "vss", "vref", "vout", "gate", "isense", "pgtap", "ib_cmp", "bok_h", "en_h", "en_hb", "ss_h",
-              "ss_hb", "trim0", "trim1", "trim2"]
+CORE_PORTS = ["vin", "vss", "vref", "vout", "gate", "isense", "pgtap", "ib_cmp", "ib_lim", "lim_g", "bok_h", "en_h",
+              "en_hb", "ss_h", "ss_hb", "trim0", "trim1", "trim2"]
 INTERNAL = ["ib_ota", "ib_buf", "ib_fol", "fol_gate", "vb", "fb"]
 
 
