@@ -20,7 +20,7 @@ LIMIT_PULLUP = (5, 0.5)         # xlimpu
 RESTART_COPY = (0.5, 0.5)       # xrscp
 RESTART_MIRROR = (1, 2)         # xrsd and xrsk
 LIMIT_REFERENCE = (4, 4)        # xnlim and xnlimc
-EA_SHUNT = 13                   # xc1, square
+EA_SHUNT = 12.7                 # xc1, square
 
 
 class Block:
