@@ -16,9 +16,10 @@ SPINE_PITCH = 0.8
 LANE_PITCH = 2.0    # local lanes of the fast nets, 1.5 um apart to keep them off each other
 
 # LIMITER AND EA SHUNT SIZES, w and l as in the schematic
-LIMIT_PULLUP = (5, 0.5)         # xlimpu
+LIMIT_PULLUP = (5, 0.5, 1)      # xlimpu, and its fingers
 RESTART_COPY = (0.5, 0.5)       # xrscp
-RESTART_MIRROR = (1, 2)         # xrsd and xrsk
+RESTART_DIODE = (1, 2)          # xrsd
+RESTART_SINK = (1, 2)           # xrsk
 LIMIT_REFERENCE = (4, 4)        # xnlim and xnlimc
 EA_SHUNT = 12.7                 # xc1, square
 
@@ -132,9 +133,13 @@ class Block:
         if self.group["outline"] is not None:
             x += gap
         if l < 0.5:
+            if len(gates) > 1:
+                raise ValueError("short gates are drawn single")
             aside = "left"
-        if aside and len(gates) > 1:
-            raise ValueError("a gate taken aside is drawn single")
+        if aside and len(set(gates)) > 1:
+            raise ValueError("gates taken aside are one net")
+        if aside:
+            rise = 0 if aside == "left" else -1
         if aside == "left":
             x += 0.6
         stripped = [i for i, net in enumerate(columns) if net in bare or net in self.quiet]
@@ -566,7 +571,10 @@ def fast(block):
     block.mosfet(p, 1, 0.5, "ea", "ss_h", "vin", aside="left")
     block.array(p, 5, 2, ["ea", "vin"], ["pa1"], gap=1.8, aside="right")
     block.mosfet(p, 5, 2, "ea", "pb1", "vin", aside="left")
-    block.array(p, *LIMIT_PULLUP, ["ea", "vin"], ["lim_g"], gap=1.8, aside="right")
+    width, length, fingers = LIMIT_PULLUP
+    columns = ["vin" if (fingers - i) % 2 == 0 else "ea" for i in range(fingers + 1)]
+    block.array(p, width / fingers, length, columns, ["lim_g"] * fingers, gap=1.8 if fingers % 2 else 1.0,
+                aside="right")
     # the negative gap puts the copy's gate riser on the pull-up's
     block.array(p, *RESTART_COPY, ["nrs", "vin"], ["lim_g"], gap=-0.31, aside="left")
     block.array(p, 10, 5.75, ["ea", "vin", "pld", "vin", "ea"], ["pld"] * 4)
@@ -640,8 +648,8 @@ def ota(heights=None):
         block.mosfet(n, 0.42, 0.5, d, "en_hb", "vss")
     block.mosfet(n, 2, 0.5, "vref", "ss_h", "rs")
     block.mosfet(n, 1, 0.5, "ref_ss", "ss_hb", "vss")
-    block.mosfet(n, *RESTART_MIRROR, "ref_ss", "nrs", "vss")
-    block.mosfet(n, *RESTART_MIRROR, "nrs", "nrs", "vss")
+    block.mosfet(n, *RESTART_SINK, "ref_ss", "nrs", "vss")
+    block.mosfet(n, *RESTART_DIODE, "nrs", "nrs", "vss")
     block.close_group("p", "vss")
 
     # precharge copies of the vcn, vbn and vcp branches
