@@ -117,18 +117,19 @@ class Block:
 
     # DEVICES
 
-    def mosfet(self, kind, w, l, d, g, s, fingers=1, thick=True, gap=1.0, bare=(), rise=0, aside=None):
+    def mosfet(self, kind, w, l, d, g, s, fingers=1, thick=True, gap=1.0, bare=(), rise=0, aside=None, tied=()):
         """fingers of w / fingers on one diffusion, sources on the even columns."""
         columns = [s if i % 2 == 0 else d for i in range(fingers + 1)]
-        return self.array(kind, w / fingers, l, columns, [g] * fingers, thick, gap, bare, rise, aside)
+        return self.array(kind, w / fingers, l, columns, [g] * fingers, thick, gap, bare, rise, aside, tied)
 
-    def array(self, kind, w, l, columns, gates, thick=True, gap=1.0, bare=(), rise=0, aside=None):
+    def array(self, kind, w, l, columns, gates, thick=True, gap=1.0, bare=(), rise=0, aside=None, tied=()):
         """Fingers of width w on one diffusion, a net for every column and every gate, gates on top.
 
         Columns of the nets in bare stay in li, with met1 only where they rise. Fingers on one gate
         net are strapped, and the gate rises from finger rise (-1 for the last). A single gate with
         aside ("left" or "right") is taken out in met1 past the end column on that side and rises
-        there, as short gates always are on the left."""
+        there, as short gates always are on the left. Columns of the nets in tied get no pin, for
+        tie_down to join them to the group's ring."""
         x, y = self.row["x"], self.row["y"]
         if self.group["outline"] is not None:
             x += gap
@@ -151,6 +152,8 @@ class Block:
             extent += box
         self.extend(extent)
         for i, (column, net) in enumerate(zip(device["sd"], columns)):
+            if net in tied:
+                continue
             # short gates put the columns 0.44 apart, so alternate landings are staggered
             drop = 0.5 if l < 0.5 and i % 2 else 0.0
             self.pin(net, column.center().x, column.top - 0.16 - drop)
@@ -167,7 +170,15 @@ class Block:
                 dv.wire(self.cell, "m1", [(xc, yc), (end, yc)], 0.29)
                 xc = end
             self.pin(net, xc, yc)
+        device["columns"] = columns
         return device
+
+    def tie_down(self, device, net, ring):
+        """The columns of net in device, run down in met1 into the bottom band of their ring."""
+        for column, name in zip(device["sd"], device["columns"]):
+            if name == net:
+                x = column.center().x
+                dv.wire(self.cell, "m1", [(x, column.bottom), (x, ring.bottom + dv.TAP / 2)], 0.23)
 
     def resistor(self, w, l, a, b, gap=1.0):
         """One vertical res_high_po segment, a on the upper head, b on the lower head.
@@ -561,8 +572,9 @@ def fast(block):
     block.close_plain()
 
     # clamp, in its own well on ea
+    # The ring sits 0.4 um in, not 0.6, since the well's capacitance to the substrate is on ea.
     block.mosfet(p, 1, 4, "nclp", "vcl", "ea")
-    block.close_group("n", "ea")
+    block.close_group("n", "ea", margin=0.4)
 
     # ea hold, pull-ups, the limiter's pull-up and soft-restart copy, and the standing sources'
     # mirrors in ABBA, PMOS on vin
@@ -581,11 +593,12 @@ def fast(block):
     block.close_group("n", "vin")
 
     # rest source's cascode, in its own well on its source
-    block.mosfet(p, 20, 1, "ea", "prc", "prs", fingers=2)
-    block.close_group("n", "prs")
+    # prs joins its ring below the device, so that no prs riser runs beside ea's
+    cascode = block.mosfet(p, 20, 1, "ea", "prc", "prs", fingers=2, aside="left", tied=["prs"])
+    block.tie_down(cascode, "prs", block.close_group("n", "prs"))
 
     # common-gate device, pull-downs, load-share sink and the rest sink's pair in ABBA, NMOS
-    block.mosfet(n, 60, 0.5, "ea", "vcn", "x", fingers=4)
+    block.mosfet(n, 60, 0.5, "ea", "vcn", "x", fingers=4, aside="left")
     block.mosfet(n, 2, 2, "x", "a2", "vss")
     block.mosfet(n, 2, 2, "x", "b2", "vss")
     block.mosfet(n, 48, 3, "x", "isense", "vss", fingers=4)
