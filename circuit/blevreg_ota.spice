@@ -248,11 +248,11 @@ xcss ref_ss vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xclamp ref_ss ss_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * EA SHUNT
-* to vin, 0.32 pF, so ea follows vin for supply rejection. Extraction adds about 60 fF on ea, and
-* 12.7 um brings the extracted loop near the schematic's with the limiter's pull-up on ea (13 um
+* to vin, 0.33 pF, so ea follows vin for supply rejection. Extraction adds about 60 fF on ea, and
+* 12.8 um brings the extracted loop near the schematic's with the limiter's pull-up on ea (13 um
 * without it): 14 um cost 5 degrees of the 10 mA crossing speed, 12 um left 43 degrees at 1 mA at
 * ss_hot.
-xc1 ea vin sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
+xc1 ea vin sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
 * CURRENT LIMIT
 * The limiter's pull-up on ea, off at rest with lim_g at vin. It must beat the OTA's boosted
 * pull-down at the short's first edge.

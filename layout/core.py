@@ -21,7 +21,7 @@ RESTART_COPY = (0.5, 0.5)       # xrscp
 RESTART_DIODE = (1, 2)          # xrsd
 RESTART_SINK = (1, 2)           # xrsk
 LIMIT_REFERENCE = (4, 4)        # xnlim and xnlimc
-EA_SHUNT = 12.7                 # xc1, square
+EA_SHUNT = 12.8                 # xc1, square
 
 
 class Block:
