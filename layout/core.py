@@ -16,12 +16,12 @@ SPINE_PITCH = 0.8
 LANE_PITCH = 2.0    # local lanes of the fast nets, 1.5 um apart to keep them off each other
 
 # LIMITER AND EA SHUNT SIZES, w and l as in the schematic
-LIMIT_PULLUP = (5, 0.5, 1)      # xlimpu, and its fingers
-RESTART_COPY = (0.5, 0.5)       # xrscp
+LIMIT_PULLUP = (10, 0.5, 2)     # xlimpu, and its fingers
+RESTART_COPY = (1, 0.5)         # xrscp
 RESTART_DIODE = (1, 2)          # xrsd
 RESTART_SINK = (1, 2)           # xrsk
-LIMIT_REFERENCE = (4, 4)        # xnlim and xnlimc
-EA_SHUNT = 12.8                 # xc1, square
+LIMIT_REFERENCE = (2, 4)        # xnlim and xnlimc
+EA_SHUNT = 12.75                # xc1, square
 
 
 class Block:
