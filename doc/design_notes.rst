@@ -911,6 +911,104 @@ Design failures met in the third cut:
   The fit now uses the crossing at 0.1 mA, the step's starting load, and the
   model agrees within 8 to 15% at every corner (model notes).
 
+Limiter devices in the fast row
+-------------------------------
+
+The limiter's pull-up on ea (xlimpu, 10/0.5, drawn as two 5 um fingers on one
+ea drain) is placed in the fast row, in the group that holds the OTA's pull-ups
+on pa1 and pb1, between the pb1 pull-up and the standing sources' mirrors. Its
+drain lands on ea's existing lane, so ea gains no lane, and only lim_g rises to
+the channel. The soft-restart copy (xrscp) sits beside it and shares its gate
+riser. The soft-restart diode and sink (xrsd, xrsk) are in the OTA's switch
+group next to the ref_ss clamp, and nrs reaches them through the spine. The
+limiter reference (xnlim, xnlimc) is drawn beside the ib_cmp pair in the bias
+block, and the core gains the ports ib_lim and lim_g. The sizes are those of
+the limiter's first cut (commit 5c378a7), each held in one constant of the
+layout generator.
+
+Gates that face an ea drain now rise past the device's source column, which
+then stands between the gate's riser and ea's. This is done for the limiter's
+pull-up, the ea hold switch, both OTA pull-ups, the rest source's cascode and
+the common-gate device. The rest cascode's sources join their ring below the
+device instead of rising beside ea, and the clamp's ring sits 0.4 um from its
+device instead of 0.6 um, which shrinks the well on ea.
+
+The parasitics bench (tt) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Aim
+     - Before, commit 693299d
+     - After, commit e7403a8
+   * - ea_other (fF)
+     - 60
+     - 63.73
+     - 61.02
+   * - x_other (fF)
+     - 40
+     - 35.20
+     - 35.06
+   * - fast_coupling (fF)
+     - 5
+     - 3.37 (ea to x)
+     - 3.50 (ea to x)
+   * - rail_holds (misses)
+     - 0
+     - 2
+     - 2
+
+ea_other still misses its aim and stays pending. lim_g couples 0.36 fF to ea.
+It is held, with 12.6 fF to vin (5.1 fF of wiring, 7.6 fF of the two gates)
+against 4.8 fF to vss, and the two misses are the old ones (ib_fol and the
+bias block's good). lim_g's channel track runs about 200 um beside those of
+nrs and pb1, which gives 26 fF from lim_g to nrs and 20 fF to pb1 out of 61 fF
+of wiring in all. The limiter drives lim_g with a small current, so its design
+must count that load.
+
+With the first draw (a 5/0.5 pull-up, xc1 of 13 um, commit 0ddc0d3) the
+no-load margin at ff_hot fell from 46.96 to 46.48 degrees. xc1 was set again,
+in the schematic and the layout, so that the loop bench on the extracted core
+reads the same worst margin. One step of 0.1 um moves that margin by about
+0.16 degrees. The loop bench reads (phase margin, gain margin):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before, xc1 13 um, commit 693299d
+     - After, xc1 12.75 um, commit e7403a8
+   * - ff_hot
+     - 46.96 deg, 13.81 dB
+     - 46.99 deg, 13.83 dB
+   * - tt
+     - 55.10 deg, 12.47 dB
+     - 55.06 deg, 12.44 dB
+   * - ss_hot
+     - 56.05 deg, 11.41 dB
+     - 56.10 deg, 11.36 dB
+
+The phase margin is lowest at no load and the gain margin at 1 mA in every
+row. The load step at ss_hot reads 182.6 mV on commit e7403a8 against
+183.9 mV on commit 693299d. The loop was not rerun at ff_cold and ss_cold, and
+the model bench was not rerun for the new xc1.
+
+- **lim_g's riser ran beside ea's.** The first draw rose the pull-up's gate
+  between its source and drain, 0.4 um from ea's riser, which put 1.15 fF from
+  lim_g to ea and raised ea_other to 65.2 fF. The gate now leaves past the
+  source column (0.21 fF with the 5 um pull-up).
+- **ea's lane stepped up to a third level.** With its gate taken aside, the
+  pull-up's ea drain came 1.3 um from the pb1 pull-up's, the lane pieces over
+  both overlapped, and the piece over the standing sources' mirrors dropped a
+  level, which added 0.57 fF from ea to pld. Neighbouring ea drains are now
+  kept at least 2 um apart.
+- **The clamp's ring tie came too close to the next ea pin.** With the ring
+  0.3 um from the clamp, the tie and the next ea pin were closer than two
+  via2 cuts allow, and the generator stopped. The ring sits 0.4 um in.
+- **The clamp's gate taken aside widened its well on ea** and added 0.5 fF to
+  vss, so the clamp keeps its gate in place.
+
 Bias
 ----
 
