@@ -1,7 +1,7 @@
 .subckt blevreg_ilim vin vss vout isl lim_g ib_lim en_h en_hb lim_h
 
 * BIAS
-* ib_lim sinks about 1 uA; each copy below is a quarter of it
+* ib_lim sinks about 0.5 uA; each copy below is a quarter of it
 xpb ib_lim ib_lim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xphr hr ib_lim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpho hg ib_lim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -22,33 +22,21 @@ xrm meas vss vss sky130_fd_pr__res_high_po_5p73 l=6
 
 * REFERENCE
 * 50 mV across xrr from the diode's own current
-xrr rref vss vss sky130_fd_pr__res_high_po_0p35 l=146
+xrr rref vss vss sky130_fd_pr__res_high_po_0p35 l=242
 
 * LIMIT AMPLIFIER
 * Both diodes carry the same current, so cs and cr are equal when meas is at the reference.
-* xnr copies cs and grows exponentially with the excess, and its mirror pulls lim_g down against
-* the pull-up xpu, a copy of cr's branch. The limiter loop is compensated by the Miller
-* capacitor from ea to lim_g in the core, so lim_g must stay a current-driven node here.
+* xnr copies cs and grows exponentially with the excess, pulling lim_g down against xpu, the
+* copy of cr's branch. The limiter loop is compensated by the Miller capacitor from ea to lim_g
+* in the core, so lim_g must stay a current-driven node here.
 xncs cs cs meas vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xncr cr cr rref vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xnr mr cs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpm1 mr mr vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnm1 pdn pdn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpm2 pdn mr vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnm2 lim_g pdn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnq pq cr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnr lim_g cs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnq pq cr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpq pq pq vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpu lim_g pq vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cs follows a fast rise of meas through this capacitor, ahead of its diode
 xccs meas cs sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
-* REST CLAMP
-* Holds lim_g at vin until the sense current is within about 30% of the limit, so ea's swings
-* through the Miller capacitor cannot open the pull-up. rc rises once twice xnr's current
-* exceeds xnq's.
-xprc rc mr vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnrc rc cr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpcl lim_g vin vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * LIMIT FLAG
 * a tenth of the pull-up against about 0.5 uA, then two inverters
@@ -62,10 +50,7 @@ xni2 lim_h lfb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12
 * POWER-DOWN
 xoffb ib_lim en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffg lim_g en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoffm mr en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoffq pq en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoffrc rc en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoffo pdn en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoffhr hr en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoffhg hg en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoffcs cs en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
