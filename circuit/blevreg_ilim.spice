@@ -18,19 +18,18 @@ xnh isl hg meas vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.
 * Miller capacitor, xnh is the hold loop's second stage
 xchm hg isl sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * measuring resistor, about 50 mV at the limit
-xrm meas vss vss sky130_fd_pr__res_high_po_5p73 l=6
+xrm meas vss vss sky130_fd_pr__res_high_po_5p73 l=7.2
 
-* REFERENCE
-* 50 mV across xrr from the diode's own current
-xrr rref vss vss sky130_fd_pr__res_high_po_0p35 l=242
-
-* LIMIT AMPLIFIER
-* Both diodes carry the same current, so cs and cr are equal when meas is at the reference.
+* REFERENCE AND LIMIT AMPLIFIER
+* Both diodes carry the same current at a fifth of each other's density, so cs and cr are equal
+* when meas is nUT ln 5 above vss, about 50 mV. The reference is PTAT and independent of the bias
+* current; a resistor drop from ib_lim followed the bias current's spread of 0.78 to 2.1 times its
+* tt value over the corners.
 * xnr copies cs and grows exponentially with the excess, pulling lim_g down against xpu, the
 * copy of cr's branch. The limiter loop is compensated by the Miller capacitor from ea to lim_g
 * in the core, so lim_g must stay a current-driven node here.
-xncs cs cs meas vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xncr cr cr rref vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xncs cs cs meas vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xncr cr cr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnr lim_g cs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnq pq cr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpq pq pq vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
