@@ -18,9 +18,9 @@ sshort vout 0 short_ctl 0 bench_switch
 
 .control
 optran 0 0 0 1u 100u 0
-save v(vin) v(vaon) v(vout) i(vin) v(lim) v(xdut.lim_g) v(xdut.xilim.cs) v(xdut.xilim.cr) v(xdut.xilim.pq) v(xdut.xcore.ref_ss) v(xdut.xcore.ea) v(xdut.gate) v(xdut.isl) v(xdut.xilim.meas) v(xdut.xilim.hg) v(xdut.en_h) v(xdut.ss_h) v(bok) v(xdut.ss_h) v(xdut.en_h) v(xdut.ss_hb) v(xdut.bok_h) v(xdut.ss_hb) v(xdut.bok_h)
+save v(vin) v(vaon) v(vout) i(vin) v(lim) v(xdut.lim_g) v(xdut.xcore.ref_ss) v(xdut.xcore.ea) v(xdut.gate) v(xdut.isl) v(xdut.xilim.meas) v(xdut.en_h) v(xdut.ss_h) v(bok)
 tran 2n 45u 0 10n
-wrdata short.txt v(vout) i(vin) v(xdut.lim_g) v(xdut.xcore.ref_ss) v(xdut.xcore.ea) v(xdut.gate) v(xdut.xilim.meas) v(xdut.xilim.cs) v(xdut.xilim.cr) v(xdut.xilim.pq) v(xdut.ss_h) v(xdut.en_h) v(xdut.ss_hb) v(xdut.bok_h)
+wrdata short.txt v(vout) i(vin) v(lim) v(xdut.lim_g) v(xdut.xcore.ref_ss) v(xdut.xcore.ea) v(xdut.gate) v(xdut.isl) v(xdut.xilim.meas)
 let isupply = -i(vin)
 
 * SHORT

@@ -38,7 +38,7 @@ xpu lim_g pq vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 xccs meas cs sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * LIMIT FLAG
-* a tenth of the pull-up against about 0.5 uA, then two inverters
+* a fifth of the pull-up's current against xnlf, then two inverters
 xplf lf lim_g vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnlf lf cr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xpi1 lfb lf vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -250,16 +250,20 @@ xclamp ref_ss ss_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.
 * EA SHUNT
 * to vin, 0.35 pF, so ea follows vin for supply rejection. Extraction adds about 60 fF on ea, and
 * 13 um brings the extracted loop near the schematic's: 14 um cost 5 degrees of the 10 mA crossing
-* speed, 12 um left 43 degrees at 1 mA at ss_hot.
-xc1 ea vin sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+* speed, 12 um left 43 degrees at 1 mA at ss_hot. The limiter's Miller capacitor xclm now sits
+* beside it, and 11.6 um keeps the tt undershoot where 13 um alone had it (schematic).
+xc1 ea vin sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
 * CURRENT LIMIT
 * The limiter's pull-up on ea, off at rest with lim_g at vin. It must beat the OTA's boosted
 * pull-down at the short's first edge.
 xlimpu ea lim_g vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Miller capacitor of the limiter loop. In a short the OTA's pull-down grows with the sense current,
+* and it keeps ea a low-impedance node inside the limiter loop so that growth cannot run away.
 xclm ea lim_g sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* Soft restart: a tenth of the pull-up's current discharges ref_ss, so while the limiter holds
-* the pass current the reference falls to where vout is, and the output comes back through the
-* soft start when the short ends instead of from a saturated loop.
+* Soft restart: a fortieth of the pull-up's current discharges ref_ss, so while the limiter holds
+* the pass current the reference falls toward where vout is, and the output comes back through
+* the soft start when the short ends. A tenth left the OTA below the limit at ff_hot, where it
+* oscillated on its own.
 xrscp nrs lim_g vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xrsd nrs nrs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrsk ref_ss nrs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
