@@ -2150,6 +2150,264 @@ Comparator and level shifters
   and the breakpoint reset it. The startup bench integrates with Gear (0.16 us
   at ff_cold).
 
+Current limit, fourth cut
+-------------------------
+
+The limiter reads the second sense copy xsl (1:200, one 20 um finger). Its
+drain isl is held at vout by a common-gate pair (xnhr on vout, xnho on isl,
+0.125 uA each) that drives the hold device xnh into the measuring node meas,
+with xchm as the hold loop's Miller capacitor. meas sits across xrm, about
+50 mV at the limit. In a short the pair runs out of room below isl, hg goes
+to vin and xnh is a closed switch, so isl ends 9 to 19 mV above meas.
+
+Two NMOS diodes at 5:1 density carry equal copies of ib_lim, so cs (on meas)
+and cr (on vss) are equal when meas is nUT ln 5 above vss. xnr copies cs and
+pulls lim_g down against xpu, a copy of cr's branch through xnq and xpq. xnr's
+current grows exponentially with the excess, so the pull-down is class AB,
+and at rest it carries a fifth of xpu's current with lim_g 16 to 24 mV below
+vin. xlimpu then rests at leakage (fA to pA over the corners). lim_h is a fifth
+of xlimpu's current (xplf) against xnlf, then two inverters.
+
+The limiter loop is compensated by a Miller capacitor, xclm (7 by 7 um), from
+ea to lim_g beside xlimpu in the core. In a short ea has no output pole behind
+it, and the OTA's pull-down grows with the sense current (its tails follow
+isense), so a pull-up that acts on ea as a current source faces a positive
+loop of its own. With xclm across xlimpu, ea is a low-impedance node inside
+the limiter loop, lim_g carries the loop's one integrator, and the OTA's share
+is divided by xlimpu's gm. The OTA's pull-down per unit of pass current over
+xlimpu's gm per unit of its own current is gm_p nUT / I_pass, which a hand
+estimate puts at 0.15 to 0.3 near the limit, so that positive loop stays below
+unity while xlimpu runs in weak or moderate inversion. xc1 is 11.6 um instead of 13 um,
+which puts the tt undershoot back where it was (133.17 against 133.16 mV).
+
+The soft restart mirrors a fortieth of xlimpu's current onto ref_ss (xrscp
+0.5/0.5, xrsd 1/2, xrsk 1/4), so in a short ref_ss settles at 0.63 to 0.99 V
+and the OTA's pull-down settles at what xlimpu then carries (table).
+
+Sizes in the drawn core that changed with the limiter:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Staging commit 8946961
+     - Now
+   * - xlimpu
+     - 5/0.5
+     - 10/0.5
+   * - xclm (new)
+     - none
+     - MIM 7 by 7 um, ea on the top plate
+   * - xc1
+     - MIM 13 by 13 um
+     - MIM 11.6 by 11.6 um
+   * - xrsk
+     - 1/2
+     - 1/4
+   * - xnlim, xnlimc
+     - 4/4
+     - 2/4
+
+xsl, xrscp (0.5/0.5) and xrsd (1/2) are unchanged.
+
+The table is the short bench (bench/short.sp, schematic, static enables, no
+load, 50 mohm from 5 to 25 us) on commit 13e3ba1. The supply current is
+averaged from 7 to 25 us, and its peak is taken from 5 to 7 us. xlimpu's
+current and the OTA's net pull-down at ea (xcas less xoua, xoub, xlps and xrpc,
+plus the clamp) come from a probe copy of the same deck with the devices'
+drain currents saved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Limit, mA
+     - Peak to peak, %
+     - First 2 us peak, mA
+     - Return peak, V
+     - Return, us
+     - xlimpu peak, mA
+     - xlimpu held, uA
+     - OTA pull-down peak, mA
+     - OTA pull-down held, uA
+     - isl held, mV
+     - ref_ss held, V
+   * - tt, 3.3 V
+     - 26.74
+     - 0.18
+     - 562
+     - 1.8043
+     - 5.00
+     - 0.72
+     - 19.4
+     - 5.56
+     - 19.4
+     - 74
+     - 0.89
+   * - ss_cold, 3.0 V
+     - 20.37
+     - 0.16
+     - 499
+     - 1.8002
+     - 5.10
+     - 0.80
+     - 14.1
+     - 6.09
+     - 14.1
+     - 61
+     - 0.99
+   * - ss_hot, 3.0 V
+     - 27.65
+     - 0.20
+     - 372
+     - 1.8039
+     - 6.21
+     - 0.40
+     - 18.9
+     - 4.75
+     - 18.9
+     - 92
+     - 0.92
+   * - ff_cold, 5.5 V
+     - 27.00
+     - 0.15
+     - 1175
+     - 1.8055
+     - 4.58
+     - 3.00
+     - 31.8
+     - 6.59
+     - 31.7
+     - 58
+     - 0.65
+   * - ff_hot, 5.5 V
+     - 36.60
+     - 235
+     - 650
+     - 1.8102
+     - 4.97
+     - 1.34
+     - 31.3
+     - 5.31
+     - 31.2
+     - 87
+     - 0.63
+
+The OTA's pull-down peak includes the charge that Cc dumps through xcas as
+vout falls, so it is not the boosted DC pull-down of the plan, which this probe
+does not separate. The return peak is vout's final value at every corner: vout
+comes back through the soft start with no overshoot. lim reads 1.6 to 1.95 V
+(vaon) during every short, and at most 29 uV before it and from 15 us after
+its end.
+
+Before the limiter (extracted core, regulation deck) the short drew 1.21 A
+peak and 0.93 A held at ff_hot, 5.5 V, with a return peak of 4.50 V, and
+54 mA with a 2.00 V return peak at ss_cold, 3.0 V. With it (schematic) the
+short holds 36.6 mA at ff_hot and 20.4 mA at ss_cold, and vout returns to
+1.8102 and 1.8002 V without overshoot. The first 2 us still peak at 0.37 to
+1.17 A, the current that the pass device carries before the limiter and the
+Miller loop have pulled ea up.
+
+The hold's ratio error comes from a DC probe of the pass device and its copy
+at tt with 27 mA: the ratio moves 4.7% per 100 mV of sense-drain voltage at
+5.5 V and 4.2% at 3.0 V. With isl 58 to 92 mV above a shorted vout the sense
+reads 2.5 to 4.3% low, so the limit reads that much high. The hold at 3.0 V,
+ss_cold, with vout at 1.8 V (edge of limiting) was not run.
+
+The benches that the limiter could move, at tt on the schematic, against the
+staging stub:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - 8946961
+     - With the limiter
+   * - quiescent, iq
+     - 50.29 uA
+     - 51.64 uA (be976b9)
+   * - regulation, vout at 0 and 10 mA, 3.0 V
+     - 1.8045, 1.7971 V
+     - 1.8045, 1.7970 V (be976b9)
+   * - regulation, vout at 0 and 10 mA, 5.5 V
+     - 1.8018, 1.7964 V
+     - 1.8018, 1.7965 V (be976b9)
+   * - regulation, 3 sigma of 30 samples, low at 5.5 V and high at 3.0 V
+     - 1.75365, 1.83824 V
+     - 1.75343, 1.83810 V (be976b9)
+   * - load_step, undershoot
+     - 133.16 mV
+     - 133.17 mV (13e3ba1)
+   * - loop, phase margin, crossing, gain margin
+     - 37.66 degrees, 15.46 MHz, 12.04 dB
+     - 40.30 degrees, 15.66 MHz, 12.19 dB (13e3ba1)
+   * - wakeup, settle and pg at no load
+     - 11.70, 11.88 us
+     - 11.44, 11.63 us (13e3ba1)
+   * - wakeup, dip of the step after pg
+     - 127.69 mV
+     - 127.17 mV (13e3ba1)
+   * - powerdown, ipd
+     - 0.42 nA
+     - 0.46 nA (be976b9)
+
+The loop gains 2.6 degrees, because xclm reaches vin through lim_g's triode
+pull-up and is partly resistive at the crossing. The wake-up is 0.25 us
+earlier; the cause was not traced (the halved xnlim loads the bias loop
+less). psrr and line_step were not run. lim stayed below 43 nV and lim_g above
+vin - 0.32 V through the wake-up deck (probe copy with lim saved; tt with and
+without the step after pg, ff_hot and ss_cold at 10 mA). The line step was not
+checked for lim.
+
+The limiter loop was judged by its step response, the start of the short in
+the table: at tt, ss_cold, ss_hot and ff_cold the supply current settles
+within 1.2 us and then holds to 0.2% with no ringing. An AC run of the limiter
+loop was tried with the loop opened at lim_g, but the operating point came
+from the end of an oscillating transient and is not used. The edge of
+limiting (vout held by a load near the limit) was not run.
+
+The limiter's rest current at tt is 2.35 uA: the quiescent bench reads
+51.64 uA against 50.29 uA with the staging stub, whose ib_lim diode drew
+1.0 uA (schematic, tt, commit be976b9 against 8946961; the ea shunt that changed after it does not enter the DC current).
+
+- **The limit followed the bias current.** A reference of ib_lim across a
+  res_high_po matched to xrm put the limit at 27.5 mA at tt, 21.4 mA at
+  ss_cold and 57.7 mA at ff_hot, because the limit is then proportional to
+  ib_lim, which spans 0.78 to 2.1 times its tt value over the corners. The
+  reference is now the diodes' density ratio, nUT ln 5, which does not depend
+  on the bias current.
+- **The PTAT reference still spans 20.4 to 36.6 mA.** nUT grows 44% from
+  -25 to 85 C, and the limit grows 35% from ss_cold to ss_hot and from ff_cold
+  to ff_hot. ff_hot is 1.6 mA above the 35 mA bar and ss_cold 0.4 mA above the
+  20 mA bar, so no scaling of xrm brings both inside. A measuring resistor with
+  a positive temperature coefficient, or a CTAT term in the reference, is the
+  next step.
+- **Relaxation with an R-C on lim_g.** With lim_g a resistive node at the
+  crossing (60 to 300 kohm and 0.5 to 0.8 pF to vin), the supply current
+  oscillated between nearly zero and 0.2 A with a 0.6 to 2 us period (tt). The
+  OTA's pull-down grows with the pass current, which is a positive loop
+  through ea, and above the R-C zero the limiter's proportional gain was below
+  it. The Miller capacitor from ea to lim_g replaced the R-C.
+- **Relaxation with a rest clamp on lim_g.** A PMOS that held lim_g at vin until
+  the sense current was within 30% of the limit let go and came back during the
+  short's first microsecond, and each time the limiter started again from vin,
+  0.9 V from xlimpu's threshold. The clamp was removed, so lim_g rests on
+  xpu's triode resistance, and xclm then shows at the main loop's crossing as
+  in the table of the benches above.
+- **The soft restart at a tenth made the OTA oscillate at ff_hot.** ref_ss
+  settled near 0.5 V, where the OTA, below the limit with vout shorted, ran a
+  relaxation of its own at about 5 MHz that the limiter only met at its peaks.
+  At a fortieth ref_ss holds at 0.63 V at ff_hot, and the supply current still
+  takes until about 3 us after the short's start to settle (235% peak to peak
+  from 2 us), against 1.2 us at tt. Without the soft restart it settled at
+  every corner tried (tt, ff_hot) and returned with 1.883 and 1.848 V peaks.
+- **ref_ss fell while the limiter was off.** With xrsk three times xrsd, nrs
+  stayed near 0.6 V after each pulse, and ref_ss lost charge between pulses.
+  xrsk is now no wider than xrsd.
+- **The limiter's rest current was 4.45 uA** with a 1 uA ib_lim, two mirrors
+  between xnr and lim_g and the rest clamp. ib_lim is 0.5 uA, xnr drives
+  lim_g directly, and the clamp is gone (2.35 uA).
+
 Sequencer
 ---------
 
