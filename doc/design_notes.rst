@@ -2156,8 +2156,8 @@ Current limit, fourth cut
 The limiter reads the second sense copy xsl (1:200, one 20 um finger). Its
 drain isl is held at vout by a common-gate pair (xnhr on vout, xnho on isl,
 0.125 uA each) that drives the hold device xnh into the measuring node meas,
-with xchm as the hold loop's Miller capacitor. meas sits across xrm, about
-50 mV at the limit. In a short the pair runs out of room below isl, hg goes
+with xchm as the hold loop's Miller capacitor. meas sits across xrm, 49 to
+72 mV at the limit. In a short the pair runs out of room below isl, hg goes
 to vin and xnh is a closed switch, so isl ends 9 to 19 mV above meas.
 
 Two NMOS diodes at 5:1 density carry equal copies of ib_lim, so cs (on meas)
@@ -2178,7 +2178,8 @@ is divided by xlimpu's gm. The OTA's pull-down per unit of pass current over
 xlimpu's gm per unit of its own current is gm_p nUT / I_pass, which a hand
 estimate puts at 0.15 to 0.3 near the limit, so that positive loop stays below
 unity while xlimpu runs in weak or moderate inversion. xc1 is 11.6 um instead of 13 um,
-which puts the tt undershoot back where it was (133.17 against 133.16 mV).
+which puts the tt undershoot back where it was (133.17 against 133.16 mV,
+load_step bench, schematic).
 
 The soft restart mirrors a fortieth of xlimpu's current onto ref_ss (xrscp
 0.5/0.5, xrsd 1/2, xrsk 1/4), so in a short ref_ss settles at 0.63 to 0.99 V
@@ -2208,10 +2209,11 @@ Sizes in the drawn core that changed with the limiter:
      - 4/4
      - 2/4
 
-xsl, xrscp (0.5/0.5) and xrsd (1/2) are unchanged.
+xsl, xrscp (0.5/0.5) and xrsd (1/2) are unchanged. In the limiter, which stays a
+schematic, xrm is an n-diffusion resistor (res_generic_nd, 4 by 16.4 um).
 
 The table is the short bench (bench/short.sp, schematic, static enables, no
-load, 50 mohm from 5 to 25 us) on commit 13e3ba1. The supply current is
+load, 50 mohm from 5 to 25 us) on commit 753de96. The supply current is
 averaged from 7 to 25 us, and its peak is taken from 5 to 7 us. xlimpu's
 current and the OTA's net pull-down at ea (xcas less xoua, xoub, xlps and xrpc,
 plus the clamp) come from a probe copy of the same deck with the devices'
@@ -2233,64 +2235,64 @@ drain currents saved.
      - isl held, mV
      - ref_ss held, V
    * - tt, 3.3 V
-     - 26.74
+     - 26.23
      - 0.18
-     - 562
+     - 561
      - 1.8043
      - 5.00
-     - 0.72
-     - 19.4
+     - 0.74
+     - 19.3
      - 5.56
-     - 19.4
+     - 19.3
      - 74
      - 0.89
    * - ss_cold, 3.0 V
-     - 20.37
-     - 0.16
+     - 21.99
+     - 0.15
      - 499
      - 1.8002
-     - 5.10
-     - 0.80
+     - 5.08
+     - 0.74
      - 14.1
      - 6.09
      - 14.1
      - 61
      - 0.99
    * - ss_hot, 3.0 V
-     - 27.65
-     - 0.20
+     - 26.86
+     - 0.19
      - 372
      - 1.8039
-     - 6.21
+     - 6.20
      - 0.40
-     - 18.9
+     - 18.8
      - 4.75
-     - 18.9
-     - 92
+     - 18.8
+     - 91
      - 0.92
    * - ff_cold, 5.5 V
-     - 27.00
-     - 0.15
-     - 1175
+     - 26.32
+     - 0.13
+     - 1174
      - 1.8055
-     - 4.58
-     - 3.00
-     - 31.8
-     - 6.59
+     - 4.57
+     - 3.06
      - 31.7
-     - 58
+     - 6.59
+     - 31.6
+     - 57
      - 0.65
    * - ff_hot, 5.5 V
-     - 36.60
-     - 235
-     - 650
+     - 32.06
+     - 141
+     - 649
      - 1.8102
-     - 4.97
-     - 1.34
-     - 31.3
-     - 5.31
+     - 4.98
+     - 1.51
      - 31.2
-     - 87
+     - 5.31
+     - 31.1
+     - 85
      - 0.63
 
 The OTA's pull-down peak includes the charge that Cc dumps through xcas as
@@ -2303,15 +2305,15 @@ its end.
 Before the limiter (extracted core, regulation deck) the short drew 1.21 A
 peak and 0.93 A held at ff_hot, 5.5 V, with a return peak of 4.50 V, and
 54 mA with a 2.00 V return peak at ss_cold, 3.0 V. With it (schematic) the
-short holds 36.6 mA at ff_hot and 20.4 mA at ss_cold, and vout returns to
+short holds 32.1 mA at ff_hot and 22.0 mA at ss_cold, and vout returns to
 1.8102 and 1.8002 V without overshoot. The first 2 us still peak at 0.37 to
 1.17 A, the current that the pass device carries before the limiter and the
 Miller loop have pulled ea up.
 
 The hold's ratio error comes from a DC probe of the pass device and its copy
 at tt with 27 mA: the ratio moves 4.7% per 100 mV of sense-drain voltage at
-5.5 V and 4.2% at 3.0 V. With isl 58 to 92 mV above a shorted vout the sense
-reads 2.5 to 4.3% low, so the limit reads that much high. The hold at 3.0 V,
+5.5 V and 4.2% at 3.0 V. With isl 57 to 91 mV above a shorted vout the sense
+reads 2.6 to 4.0% low, so the limit reads that much high. The hold at 3.0 V,
 ss_cold, with vout at 1.8 V (edge of limiting) was not run.
 
 The benches that the limiter could move, at tt on the schematic, against the
@@ -2325,7 +2327,7 @@ staging stub:
      - With the limiter
    * - quiescent, iq
      - 50.29 uA
-     - 51.64 uA (be976b9)
+     - 51.64 uA (753de96)
    * - regulation, vout at 0 and 10 mA, 3.0 V
      - 1.8045, 1.7971 V
      - 1.8045, 1.7970 V (be976b9)
@@ -2337,10 +2339,10 @@ staging stub:
      - 1.75343, 1.83810 V (be976b9)
    * - load_step, undershoot
      - 133.16 mV
-     - 133.17 mV (13e3ba1)
+     - 133.17 mV (753de96)
    * - loop, phase margin, crossing, gain margin
      - 37.66 degrees, 15.46 MHz, 12.04 dB
-     - 40.30 degrees, 15.66 MHz, 12.19 dB (13e3ba1)
+     - 40.27 degrees, 15.66 MHz, 12.19 dB (753de96)
    * - wakeup, settle and pg at no load
      - 11.70, 11.88 us
      - 11.44, 11.63 us (13e3ba1)
@@ -2351,7 +2353,9 @@ staging stub:
      - 0.42 nA
      - 0.46 nA (be976b9)
 
-The loop gains 2.6 degrees, because xclm reaches vin through lim_g's triode
+The regulation, wakeup and powerdown columns come from commits before the last
+resistor and shunt changes, which do not enter their figures at rest. The
+loop gains 2.6 degrees, because xclm reaches vin through lim_g's triode
 pull-up and is partly resistive at the crossing. The wake-up is 0.25 us
 earlier; the cause was not traced (the halved xnlim loads the bias loop
 less). psrr and line_step were not run. lim stayed below 43 nV and lim_g above
@@ -2376,12 +2380,12 @@ The limiter's rest current at tt is 2.35 uA: the quiescent bench reads
   ib_lim, which spans 0.78 to 2.1 times its tt value over the corners. The
   reference is now the diodes' density ratio, nUT ln 5, which does not depend
   on the bias current.
-- **The PTAT reference still spans 20.4 to 36.6 mA.** nUT grows 44% from
-  -25 to 85 C, and the limit grows 35% from ss_cold to ss_hot and from ff_cold
-  to ff_hot. ff_hot is 1.6 mA above the 35 mA bar and ss_cold 0.4 mA above the
-  20 mA bar, so no scaling of xrm brings both inside. A measuring resistor with
-  a positive temperature coefficient, or a CTAT term in the reference, is the
-  next step.
+- **With a res_high_po measuring resistor the limit spanned 20.4 to 36.6 mA.**
+  nUT grows 44% from -25 to 85 C and res_high_po only 5.6%, so the limit grew
+  35% from ss_cold to ss_hot and from ff_cold to ff_hot, and no scaling of xrm
+  brought both ends inside. xrm is now n-diffusion (1.42e-3/K), and the limit
+  spans 22.0 to 32.1 mA. The diffusion's own sheet spread (plus or minus 10% at
+  the kit's corners) now sets most of what is left.
 - **Relaxation with an R-C on lim_g.** With lim_g a resistive node at the
   crossing (60 to 300 kohm and 0.5 to 0.8 pF to vin), the supply current
   oscillated between nearly zero and 0.2 A with a 0.6 to 2 us period (tt). The
