@@ -2181,9 +2181,12 @@ unity while xlimpu runs in weak or moderate inversion. xc1 is 11.6 um instead of
 which puts the tt undershoot back where it was (133.17 against 133.16 mV,
 load_step bench, schematic).
 
-The soft restart mirrors a fortieth of xlimpu's current onto ref_ss (xrscp
-0.5/0.5, xrsd 1/2, xrsk 1/4), so in a short ref_ss settles at 0.63 to 0.99 V
-and the OTA's pull-down settles at what xlimpu then carries (table).
+The soft restart mirrors an eightieth of xlimpu's current onto ref_ss (xrscp
+0.5/0.5, xrsd 1/2, xrsk 1/8), so in a short ref_ss settles at 0.88 to 1.10 V
+and the OTA's pull-down settles at what xlimpu then carries, 14 to 40 uA
+(table). When the short ends, vout rises at the limit current until the OTA,
+now with fb above ref_ss, turns the pass device off, and it then follows ref_ss
+back up.
 
 Sizes in the drawn core that changed with the limiter:
 
@@ -2204,7 +2207,7 @@ Sizes in the drawn core that changed with the limiter:
      - MIM 11.6 by 11.6 um
    * - xrsk
      - 1/2
-     - 1/4
+     - 1/8
    * - xnlim, xnlimc
      - 4/4
      - 2/4
@@ -2213,7 +2216,7 @@ xsl, xrscp (0.5/0.5) and xrsd (1/2) are unchanged. In the limiter, which stays a
 schematic, xrm is an n-diffusion resistor (res_generic_nd, 4 by 16.4 um).
 
 The table is the short bench (bench/short.sp, schematic, static enables, no
-load, 50 mohm from 5 to 25 us) on commit 753de96. The supply current is
+load, 50 mohm from 5 to 25 us) on commit d9a2cfc. The supply current is
 averaged from 7 to 25 us, and its peak is taken from 5 to 7 us. xlimpu's
 current and the OTA's net pull-down at ea (xcas less xoua, xoub, xlps and xrpc,
 plus the clamp) come from a probe copy of the same deck with the devices'
@@ -2239,61 +2242,61 @@ drain currents saved.
      - 0.18
      - 561
      - 1.8043
-     - 5.00
+     - 3.86
      - 0.74
      - 19.3
      - 5.56
      - 19.3
      - 74
-     - 0.89
+     - 1.05
    * - ss_cold, 3.0 V
      - 21.99
-     - 0.15
+     - 0.14
      - 499
      - 1.8002
-     - 5.08
+     - 3.99
      - 0.74
      - 14.1
      - 6.09
      - 14.1
      - 61
-     - 0.99
+     - 1.10
    * - ss_hot, 3.0 V
      - 26.86
      - 0.19
      - 372
-     - 1.8039
-     - 6.20
+     - 1.8040
+     - 5.34
      - 0.40
      - 18.8
      - 4.75
      - 18.8
      - 91
-     - 0.92
+     - 1.06
    * - ff_cold, 5.5 V
      - 26.32
      - 0.13
-     - 1174
+     - 1175
      - 1.8055
-     - 4.57
+     - 3.62
      - 3.06
      - 31.7
      - 6.59
      - 31.6
      - 57
-     - 0.65
+     - 0.93
    * - ff_hot, 5.5 V
-     - 32.06
-     - 141
+     - 32.22
+     - 0.15
      - 649
      - 1.8102
-     - 4.98
+     - 4.20
      - 1.51
-     - 31.2
+     - 39.6
      - 5.31
-     - 31.1
+     - 39.6
      - 85
-     - 0.63
+     - 0.88
 
 The OTA's pull-down peak includes the charge that Cc dumps through xcas as
 vout falls, so it is not the boosted DC pull-down of the plan, which this probe
@@ -2305,7 +2308,7 @@ its end.
 Before the limiter (extracted core, regulation deck) the short drew 1.21 A
 peak and 0.93 A held at ff_hot, 5.5 V, with a return peak of 4.50 V, and
 54 mA with a 2.00 V return peak at ss_cold, 3.0 V. With it (schematic) the
-short holds 32.1 mA at ff_hot and 22.0 mA at ss_cold, and vout returns to
+short holds 32.2 mA at ff_hot and 22.0 mA at ss_cold, and vout returns to
 1.8102 and 1.8002 V without overshoot. The first 2 us still peak at 0.37 to
 1.17 A, the current that the pass device carries before the limiter and the
 Miller loop have pulled ea up.
@@ -2354,7 +2357,9 @@ staging stub:
      - 0.46 nA (be976b9)
 
 The regulation, wakeup and powerdown columns come from commits before the last
-resistor and shunt changes, which do not enter their figures at rest. The
+changes to xrm, xrsk and the ea shunt, and the quiescent, load_step and loop
+columns from the commit before the xrsk change; xrm and xrsk carry no current
+outside a limit, and the shunt does not enter the DC figures. The
 loop gains 2.6 degrees, because xclm reaches vin through lim_g's triode
 pull-up and is partly resistive at the crossing. The wake-up is 0.25 us
 earlier; the cause was not traced (the halved xnlim loads the bias loop
@@ -2364,10 +2369,10 @@ without the step after pg, ff_hot and ss_cold at 10 mA). The line step was not
 checked for lim.
 
 The limiter loop was judged by its step response, the start of the short in
-the table: at tt, ss_cold, ss_hot and ff_cold the supply current settles
-within 1.2 us and then holds to 0.2% with no ringing. An AC run of the limiter
-loop was tried with the loop opened at lim_g, but the operating point came
-from the end of an oscillating transient and is not used. The edge of
+the table: at every corner the supply current holds within 0.2% peak to peak
+from 2 us after the short's start, with no ringing left. An AC run of the
+limiter loop was tried with the loop opened at lim_g, but the operating point
+came from the end of an oscillating transient and is not used. The edge of
 limiting (vout held by a load near the limit) was not run.
 
 The limiter's rest current at tt is 2.35 uA: the quiescent bench reads
@@ -2384,7 +2389,7 @@ The limiter's rest current at tt is 2.35 uA: the quiescent bench reads
   nUT grows 44% from -25 to 85 C and res_high_po only 5.6%, so the limit grew
   35% from ss_cold to ss_hot and from ff_cold to ff_hot, and no scaling of xrm
   brought both ends inside. xrm is now n-diffusion (1.42e-3/K), and the limit
-  spans 22.0 to 32.1 mA. The diffusion's own sheet spread (plus or minus 10% at
+  spans 22.0 to 32.2 mA. The diffusion's own sheet spread (plus or minus 10% at
   the kit's corners) now sets most of what is left.
 - **Relaxation with an R-C on lim_g.** With lim_g a resistive node at the
   crossing (60 to 300 kohm and 0.5 to 0.8 pF to vin), the supply current
@@ -2398,13 +2403,14 @@ The limiter's rest current at tt is 2.35 uA: the quiescent bench reads
   0.9 V from xlimpu's threshold. The clamp was removed, so lim_g rests on
   xpu's triode resistance, and xclm then shows at the main loop's crossing as
   in the table of the benches above.
-- **The soft restart at a tenth made the OTA oscillate at ff_hot.** ref_ss
-  settled near 0.5 V, where the OTA, below the limit with vout shorted, ran a
-  relaxation of its own at about 5 MHz that the limiter only met at its peaks.
-  At a fortieth ref_ss holds at 0.63 V at ff_hot, and the supply current still
-  takes until about 3 us after the short's start to settle (235% peak to peak
-  from 2 us), against 1.2 us at tt. Without the soft restart it settled at
-  every corner tried (tt, ff_hot) and returned with 1.883 and 1.848 V peaks.
+- **The soft restart at a tenth made the OTA oscillate at ff_hot.** The
+  short's first edge, with xlimpu at 1.5 mA, pulled ref_ss down to about
+  0.5 V, where the OTA, below the limit with vout shorted, ran a relaxation of
+  its own at about 5 MHz that the limiter only met at its peaks. At a fortieth
+  the supply current still took 3 us to settle (235% and, with the n-diffusion
+  xrm, 141% peak to peak from 2 us). At an eightieth ref_ss stays near 0.9 V
+  and every corner holds within 0.2% from 2 us after the short's start. Without the soft restart it settled
+  at tt and ff_hot and returned with 1.883 and 1.848 V peaks.
 - **ref_ss fell while the limiter was off.** With xrsk three times xrsd, nrs
   stayed near 0.6 V after each pulse, and ref_ss lost charge between pulses.
   xrsk is now no wider than xrsd.
