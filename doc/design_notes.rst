@@ -2177,9 +2177,9 @@ the limiter loop, lim_g carries the loop's one integrator, and the OTA's share
 is divided by xlimpu's gm. The OTA's pull-down per unit of pass current over
 xlimpu's gm per unit of its own current is gm_p nUT / I_pass, which a hand
 estimate puts at 0.15 to 0.3 near the limit, so that positive loop stays below
-unity while xlimpu runs in weak or moderate inversion. xc1 is 11.6 um instead of 13 um,
-which puts the tt undershoot back where it was (133.17 against 133.16 mV,
-load_step bench, schematic).
+unity while xlimpu runs in weak or moderate inversion. xc1 is 11.6 um instead
+of 13 um, which puts the tt undershoot back where it was (133.17 against
+133.16 mV, load_step bench, schematic).
 
 The soft restart mirrors an eightieth of xlimpu's current onto ref_ss (xrscp
 0.5/0.5, xrsd 1/2, xrsk 1/8), so in a short ref_ss settles at 0.88 to 1.10 V
@@ -2330,7 +2330,7 @@ staging stub:
      - With the limiter
    * - quiescent, iq
      - 50.29 uA
-     - 51.64 uA (753de96)
+     - 51.64 uA (d9a2cfc)
    * - regulation, vout at 0 and 10 mA, 3.0 V
      - 1.8045, 1.7971 V
      - 1.8045, 1.7970 V (be976b9)
@@ -2354,19 +2354,17 @@ staging stub:
      - 127.17 mV (13e3ba1)
    * - powerdown, ipd
      - 0.42 nA
-     - 0.46 nA (be976b9)
+     - 0.46 nA (d9a2cfc)
 
-The regulation, wakeup and powerdown columns come from commits before the last
-changes to xrm, xrsk and the ea shunt, and the quiescent, load_step and loop
-columns from the commit before the xrsk change; xrm and xrsk carry no current
-outside a limit, and the shunt does not enter the DC figures. The
-loop gains 2.6 degrees, because xclm reaches vin through lim_g's triode
-pull-up and is partly resistive at the crossing. The wake-up is 0.25 us
-earlier; the cause was not traced (the halved xnlim loads the bias loop
-less). psrr and line_step were not run. lim stayed below 43 nV and lim_g above
-vin - 0.32 V through the wake-up deck (probe copy with lim saved; tt with and
-without the step after pg, ff_hot and ss_cold at 10 mA). The line step was not
-checked for lim.
+Each figure names the commit it was run on. xrm and xrsk, which changed after
+some of them, carry no current outside a limit, and the ea shunt does not
+enter the DC figures. The loop gains 2.6 degrees, because xclm reaches vin
+through lim_g's triode pull-up and is partly resistive at the crossing. The
+wake-up is 0.25 us earlier. Its cause was not traced; the halved xnlim, which
+loads the bias loop less, is a candidate. psrr and line_step were not run. lim
+stayed below 43 nV and lim_g above vin - 0.32 V through the wake-up deck
+(probe copy with lim saved; tt with and without the step after pg, ff_hot and
+ss_cold at 10 mA, commit 13e3ba1). The line step was not checked for lim.
 
 The limiter loop was judged by its step response, the start of the short in
 the table: at every corner the supply current holds within 0.2% peak to peak
@@ -2376,8 +2374,8 @@ came from the end of an oscillating transient and is not used. The edge of
 limiting (vout held by a load near the limit) was not run.
 
 The limiter's rest current at tt is 2.35 uA: the quiescent bench reads
-51.64 uA against 50.29 uA with the staging stub, whose ib_lim diode drew
-1.0 uA (schematic, tt, commit be976b9 against 8946961; the ea shunt that changed after it does not enter the DC current).
+51.64 uA against 50.29 uA with the staging stub, whose ib_lim diode drew 1.0 uA
+(schematic, tt, commit d9a2cfc against 8946961).
 
 - **The limit followed the bias current.** A reference of ib_lim across a
   res_high_po matched to xrm put the limit at 27.5 mA at tt, 21.4 mA at
@@ -2405,15 +2403,17 @@ The limiter's rest current at tt is 2.35 uA: the quiescent bench reads
   in the table of the benches above.
 - **The soft restart at a tenth made the OTA oscillate at ff_hot.** The
   short's first edge, with xlimpu at 1.5 mA, pulled ref_ss down to about
-  0.5 V, where the OTA, below the limit with vout shorted, ran a relaxation of
-  its own at about 5 MHz that the limiter only met at its peaks. At a fortieth
-  the supply current still took 3 us to settle (235% and, with the n-diffusion
-  xrm, 141% peak to peak from 2 us). At an eightieth ref_ss stays near 0.9 V
-  and every corner holds within 0.2% from 2 us after the short's start. Without the soft restart it settled
-  at tt and ff_hot and returned with 1.883 and 1.848 V peaks.
-- **ref_ss fell while the limiter was off.** With xrsk three times xrsd, nrs
-  stayed near 0.6 V after each pulse, and ref_ss lost charge between pulses.
-  xrsk is now no wider than xrsd.
+  0.5 V, where the OTA, below the limit with vout shorted, ran a relaxation of its
+  own at about 5 MHz that the limiter only met at its peaks. At a fortieth the
+  supply current still took 3 us to settle (235% and, with the n-diffusion
+  xrm, 141% peak to peak from 2 us). At an eightieth ref_ss stays near 0.9 V,
+  and every corner holds within 0.2% from 2 us after the short's start.
+  Without the soft restart it settled at tt and ff_hot and returned with 1.883
+  and 1.848 V peaks.
+- **ref_ss fell while the limiter was off.** With xrsk three times xrsd (tt),
+  ref_ss fell between pulses while xrscp was off and nrs stayed near 0.6 V,
+  against the 3 uA that charges it through the soft-start resistor. The path
+  was not traced, and it did not recur once xrsk was no wider than xrsd.
 - **The limiter's rest current was 4.45 uA** with a 1 uA ib_lim, two mirrors
   between xnr and lim_g and the rest clamp. ib_lim is 0.5 uA, xnr drives
   lim_g directly, and the clamp is gone (2.35 uA).
