@@ -2403,9 +2403,9 @@ The limiter's rest current at tt is 2.35 uA: the quiescent bench reads
   in the table of the benches above.
 - **The soft restart at a tenth made the OTA oscillate at ff_hot.** The
   short's first edge, with xlimpu at 1.5 mA, pulled ref_ss down to about
-  0.5 V, where the OTA, below the limit with vout shorted, ran a relaxation of its
-  own at about 5 MHz that the limiter only met at its peaks. At a fortieth the
-  supply current still took 3 us to settle (235% and, with the n-diffusion
+  0.5 V, where the OTA, below the limit with vout shorted, ran a relaxation of
+  its own at about 5 MHz that the limiter only met at its peaks. At a fortieth
+  the supply current still took 3 us to settle (235% and, with the n-diffusion
   xrm, 141% peak to peak from 2 us). At an eightieth ref_ss stays near 0.9 V,
   and every corner holds within 0.2% from 2 us after the short's start.
   Without the soft restart it settled at tt and ff_hot and returned with 1.883
