@@ -2316,8 +2316,18 @@ Miller loop have pulled ea up.
 The hold's ratio error comes from a DC probe of the pass device and its copy
 at tt with 27 mA: the ratio moves 4.7% per 100 mV of sense-drain voltage at
 5.5 V and 4.2% at 3.0 V. With isl 57 to 91 mV above a shorted vout the sense
-reads 2.6 to 4.0% low, so the limit reads that much high. The hold at 3.0 V,
-ss_cold, with vout at 1.8 V (edge of limiting) was not run.
+reads 2.6 to 4.0% low, so the limit reads that much high.
+
+With vout near 1.8 V the hold runs out of room at 3.0 and 3.3 V: xnhr's gate
+must sit a body-biased threshold above vout and xphr needs its own drop below
+vin. isl then falls below vout (0.95 V at tt and 1.04 V at ss_cold with vout
+at 1.8 V and 10 mA), so the sense reads high, 16 to 21% at tt. A load ramp
+from 0 to 40 mA over 40 us (probe copy of the short deck, schematic, commit
+7a6cf22) raises lim at 22.5 mA of supply current at tt and at 18.9 mA of load
+at ss_cold, against 26.2 and 22.0 mA in a short. The error only lowers the
+limit, which stays above the 10 mA load and the wake-up's charging current.
+The ramp was not run at 5.5 V, and the loop's stability at the edge of
+limiting was not judged.
 
 The benches that the limiter could move, at tt on the schematic, against the
 staging stub:
@@ -2370,8 +2380,7 @@ The limiter loop was judged by its step response, the start of the short in
 the table: at every corner the supply current holds within 0.2% peak to peak
 from 2 us after the short's start, with no ringing left. An AC run of the
 limiter loop was tried with the loop opened at lim_g, but the operating point
-came from the end of an oscillating transient and is not used. The edge of
-limiting (vout held by a load near the limit) was not run.
+came from the end of an oscillating transient and is not used.
 
 The limiter's rest current at tt is 2.35 uA: the quiescent bench reads
 51.64 uA against 50.29 uA with the staging stub, whose ib_lim diode drew 1.0 uA
