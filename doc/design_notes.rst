@@ -2154,7 +2154,8 @@ Current limit, fourth cut
 -------------------------
 
 The limiter reads the second sense copy xsl (1:200, one 20 um finger). Its
-drain isl is held at vout by a common-gate pair (xnhr on vout, xnho on isl,
+drain isl is held at vout, for vout up to about 0.95 V (below), by a
+common-gate pair (xnhr on vout, xnho on isl,
 0.125 uA each) that drives the hold device xnh into the measuring node meas,
 with xchm as the hold loop's Miller capacitor. meas sits across xrm, 49 to
 72 mV at the limit. In a short the pair runs out of room below isl, hg goes
@@ -2318,16 +2319,20 @@ at tt with 27 mA: the ratio moves 4.7% per 100 mV of sense-drain voltage at
 5.5 V and 4.2% at 3.0 V. With isl 57 to 91 mV above a shorted vout the sense
 reads 2.6 to 4.0% low, so the limit reads that much high.
 
-With vout near 1.8 V the hold runs out of room at 3.0 and 3.3 V: xnhr's gate
-must sit a body-biased threshold above vout and xphr needs its own drop below
-vin. isl then falls below vout (0.95 V at tt and 1.04 V at ss_cold with vout
-at 1.8 V and 10 mA), so the sense reads high, 16 to 21% at tt. A load ramp
-from 0 to 40 mA over 40 us (probe copy of the short deck, schematic, commit
-7a6cf22) raises lim at 22.5 mA of supply current at tt and at 18.9 mA of load
-at ss_cold, against 26.2 and 22.0 mA in a short. The error only lowers the
-limit, which stays above the 10 mA load and the wake-up's charging current.
-The ramp was not run at 5.5 V, and the loop's stability at the edge of
-limiting was not judged.
+With vout above about 0.95 V the hold does not hold. xnho works as a common-
+gate device only while hg is above isl, and xnh needs hg one threshold above
+meas, about 0.95 V. Above that, xnho pulls hg down to isl, xnh ends diode-
+connected and isl sits at meas plus xnh's gate voltage (hold probe at 10 mA:
+isl 0.945 V with vout at 1.798 V at tt, 0.841 V with 1.801 V at ff_hot, hr
+3.10 and 3.03 V). The sense copy then has 0.85 to 0.96 V more across it than
+the pass device and reads high, 16 to 21% at tt. A load ramp from 0 to 40 mA
+over 40 us (probe copy of the short deck, schematic, commit 7a6cf22) raises
+lim at 22.5 mA of supply current at tt and at 18.9 mA of load at ss_cold,
+against 26.2 and 22.0 mA in a short. The error only lowers the limit, which
+stays above the 10 mA load and the wake-up's charging current. The fix is a
+hold whose output can swing below isl, or a PMOS hold device beside xnh for
+the upper range, since a PMOS cannot hold isl near 0 V. The ramp was not run
+at 5.5 V, and the loop's stability at the edge of limiting was not judged.
 
 The benches that the limiter could move, at tt on the schematic, against the
 staging stub:
