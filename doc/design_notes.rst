@@ -2329,10 +2329,15 @@ the pass device and reads high, 16 to 21% at tt. A load ramp from 0 to 40 mA
 over 40 us (probe copy of the short deck, schematic, commit 7a6cf22) raises
 lim at 22.5 mA of supply current at tt and at 18.9 mA of load at ss_cold,
 against 26.2 and 22.0 mA in a short. The error only lowers the limit, which
-stays above the 10 mA load and the wake-up's charging current. The fix is a
-hold whose output can swing below isl, or a PMOS hold device beside xnh for
-the upper range, since a PMOS cannot hold isl near 0 V. The ramp was not run
-at 5.5 V, and the loop's stability at the edge of limiting was not judged.
+stays above the 10 mA load and the wake-up's charging current. An NMOS
+follower from hg to xnh's gate (0.125 uA from cr) was tried: it held isl
+within 5 to 10 mV of vout at 10 mA at tt, ff_cold and ff_hot (143 mV low at
+ss_cold, 3.0 V), but the short then settled more slowly, 11.8% peak to peak
+from 2 us at ss_cold and 13.7% with 0.5 uA in the follower, so it is not in. A
+hold whose output swings below isl, or a PMOS hold device beside xnh for the
+upper range, is still needed, since a PMOS cannot hold isl near 0 V. The ramp
+was not run at 5.5 V, and the loop's stability at the edge of limiting was not
+judged.
 
 The benches that the limiter could move, at tt on the schematic, against the
 staging stub:
