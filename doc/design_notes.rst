@@ -2248,6 +2248,293 @@ Comparator and level shifters
   and the breakpoint reset it. The startup bench integrates with Gear (0.16 us
   at ff_cold).
 
+Current limit, fourth cut
+-------------------------
+
+The limiter reads the second sense copy xsl (1:200, one 20 um finger). Its
+drain isl is held at vout, for vout up to about 0.95 V (below), by a
+common-gate pair (xnhr on vout, xnho on isl,
+0.125 uA each) that drives the hold device xnh into the measuring node meas,
+with xchm as the hold loop's Miller capacitor. meas sits across xrm, 49 to
+72 mV at the limit. In a short the pair runs out of room below isl, hg goes
+to vin and xnh is a closed switch, so isl ends 9 to 19 mV above meas.
+
+Two NMOS diodes at 5:1 density carry equal copies of ib_lim, so cs (on meas)
+and cr (on vss) are equal when meas is nUT ln 5 above vss. xnr copies cs and
+pulls lim_g down against xpu, a copy of cr's branch through xnq and xpq. xnr's
+current grows exponentially with the excess, so the pull-down is class AB,
+and at rest it carries a fifth of xpu's current with lim_g 16 to 24 mV below
+vin. xlimpu then rests at leakage (fA to pA over the corners). lim_h is a fifth
+of xlimpu's current (xplf) against xnlf, then two inverters.
+
+The limiter loop is compensated by a Miller capacitor, xclm (7 by 7 um), from
+ea to lim_g beside xlimpu in the core. In a short ea has no output pole behind
+it, and the OTA's pull-down grows with the sense current (its tails follow
+isense), so a pull-up that acts on ea as a current source faces a positive
+loop of its own. With xclm across xlimpu, ea is a low-impedance node inside
+the limiter loop, lim_g carries the loop's one integrator, and the OTA's share
+is divided by xlimpu's gm. The OTA's pull-down per unit of pass current over
+xlimpu's gm per unit of its own current is gm_p nUT / I_pass, which a hand
+estimate puts at 0.15 to 0.3 near the limit, so that positive loop stays below
+unity while xlimpu runs in weak or moderate inversion. xc1 is 11.6 um instead
+of 13 um, which puts the tt undershoot back where it was (133.17 against
+133.16 mV, load_step bench, schematic).
+
+The soft restart mirrors an eightieth of xlimpu's current onto ref_ss (xrscp
+0.5/0.5, xrsd 1/2, xrsk 1/8), so in a short ref_ss settles at 0.88 to 1.10 V
+and the OTA's pull-down settles at what xlimpu then carries, 14 to 40 uA
+(table). When the short ends, vout rises at the limit current until the OTA,
+now with fb above ref_ss, turns the pass device off, and it then follows ref_ss
+back up.
+
+Sizes in the drawn core that changed with the limiter:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Staging commit 8946961
+     - Now
+   * - xlimpu
+     - 5/0.5
+     - 10/0.5
+   * - xclm (new)
+     - none
+     - MIM 7 by 7 um, ea on the top plate
+   * - xc1
+     - MIM 13 by 13 um
+     - MIM 11.6 by 11.6 um
+   * - xrsk
+     - 1/2
+     - 1/8
+   * - xnlim, xnlimc
+     - 4/4
+     - 2/4
+
+xsl, xrscp (0.5/0.5) and xrsd (1/2) are unchanged. In the limiter, which stays a
+schematic, xrm is an n-diffusion resistor (res_generic_nd, 4 by 16.4 um).
+
+The table is the short bench (bench/short.sp, schematic, static enables, no
+load, 50 mohm from 5 to 25 us) on commit d9a2cfc. The supply current is
+averaged from 7 to 25 us, and its peak is taken from 5 to 7 us. xlimpu's
+current and the OTA's net pull-down at ea (xcas less xoua, xoub, xlps and xrpc,
+plus the clamp) come from a probe copy of the same deck with the devices'
+drain currents saved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Limit, mA
+     - Peak to peak, %
+     - First 2 us peak, mA
+     - Return peak, V
+     - Return, us
+     - xlimpu peak, mA
+     - xlimpu held, uA
+     - OTA pull-down peak, mA
+     - OTA pull-down held, uA
+     - isl held, mV
+     - ref_ss held, V
+   * - tt, 3.3 V
+     - 26.23
+     - 0.18
+     - 561
+     - 1.8043
+     - 3.86
+     - 0.74
+     - 19.3
+     - 5.56
+     - 19.3
+     - 74
+     - 1.05
+   * - ss_cold, 3.0 V
+     - 21.99
+     - 0.14
+     - 499
+     - 1.8002
+     - 3.99
+     - 0.74
+     - 14.1
+     - 6.09
+     - 14.1
+     - 61
+     - 1.10
+   * - ss_hot, 3.0 V
+     - 26.86
+     - 0.19
+     - 372
+     - 1.8040
+     - 5.34
+     - 0.40
+     - 18.8
+     - 4.75
+     - 18.8
+     - 91
+     - 1.06
+   * - ff_cold, 5.5 V
+     - 26.32
+     - 0.13
+     - 1175
+     - 1.8055
+     - 3.62
+     - 3.06
+     - 31.7
+     - 6.59
+     - 31.6
+     - 57
+     - 0.93
+   * - ff_hot, 5.5 V
+     - 32.22
+     - 0.15
+     - 649
+     - 1.8102
+     - 4.20
+     - 1.51
+     - 39.6
+     - 5.31
+     - 39.6
+     - 85
+     - 0.88
+
+The OTA's pull-down peak includes the charge that Cc dumps through xcas as
+vout falls, so it is not the boosted DC pull-down of the plan, which this probe
+does not separate. The return peak is vout's final value at every corner: vout
+comes back through the soft start with no overshoot. lim reads 1.6 to 1.95 V
+(vaon) during every short, and at most 29 uV before it and from 15 us after
+its end.
+
+Before the limiter (extracted core, regulation deck) the short drew 1.21 A
+peak and 0.93 A held at ff_hot, 5.5 V, with a return peak of 4.50 V, and
+54 mA with a 2.00 V return peak at ss_cold, 3.0 V. With it (schematic) the
+short holds 32.2 mA at ff_hot and 22.0 mA at ss_cold, and vout returns to
+1.8102 and 1.8002 V without overshoot. The first 2 us still peak at 0.37 to
+1.17 A, the current that the pass device carries before the limiter and the
+Miller loop have pulled ea up.
+
+The hold's ratio error comes from a DC probe of the pass device and its copy
+at tt with 27 mA: the ratio moves 4.7% per 100 mV of sense-drain voltage at
+5.5 V and 4.2% at 3.0 V. With isl 57 to 91 mV above a shorted vout the sense
+reads 2.6 to 4.0% low, so the limit reads that much high.
+
+With vout above about 0.95 V the hold does not hold. xnho works as a common-
+gate device only while hg is above isl, and xnh needs hg one threshold above
+meas, about 0.95 V. Above that, xnho pulls hg down to isl, xnh ends diode-
+connected and isl sits at meas plus xnh's gate voltage (hold probe at 10 mA:
+isl 0.945 V with vout at 1.798 V at tt, 0.841 V with 1.801 V at ff_hot, hr
+3.10 and 3.03 V). The sense copy then has 0.85 to 0.96 V more across it than
+the pass device and reads high, 16 to 21% at tt. A load ramp from 0 to 40 mA
+over 40 us (probe copy of the short deck, schematic, commit 7a6cf22) raises
+lim at 22.5 mA of supply current at tt and at 18.9 mA of load at ss_cold,
+against 26.2 and 22.0 mA in a short. The error only lowers the limit, which
+stays above the 10 mA load and the wake-up's charging current. An NMOS
+follower from hg to xnh's gate (0.125 uA from cr) was tried: it held isl
+within 5 to 10 mV of vout at 10 mA at tt, ff_cold and ff_hot (143 mV low at
+ss_cold, 3.0 V), but the short then settled more slowly, 11.8% peak to peak
+from 2 us at ss_cold and 13.7% with 0.5 uA in the follower, so it is not in. A
+hold whose output swings below isl, or a PMOS hold device beside xnh for the
+upper range, is still needed, since a PMOS cannot hold isl near 0 V. The ramp
+was not run at 5.5 V, and the loop's stability at the edge of limiting was not
+judged.
+
+The benches that the limiter could move, at tt on the schematic, against the
+staging stub:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - 8946961
+     - With the limiter
+   * - quiescent, iq
+     - 50.29 uA
+     - 51.64 uA (d9a2cfc)
+   * - regulation, vout at 0 and 10 mA, 3.0 V
+     - 1.8045, 1.7971 V
+     - 1.8045, 1.7970 V (be976b9)
+   * - regulation, vout at 0 and 10 mA, 5.5 V
+     - 1.8018, 1.7964 V
+     - 1.8018, 1.7965 V (be976b9)
+   * - regulation, 3 sigma of 30 samples, low at 5.5 V and high at 3.0 V
+     - 1.75365, 1.83824 V
+     - 1.75343, 1.83810 V (be976b9)
+   * - load_step, undershoot
+     - 133.16 mV
+     - 133.17 mV (753de96)
+   * - loop, phase margin, crossing, gain margin
+     - 37.66 degrees, 15.46 MHz, 12.04 dB
+     - 40.27 degrees, 15.66 MHz, 12.19 dB (753de96)
+   * - wakeup, settle and pg at no load
+     - 11.70, 11.88 us
+     - 11.44, 11.63 us (13e3ba1)
+   * - wakeup, dip of the step after pg
+     - 127.69 mV
+     - 127.17 mV (13e3ba1)
+   * - powerdown, ipd
+     - 0.42 nA
+     - 0.46 nA (d9a2cfc)
+
+Each figure names the commit it was run on. xrm and xrsk, which changed after
+some of them, carry no current outside a limit, and the ea shunt does not
+enter the DC figures. The loop gains 2.6 degrees, because xclm reaches vin
+through lim_g's triode pull-up and is partly resistive at the crossing. The
+wake-up is 0.25 us earlier. Its cause was not traced; the halved xnlim, which
+loads the bias loop less, is a candidate. psrr and line_step were not run. lim
+stayed below 43 nV and lim_g above vin - 0.32 V through the wake-up deck
+(probe copy with lim saved; tt with and without the step after pg, ff_hot and
+ss_cold at 10 mA, commit 13e3ba1). The line step was not checked for lim.
+
+The limiter loop was judged by its step response, the start of the short in
+the table: at every corner the supply current holds within 0.2% peak to peak
+from 2 us after the short's start, with no ringing left. An AC run of the
+limiter loop was tried with the loop opened at lim_g, but the operating point
+came from the end of an oscillating transient and is not used.
+
+The limiter's rest current at tt is 2.35 uA: the quiescent bench reads
+51.64 uA against 50.29 uA with the staging stub, whose ib_lim diode drew 1.0 uA
+(schematic, tt, commit d9a2cfc against 8946961).
+
+- **The limit followed the bias current.** A reference of ib_lim across a
+  res_high_po matched to xrm put the limit at 27.5 mA at tt, 21.4 mA at
+  ss_cold and 57.7 mA at ff_hot, because the limit is then proportional to
+  ib_lim, which spans 0.78 to 2.1 times its tt value over the corners. The
+  reference is now the diodes' density ratio, nUT ln 5, which does not depend
+  on the bias current.
+- **With a res_high_po measuring resistor the limit spanned 20.4 to 36.6 mA.**
+  nUT grows 44% from -25 to 85 C and res_high_po only 5.6%, so the limit grew
+  35% from ss_cold to ss_hot and from ff_cold to ff_hot, and no scaling of xrm
+  brought both ends inside. xrm is now n-diffusion (1.42e-3/K), and the limit
+  spans 22.0 to 32.2 mA. The diffusion's own sheet spread (plus or minus 10% at
+  the kit's corners) now sets most of what is left.
+- **Relaxation with an R-C on lim_g.** With lim_g a resistive node at the
+  crossing (60 to 300 kohm and 0.5 to 0.8 pF to vin), the supply current
+  oscillated between nearly zero and 0.2 A with a 0.6 to 2 us period (tt). The
+  OTA's pull-down grows with the pass current, which is a positive loop
+  through ea, and above the R-C zero the limiter's proportional gain was below
+  it. The Miller capacitor from ea to lim_g replaced the R-C.
+- **Relaxation with a rest clamp on lim_g.** A PMOS that held lim_g at vin until
+  the sense current was within 30% of the limit let go and came back during the
+  short's first microsecond, and each time the limiter started again from vin,
+  0.9 V from xlimpu's threshold. The clamp was removed, so lim_g rests on
+  xpu's triode resistance, and xclm then shows at the main loop's crossing as
+  in the table of the benches above.
+- **The soft restart at a tenth made the OTA oscillate at ff_hot.** The
+  short's first edge, with xlimpu at 1.5 mA, pulled ref_ss down to about
+  0.5 V, where the OTA, below the limit with vout shorted, ran a relaxation of
+  its own at about 5 MHz that the limiter only met at its peaks. At a fortieth
+  the supply current still took 3 us to settle (235% and, with the n-diffusion
+  xrm, 141% peak to peak from 2 us). At an eightieth ref_ss stays near 0.9 V,
+  and every corner holds within 0.2% from 2 us after the short's start.
+  Without the soft restart it settled at tt and ff_hot and returned with 1.883
+  and 1.848 V peaks.
+- **ref_ss fell while the limiter was off.** With xrsk three times xrsd (tt),
+  ref_ss fell between pulses while xrscp was off and nrs stayed near 0.6 V,
+  against the 3 uA that charges it through the soft-start resistor. The path
+  was not traced, and it did not recur once xrsk was no wider than xrsd.
+- **The limiter's rest current was 4.45 uA** with a 1 uA ib_lim, two mirrors
+  between xnr and lim_g and the rest clamp. ib_lim is 0.5 uA, xnr drives
+  lim_g directly, and the clamp is gone (2.35 uA).
+
 Sequencer
 ---------
 
