@@ -83,7 +83,7 @@ flow:
 # the datasheet's plots from the extracted core at every corner, and the layout picture
 DATASHEET_RUNS = build/signoff/datasheet
 datasheet: rtl netlist layout
-	$(SIGNOFF) sim signoff/blevreg.toml load_step wakeup psrr loop line_step --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 \
+	$(SIGNOFF) sim signoff/blevreg.toml load_step wakeup psrr loop line_step short --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 \
 		-j $$(nproc) --out $(DATASHEET_RUNS) || echo "signoff sim reported missed rows or a failed run; every plot below needs its run's file"
 	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET_RUNS)/spec doc/datasheet --commit $$(git rev-parse --short HEAD)
 	$(PYTHON_EXE) scripts/plot_layout.py build/gds/blevreg_core.gds doc/layout.png

@@ -48,6 +48,10 @@ Pins
      - vaon
      - output
      - power-good comparator and bias good, to the sequencer
+   * - lim
+     - vaon
+     - output
+     - high while the current limiter holds the pass current, to the SoC
    * - trim0 to trim2
      - vaon
      - input

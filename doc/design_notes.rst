@@ -2535,6 +2535,42 @@ The limiter's rest current at tt is 2.35 uA: the quiescent bench reads
   between xnr and lim_g and the rest clamp. ib_lim is 0.5 uA, xnr drives
   lim_g directly, and the clamp is gone (2.35 uA).
 
+Current limit, benches and open items
+-------------------------------------
+
+Three benches judge the limiter, each at every corner.
+
+- The short bench shorts vout through 50 mohm for 20 us with static enables
+  and no load. It is the shortest, and the planted fault that removes the
+  pull-up reruns it.
+- The overload bench is its twin with the sequencer live. After a real
+  wake-up a 15 ohm load is switched onto vout for 20 us. At 1.8 V it would draw
+  120 mA, so the limiter holds the pass current with vout partly down (0.30
+  to 0.76 V on the limiter's first cut) and the main loop saturated, and pg
+  falls and returns through the sequencer.
+- The edge bench ramps a current load from 5 to 45 mA in 20 us with vout at
+  its set point and reads the supply current where lim rises. On the schematic
+  (commit after 0e44366) it read 23.9 mA at tt, 21.2 at ss_cold, 24.6 at
+  ss_hot, 21.6 at ff_cold and 25.9 at ff_hot, against 22.0 to 32.2 mA in the
+  short. The gap is the sense hold's range: above about 0.95 V of vout the
+  sense copy's drain sits below vout and the copy reads high, so the limit
+  falls at full output. It stays above the 10 mA load and the wake-up's
+  charging current.
+
+Two findings of the short and overload benches on the limiter's staging stub
+(no limit) stand beside the fix.
+
+- A 15 ohm overload left the unlimited macro stuck on at ff_hot. vout rose to
+  4.8 V under the load and stayed at 5.48 V after it with pg high (overload
+  bench, schematic, 8946961). The main sense copy's drain sits at its diode,
+  not at vout, so with the pass device in triode it reports far more than
+  I_pass/N and the OTA's load share holds ea low (isense at 4.59 V against
+  0.59 V while regulating). The limit removes it in this bench, because the
+  pass current never reaches triode at that level.
+- pg has no overvoltage side. It stayed high with vout at 5.48 V in the case
+  above. The comparator only checks the lower bound, as the specification's
+  power-good asks.
+
 Sequencer
 ---------
 

@@ -386,3 +386,62 @@ at one corner with more nodes saved. The findings lie between the blocks.
        simulates.
      - The dry run of ``make`` in CI's clean clone, which fails unless it
        builds the netlist and the layout.
+
+Review of the current-limit plan
+--------------------------------
+
+The plan's current limit was read against the landed netlists, with hand
+estimates from the recorded results. Nothing was simulated for the review.
+E3 comes from the review of the third-cut landing above, which shorted the
+output of the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - E3
+     - vout shorted to vss through 50 mohm at ff_hot, 5.5 V, extracted core.
+       The supply current peaked at 1.21 A and held at 0.93 A, and when the
+       short ended vout rose to 4.50 V, because the loop was saturated with
+       the pass gate fully on. At ss_cold, 3.0 V, the short drew 54 mA and
+       the return peaked at 2.00 V.
+     - serious
+     - A second 1:200 sense copy whose drain is held at vout, a PTAT
+       reference, and a limit amplifier that pulls ea up through a class-B
+       pull-up (blevreg_ilim). While it limits, an eightieth of the pull-up's
+       current discharges the soft-start node, so the reference follows vout
+       down and the output returns through the soft start when the short
+       ends. lim reports it through a down-shifter.
+     - short bench (short rows), overload bench with the sequencer
+       (overload rows), limit_edge bench, limiter bench (rest and
+       power-down current), planted fault limit_pullup_removed.
+   * - F1
+     - The limiter's pull-up on ea, its bias and the soft-start discharge
+       lie inside the drawn core, whose ea already sat at its 60 fF aim.
+       A separate cell would put a lane and a device on ea.
+     - serious
+     - The pull-up and the limiter loop's Miller capacitor are drawn in the
+       core's fast row beside the OTA's pull-ups, with only lim_g and ib_lim
+       crossing the channel as new core ports. The ea shunt was trimmed
+       again and the fast-node rows re-extracted.
+     - parasitics bench (ea_other, x_other, fast_coupling, rail_holds),
+       loop and load_step rows on the extraction.
+   * - F5
+     - Short at 5.5 V. The OTA at full error pulls ea down by 30 to
+       190 uA with its tails boosted and following the sense current, and
+       Cc dumps about 2.9 pC onto ea at the short's first edge, so a
+       pull-up of a few uA loses.
+     - serious
+     - The pull-up is class B (10/0.5, off at rest with lim_g within
+       25 mV of vin) and the Miller capacitor from ea to lim_g keeps ea a
+       low-impedance node inside the limiter loop, so the OTA's share is
+       divided by the pull-up's gm. The soft restart lowers the OTA's error
+       while the short lasts. The pull-up's and the OTA's currents per
+       corner are tabulated in the design notes.
+     - short bench at every corner (short_current_min, short_current_max,
+       short_ripple); the limiter bench (limiter_pullup_off).

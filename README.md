@@ -4,6 +4,8 @@ blevreg is a low-dropout regulator hard macro for SKY130. It delivers a 1.8 V ra
 
 Its error amplifier uses adaptive biasing. Two PMOS differential pairs share the inputs, and the current difference of each pair is mirrored with gain K = 0.9 into the tail of the other, so the tail current rises with the error toward Ib/(1-K) and never latches. A 1:200 sense copy of the pass device biases the tails, the current buffer and the follower in proportion to the load, so the loop's poles follow the pass device's transconductance. Compensation is a current buffer: Cc runs from vout into the source of a common-gate device in the OTA's output branch, whose standing current follows the sense current. A class-B dip detector in the buffer (Cd from vout into a common-gate device at 0.16 uA, mirrored ten times onto the pass gate) acts within the 100 ns edge of a load step, which no linear loop stable at 10 mA can do with 1 nF.
 
+A current limiter (blevreg_ilim) holds the pass current between 20 and 35 mA when vout is overloaded or shorted. A second 1:200 sense copy, whose drain is held at vout, is compared with a PTAT reference, and above the limit a class-B pull-up on ea raises the pass gate through the follower. While it limits, a small copy of the pull-up's current discharges the soft-start capacitor, so when the fault ends vout comes back through the soft start without overshoot. The lim pin is high while it limits.
+
 ## Block diagram
 
 ```
@@ -23,6 +25,8 @@ Its error amplifier uses adaptive biasing. Two PMOS differential pairs share the
         |  trim[2:0]  |--------------+-----------+-------------+
         +-------------+                    |
                                          vout --+-- 1 nF, load
+ isl (second sense copy) --> ilim: hold at vout, PTAT reference --> lim_g --> pull-up on ea
+ lim_h --> lsdown --> lim
  bok_h --> lsdown --> bok
  sequencer (SystemVerilog, vaon, 4 MHz): pd, rst_n, bok, cmp -> en, ss_rel, pg
  en, ss_rel --> lsup (x2) --> en_h/en_hb, ss_h/ss_hb (vin domain)
@@ -115,7 +119,7 @@ Figures from `signoff run signoff/blevreg.toml` in CI's fresh clone of commit 34
 
 ## Drawn core
 
-The OTA, bias, buffer and divider are drawn by layout/core.py from layers with klayout.db. The core is 629 by 328 um (206,152 um2, figure blevreg_core.area_um2 of the sign-off run of 347b89c), clean in KLayout's and Magic's DRC and matched in LVS. The fast nodes (ea, the common-gate source x, the detector node ds and the pass gate) are wired inside one placed row with the current buffer, the follower and the detector's input, and only bias and supply nets use the routing channels; the drawn core's own configuration prints their extracted capacitances as rows. Both OTA input pairs are common centroid with dummies, the mirrors are interleaved with end dummies, the standing current's rest pairs and load-share source are drawn ABBA, the divider is three res_high_po_1p41 segments side by side, and every device group has its own guard ring. The pass device, the comparator and the level shifters stay schematic. The picture is doc/layout.png (scripts/plot_layout.py).
+The OTA, bias, buffer and divider are drawn by layout/core.py from layers with klayout.db. The core is 629 by 328 um (206,152 um2, figure blevreg_core.area_um2 of the sign-off run of 347b89c), clean in KLayout's and Magic's DRC and matched in LVS. The fast nodes (ea, the common-gate source x, the detector node ds and the pass gate) are wired inside one placed row with the current buffer, the follower and the detector's input, and only bias and supply nets use the routing channels; the drawn core's own configuration prints their extracted capacitances as rows. Both OTA input pairs are common centroid with dummies, the mirrors are interleaved with end dummies, the standing current's rest pairs and load-share source are drawn ABBA, the divider is three res_high_po_1p41 segments side by side, and every device group has its own guard ring. The limiter's class-B pull-up on ea and its Miller capacitor sit in the fast row beside the OTA's pull-ups. The pass device with both sense copies, the comparator, the current limiter's amplifier and the level shifters stay schematic. The picture is doc/layout.png (scripts/plot_layout.py).
 
 ![Drawn core](doc/layout.png)
 
@@ -129,6 +133,7 @@ The OTA, bias, buffer and divider are drawn by layout/core.py from layers with k
 | vaon | 1.8 V | always-on supply of the sequencer and shifters |
 | en, ss_rel | aon in | from the sequencer |
 | cmp, bok | aon out | to the sequencer |
+| lim | aon out | high while the current limiter holds the pass current, to the SoC |
 | trim0..2 | aon in | static trim code, typical code 100 |
 
 The sequencer (rtl/blevreg_seq.sv) has the ports clk, rst_n, pd, bok, cmp, en, ss_rel and pg. Its counts (OFF_CYCLES, BIAS_CYCLES, PG_RISE_CYCLES and PG_FALL_CYCLES) are parameters, 8 clocks each by default.
