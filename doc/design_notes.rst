@@ -2565,8 +2565,9 @@ Two findings of the short and overload benches on the limiter's staging stub
   bench, schematic, 8946961). The main sense copy's drain sits at its diode,
   not at vout, so with the pass device in triode it reports far more than
   I_pass/N and the OTA's load share holds ea low (isense at 4.59 V against
-  0.59 V while regulating). The limit removes it in this bench, because the
-  pass current never reaches triode at that level.
+  0.59 V while regulating). With the limiter's first cut the same bench
+  returned within 2% and pg rose again at every corner (schematic, 5c378a7).
+  The stuck state itself was not removed from the main sense copy.
 - pg has no overvoltage side. It stayed high with vout at 5.48 V in the case
   above. The comparator only checks the lower bound, as the specification's
   power-good asks.
