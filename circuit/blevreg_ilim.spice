@@ -1,24 +1,29 @@
 .subckt blevreg_ilim vin vss vout isl lim_g ib_lim en_h en_hb lim_h
 
 * BIAS
-* ib_lim sinks about 0.5 uA; each copy below is a quarter of it
+* ib_lim sinks about 0.5 uA; each copy below is a quarter of it, xpfo two quarters
 xpb ib_lim ib_lim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xphr hr ib_lim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpho hg ib_lim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpfo f ib_lim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpcs cs ib_lim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpcr cr ib_lim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SENSE HOLD
-* Common-gate pair: xnhr sits on vout, xnho on isl, so xnho's drain rises whenever isl is above
-* vout and the hold device xnh pulls isl down into the measuring node. In a short the pair runs
-* out of room below isl, hg goes to vin and xnh is a closed switch onto meas. Above about 0.95 V of
-* vout the hold cannot follow: hg would have to sit below isl, so xnh ends diode-connected, isl
-* stays near meas plus one threshold and the sense reads about a fifth high.
-xnhr hr hr vout vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnho hg hr isl vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Common-gate pair on vout (xnhr) and isl (xnho), folded at f through the cascode xphc into hg
+* against xnsg, so hg can sit a threshold below isl and xnh holds isl at vout from a short to
+* 1.9 V. The pair is native so that hr, 0.1 to 0.5 V above vout, fits under a 3.0 V vin. In a
+* short hg rises to f and xnh is a closed switch onto meas.
+* hg has no Miller capacitor. One of 200 fF, and still one of 50 fF, slowed isl's fall after a
+* short's edge to 0.5 to 1 V/us and left 15% of ripple at ss_cold; the loop settles without it.
+xnhr hr hr vout vss sky130_fd_pr__nfet_05v0_nvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnho f hr isl vss sky130_fd_pr__nfet_05v0_nvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xphc hg vc f vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascode bias, a long diode so that f stays 0.18 V or more below vin
+xpcd vc vc vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xncd vc cr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* fold sink
+xnsg hg cr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnh isl hg meas vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* Miller capacitor, xnh is the hold loop's second stage
-xchm hg isl sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * Measuring resistor, about 60 mV at the limit. N-diffusion rises 1.42e-3/K against 0.51e-3/K for
 * res_high_po, which takes out part of the reference's PTAT slope: with res_high_po the limit
 * spanned 20.4 to 36.6 mA over the corners.
@@ -59,4 +64,6 @@ xoffhg hg en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.1
 xoffcs cs en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoffcr cr en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xofflf lf en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xofff f en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffvc vc en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends blevreg_ilim
