@@ -2252,12 +2252,13 @@ Current limit, fourth cut
 -------------------------
 
 The limiter reads the second sense copy xsl (1:200, one 20 um finger). Its
-drain isl is held at vout, for vout up to about 0.95 V (below), by a
-common-gate pair (xnhr on vout, xnho on isl,
-0.125 uA each) that drives the hold device xnh into the measuring node meas,
-with xchm as the hold loop's Miller capacitor. meas sits across xrm, 49 to
-72 mV at the limit. In a short the pair runs out of room below isl, hg goes
-to vin and xnh is a closed switch, so isl ends 9 to 19 mV above meas.
+drain isl is held at vout by a common-gate pair of native devices (xnhr on
+vout, xnho on isl) whose current is folded at f through the cascode xphc into
+hg, against the sink xnsg. hg drives the hold device xnh into the measuring
+node meas, which sits across xrm, 49 to 72 mV at the limit. Because of the
+fold, hg can sit a threshold below isl, so the hold works from a short to
+vout at 1.9 V (below). In a short hg rises to f and xnh is a closed switch, so
+isl ends 9 to 19 mV above meas.
 
 Two NMOS diodes at 5:1 density carry equal copies of ib_lim, so cs (on meas)
 and cr (on vss) are equal when meas is nUT ln 5 above vss. xnr copies cs and
@@ -2417,25 +2418,238 @@ at tt with 27 mA: the ratio moves 4.7% per 100 mV of sense-drain voltage at
 5.5 V and 4.2% at 3.0 V. With isl 57 to 91 mV above a shorted vout the sense
 reads 2.6 to 4.0% low, so the limit reads that much high.
 
-With vout above about 0.95 V the hold does not hold. xnho works as a common-
-gate device only while hg is above isl, and xnh needs hg one threshold above
-meas, about 0.95 V. Above that, xnho pulls hg down to isl, xnh ends diode-
-connected and isl sits at meas plus xnh's gate voltage (hold probe at 10 mA:
-isl 0.945 V with vout at 1.798 V at tt, 0.841 V with 1.801 V at ff_hot, hr
-3.10 and 3.03 V). The sense copy then has 0.85 to 0.96 V more across it than
-the pass device and reads high, 16 to 21% at tt. A load ramp from 0 to 40 mA
-over 40 us (probe copy of the short deck, schematic, commit 7a6cf22) raises
-lim at 22.5 mA of supply current at tt and at 18.9 mA of load at ss_cold,
-against 26.2 and 22.0 mA in a short. The error only lowers the limit, which
-stays above the 10 mA load and the wake-up's charging current. An NMOS
-follower from hg to xnh's gate (0.125 uA from cr) was tried: it held isl
-within 5 to 10 mV of vout at 10 mA at tt, ff_cold and ff_hot (143 mV low at
-ss_cold, 3.0 V), but the short then settled more slowly, 11.8% peak to peak
-from 2 us at ss_cold and 13.7% with 0.5 uA in the follower, so it is not in. A
-hold whose output swings below isl, or a PMOS hold device beside xnh for the
-upper range, is still needed, since a PMOS cannot hold isl near 0 V. The ramp
-was not run at 5.5 V, and the loop's stability at the edge of limiting was not
-judged.
+Sense hold over the output range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pair is native (nfet_05v0_nvt, 4/2) so that hr sits only 0.08 to 0.52 V
+above vout, which leaves room under a 3.0 V vin with vout at 1.9 V. A pair of
+nfet_g5v0d10v5 needs about 1.3 V there because of the body effect, more than
+vin allows. f is held 0.18 to 0.45 V below vin by the cascode's gate, a long
+diode (xpcd, 0.42/20) on a small copy of cr's current, so xnho keeps 0.9 V or
+more across it with isl at 1.9 V. The fold carries two quarters of ib_lim
+(xpfo) against one in xnsg, so xnho runs at about xnhr's current. hg has no
+Miller capacitor (see the design failures below).
+
+We measured isl - vout with a probe deck of our own (bias block, blevreg_pass
+and the limiter, pass gate at a fixed VSG, vout ramped from 1 mV to 1.9 V in
+190 us, schematic). The pass currents are at vout = 1.8 V and rise 31 to 48%
+towards a short, where xnh is a switch and isl is set by meas and xnh's
+on-resistance in both versions.
+
+.. list-table:: isl - vout (mV) against vout, hold probe
+   :header-rows: 1
+
+   * - Corner, pass current, version
+     - 1 mV
+     - 0.3 V
+     - 0.6 V
+     - 0.9 V
+     - 1.2 V
+     - 1.5 V
+     - 1.8 V
+     - 1.9 V
+     - Ratio at 1.8 V
+   * - tt, 10.1 mA, 5fed467
+     - 42
+     - -1
+     - -2
+     - -13
+     - -256
+     - -554
+     - -854
+     - -954
+     - 165.7
+   * - tt, 10.1 mA, f1a8f30
+     - 42
+     - 6
+     - 6
+     - 5
+     - 5
+     - 5
+     - 4
+     - 4
+     - 200.2
+   * - tt, 26.4 mA, 5fed467
+     - 102
+     - -1
+     - -1
+     - -3
+     - -125
+     - -419
+     - -718
+     - -818
+     - 176.9
+   * - tt, 26.4 mA, f1a8f30
+     - 102
+     - 7
+     - 6
+     - 6
+     - 5
+     - 5
+     - 4
+     - 4
+     - 200.2
+   * - ff_hot, 10.1 mA, 5fed467
+     - 41
+     - -2
+     - -7
+     - -80
+     - -362
+     - -660
+     - -959
+     - -1059
+     - 165.1
+   * - ff_hot, 10.1 mA, f1a8f30
+     - 64
+     - 55
+     - 51
+     - 48
+     - 45
+     - 43
+     - 40
+     - 40
+     - 200.5
+   * - ff_hot, 32.1 mA, 5fed467
+     - 116
+     - 0
+     - -4
+     - -11
+     - -182
+     - -475
+     - -774
+     - -874
+     - 180.8
+   * - ff_hot, 32.1 mA, f1a8f30
+     - 117
+     - 55
+     - 52
+     - 49
+     - 46
+     - 43
+     - 41
+     - 40
+     - 200.5
+   * - ss_cold, 10.0 mA, 5fed467
+     - 42
+     - -1
+     - -2
+     - -4
+     - -160
+     - -458
+     - -758
+     - -858
+     - 168.6
+   * - ss_cold, 10.0 mA, f1a8f30
+     - 42
+     - 6
+     - 6
+     - 6
+     - 5
+     - 5
+     - 4
+     - 4
+     - 201.4
+   * - ss_cold, 21.6 mA, 5fed467
+     - 85
+     - -1
+     - -1
+     - -3
+     - -72
+     - -364
+     - -664
+     - -764
+     - 176.6
+   * - ss_cold, 21.6 mA, f1a8f30
+     - 85
+     - 6
+     - 6
+     - 6
+     - 5
+     - 5
+     - 4
+     - 4
+     - 201.0
+
+The ratio is the pass current over xsl's. At 1.8 V it is 200 within 0.7% at
+the three corners, against 10 to 17% low before (the sense read 11 to 21%
+high). At ff_hot isl stays 40 to 55 mV above vout. The fold's source xpfo has
+only 0.45 V across it there, while the copies it is balanced against (xphr,
+and xpcr behind xnsg) have 3 to 5 V, so at 5.5 V xnho carries about a third
+of xnhr's current. That offset moves the ratio by about 0.3% at 1.8 V, and by
+0.5% in a short at the 10 mA setting (207.8 against 206.7). After a 20 mV step
+of vout in the same probe (vout at 0.5 and 1.8 V, VSG of 0.7 to 1.3 V, tt,
+ff_hot and ss_cold, 2 ns steps) isl overshoots its settled value by at most
+6.1 mV and then holds within 0.1 uV peak to peak.
+
+The benches on the schematic, commit f1a8f30:
+
+.. list-table:: short bench, f1a8f30
+   :header-rows: 1
+
+   * - Corner
+     - Limit, mA
+     - Peak to peak, %
+     - First 2 us peak, mA
+     - Return peak, V
+     - Return, us
+   * - tt, 3.3 V
+     - 26.21
+     - 0.03
+     - 582
+     - 1.8043
+     - 3.66
+   * - ss_cold, 3.0 V
+     - 21.97
+     - 0.02
+     - 502
+     - 1.8002
+     - 3.84
+   * - ss_hot, 3.0 V
+     - 26.83
+     - 0.02
+     - 395
+     - 1.8041
+     - 5.12
+   * - ff_cold, 5.5 V
+     - 26.28
+     - 0.49
+     - 1272
+     - 1.8055
+     - 3.34
+   * - ff_hot, 5.5 V
+     - 32.18
+     - 0.41
+     - 726
+     - 1.8102
+     - 3.79
+
+lim_high, lim_low and enabled are 1 at every corner. The limit_edge bench
+(load ramped from 5 to 45 mA with vout at its set point) raises lim at 27.15,
+23.91, 27.80, 24.85 and 29.30 mA at tt, ss_cold, ss_hot, ff_cold and ff_hot,
+with vout at 1.744 to 1.803 V, against 21.2 to 25.9 mA on 5fed467. The edge
+and the short now agree within 4% at tt and 9% at ss_cold and ff_hot.
+
+The limiter bench reads a rest current of 2.69 uA at tt (1.94 at ss_cold,
+5.48 at ff_hot) and 0.09 nA in power-down at tt, against 2.43 uA and 0.07 nA
+on 5fed467. In power-down ib_lim, vc, pq and lim_g are at vin and hr, hg, f,
+cs, cr, lf and meas at vss. The overload bench (sequencer, 15 ohm) meets its
+rows at tt and ff_hot:
+
+.. list-table:: overload bench, f1a8f30
+   :header-rows: 1
+
+   * - Corner
+     - Return, us
+     - Return peak, V
+     - Power-good return, us
+   * - tt
+     - 3.65
+     - 1.8043
+     - 3.13
+   * - ff_hot
+     - 3.78
+     - 1.8102
+     - 4.63
 
 The benches that the limiter could move, at tt on the schematic, against the
 staging stub:
@@ -2531,6 +2745,31 @@ The limiter's rest current at tt is 2.35 uA: the quiescent bench reads
   ref_ss fell between pulses while xrscp was off and nrs stayed near 0.6 V,
   against the 3 uA that charges it through the soft-start resistor. The path
   was not traced, and it did not recur once xrsk was no wider than xrsd.
+- **The sense hold stopped above about 0.95 V of vout.** The first hold drove
+  xnh straight from the common-gate pair, whose output cannot go below isl,
+  while xnh needs hg about 0.95 V. Above that xnho pulled hg up to isl, xnh
+  ended diode-connected and isl sat near 0.95 V with vout at 1.8 V (hold probe,
+  tt, 10 mA), so the sense read 11 to 21% high and limit_edge read 21.2 to
+  25.9 mA (5fed467) against 22.0 to 32.2 mA in a short (d9a2cfc). With
+  standard NMOS the pair also ran out of room at 3.0 V, since hr needs about
+  1.3 V above vout.
+  An NMOS follower from hg to xnh's gate held isl within 5 to 10 mV of vout at
+  10 mA but left 11.8% peak to peak in the short at ss_cold. The pair is now
+  native and folded through a cascode, so hg can sit below isl (f1a8f30).
+- **The hold's Miller capacitor slowed the short.** With the folded pair and
+  xchm (200 fF) from hg to isl, isl fell from 1.8 V at 0.5 V/us after the
+  short's edge, since the fold's spare current (about 0.2 uA at tt) had to
+  slew xchm. Until isl came down xsl had less across it than the pass
+  device, so the short's current sank from 33 to 26.2 mA over 4 us (20% peak
+  to peak at tt, short bench). A 50 fF capacitor still left 15.6% at ss_cold.
+  Without xchm every short row is met at the five corners, and the hold
+  probe's step settles at tt, ff_hot and ss_cold.
+- **The fold's source was sized from the drawn ratio.** A 2/4 source for two
+  quarters of ib_lim gave 1.3 times a 1/4 copy, not 2, because of the narrow
+  width, and isl sat 35 mV above vout at tt. xpfo is two 1/4 devices (m = 2).
+  The cascode's diode then went from 0.42/8 to 0.42/20, which gives the source
+  more room and took the offset from 15 to 18 mV at tt and 25 to 28 mV at
+  ss_cold down to 4 to 7 mV.
 - **The limiter's rest current was 4.45 uA** with a 1 uA ib_lim, two mirrors
   between xnr and lim_g and the rest clamp. ib_lim is 0.5 uA, xnr drives
   lim_g directly, and the clamp is gone (2.35 uA).
