@@ -11,12 +11,13 @@ xpcr cr ib_lim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2
 * SENSE HOLD
 * Common-gate pair on vout (xnhr) and isl (xnho), folded at f through the cascode xphc into hg
 * against xnsg, so hg can sit a threshold below isl and xnh holds isl at vout from a short to
-* 1.9 V. The pair is native so that hr, 0.1 to 0.5 V above vout, fits under a 3.0 V vin. In a
-* short hg rises to f and xnh is a closed switch onto meas.
+* 1.9 V. In a short hg rises to f and xnh is a closed switch onto meas.
+* The pair's p-wells are isolated and tied to their sources: with the body at vss, hr would need
+* about 1.3 V above vout, more than a 3.0 V vin leaves with vout at 1.9 V.
 * hg has no Miller capacitor. One of 200 fF, and still one of 50 fF, slowed isl's fall after a
 * short's edge to 0.5 to 1 V/us and left 15% of ripple at ss_cold; the loop settles without it.
-xnhr hr hr vout vss sky130_fd_pr__nfet_05v0_nvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnho f hr isl vss sky130_fd_pr__nfet_05v0_nvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnhr hr hr vout vout sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnho f hr isl isl sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xphc hg vc f vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cascode bias, a long diode so that f stays 0.18 V or more below vin
 xpcd vc vc vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -59,11 +60,13 @@ xni2 lim_h lfb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12
 xoffb ib_lim en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffg lim_g en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffq pq en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoffhr hr en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* hr goes to vout rather than vss, which would forward-bias xnhr's drain to its p-well
+xoffhr hr en_hb vout vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoffhg hg en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoffcs cs en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoffcr cr en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xofflf lf en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xofff f en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* f goes to vin for the same reason on xnho's drain
+xofff f en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoffvc vc en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends blevreg_ilim
