@@ -14,8 +14,6 @@ xpcr cr ib_lim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2
 * 1.9 V. In a short hg rises to f and xnh is a closed switch onto meas.
 * The pair's p-wells are isolated and tied to their sources: with the body at vss, hr would need
 * about 1.3 V above vout, more than a 3.0 V vin leaves with vout at 1.9 V.
-* hg has no Miller capacitor. One of 200 fF, and still one of 50 fF, slowed isl's fall after a
-* short's edge to 0.5 to 1 V/us and left 15% of ripple at ss_cold; the loop settles without it.
 xnhr hr hr vout vout sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnho f hr isl isl sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xphc hg vc f vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -24,6 +22,9 @@ xpcd vc vc vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1
 xncd vc cr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * fold sink
 xnsg hg cr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Miller capacitor, xnh is the hold loop's second stage. Keep it small: it sets how fast isl
+* follows a short's edge, and 50 fF left 15% of ripple at ss_cold.
+xchm hg isl sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xnh isl hg meas vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * Measuring resistor, about 60 mV at the limit. N-diffusion rises 1.42e-3/K against 0.51e-3/K for
 * res_high_po, which takes out part of the reference's PTAT slope: with res_high_po the limit
