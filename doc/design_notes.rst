@@ -2252,13 +2252,13 @@ Current limit, fourth cut
 -------------------------
 
 The limiter reads the second sense copy xsl (1:200, one 20 um finger). Its
-drain isl is held at vout by a common-gate pair of native devices (xnhr on
-vout, xnho on isl) whose current is folded at f through the cascode xphc into
-hg, against the sink xnsg. hg drives the hold device xnh into the measuring
-node meas, which sits across xrm, 49 to 72 mV at the limit. Because of the
-fold, hg can sit a threshold below isl, so the hold works from a short to
-vout at 1.9 V (below). In a short hg rises to f and xnh is a closed switch, so
-isl ends 9 to 19 mV above meas.
+drain isl is held at vout by a common-gate pair (xnhr on vout, xnho on isl)
+whose current is folded at f through the cascode xphc into hg, against the
+sink xnsg. hg drives the hold device xnh into the measuring node meas, which
+sits across xrm, 49 to 72 mV at the limit. Because of the fold, hg can sit a
+threshold below isl, so the hold works from a short to vout at 1.9 V (below).
+In a short hg rises to f and xnh is a closed switch, so isl ends 9 to 19 mV
+above meas.
 
 Two NMOS diodes at 5:1 density carry equal copies of ib_lim, so cs (on meas)
 and cr (on vss) are equal when meas is nUT ln 5 above vss. xnr copies cs and
@@ -2421,14 +2421,19 @@ reads 2.6 to 4.0% low, so the limit reads that much high.
 Sense hold over the output range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The pair is native (nfet_05v0_nvt, 4/2) so that hr sits only 0.08 to 0.52 V
-above vout, which leaves room under a 3.0 V vin with vout at 1.9 V. A pair of
-nfet_g5v0d10v5 needs about 1.3 V there because of the body effect, more than
-vin allows. f is held 0.18 to 0.45 V below vin by the cascode's gate, a long
-diode (xpcd, 0.42/20) on a small copy of cr's current, so xnho keeps 0.9 V or
-more across it with isl at 1.9 V. The fold carries two quarters of ib_lim
-(xpfo) against one in xnsg, so xnho runs at about xnhr's current. hg has no
-Miller capacitor (see the design failures below).
+xnhr and xnho (nfet_g5v0d10v5, 4/2) sit in isolated p-wells tied to their
+sources, so hr is only 0.69 to 0.87 V above vout (2.76 V at most, ss_cold,
+vout at 1.9 V), which leaves room under a 3.0 V vin. With the body at vss the
+pair needs about 1.3 V above vout, more than vin allows. f is held 0.18 to
+0.45 V below vin by the cascode's gate, a long diode (xpcd, 0.42/20) on a
+small copy of cr's current, so xnho keeps 0.9 V or more across it with isl at
+1.9 V. The fold carries two quarters of ib_lim (xpfo) against one in xnsg, so
+xnho runs at about xnhr's current. xchm, the hold loop's Miller capacitor, is
+3 by 3 um (18 fF); a larger one slows the short (see the design failures
+below). In power-down hr is switched to vout and f to vin, since hr or f at
+vss would forward-bias the pair's drains to their p-wells while vout is up.
+The p-wells need a deep n-well in the layout; its junction and capacitance
+are not in the schematic.
 
 We measured isl - vout with a probe deck of our own (bias block, blevreg_pass
 and the limiter, pass gate at a fixed VSG, vout ramped from 1 mV to 1.9 V in
@@ -2459,16 +2464,16 @@ on-resistance in both versions.
      - -854
      - -954
      - 165.7
-   * - tt, 10.1 mA, f1a8f30
+   * - tt, 10.1 mA, 2ef4f93
      - 42
+     - 9
+     - 9
+     - 8
+     - 8
+     - 7
      - 6
      - 6
-     - 5
-     - 5
-     - 5
-     - 4
-     - 4
-     - 200.2
+     - 200.3
    * - tt, 26.4 mA, 5fed467
      - 102
      - -1
@@ -2479,15 +2484,15 @@ on-resistance in both versions.
      - -718
      - -818
      - 176.9
-   * - tt, 26.4 mA, f1a8f30
+   * - tt, 26.4 mA, 2ef4f93
      - 102
+     - 9
+     - 9
+     - 8
+     - 8
      - 7
      - 6
      - 6
-     - 5
-     - 5
-     - 4
-     - 4
      - 200.2
    * - ff_hot, 10.1 mA, 5fed467
      - 41
@@ -2499,16 +2504,16 @@ on-resistance in both versions.
      - -959
      - -1059
      - 165.1
-   * - ff_hot, 10.1 mA, f1a8f30
-     - 64
-     - 55
-     - 51
-     - 48
-     - 45
-     - 43
-     - 40
-     - 40
-     - 200.5
+   * - ff_hot, 10.1 mA, 2ef4f93
+     - 91
+     - 85
+     - 80
+     - 76
+     - 72
+     - 69
+     - 66
+     - 65
+     - 201.6
    * - ff_hot, 32.1 mA, 5fed467
      - 116
      - 0
@@ -2519,16 +2524,16 @@ on-resistance in both versions.
      - -774
      - -874
      - 180.8
-   * - ff_hot, 32.1 mA, f1a8f30
-     - 117
-     - 55
-     - 52
-     - 49
-     - 46
-     - 43
-     - 41
-     - 40
-     - 200.5
+   * - ff_hot, 32.1 mA, 2ef4f93
+     - 118
+     - 86
+     - 81
+     - 77
+     - 73
+     - 70
+     - 67
+     - 66
+     - 201.2
    * - ss_cold, 10.0 mA, 5fed467
      - 42
      - -1
@@ -2539,16 +2544,16 @@ on-resistance in both versions.
      - -758
      - -858
      - 168.6
-   * - ss_cold, 10.0 mA, f1a8f30
+   * - ss_cold, 10.0 mA, 2ef4f93
      - 42
+     - 10
+     - 9
+     - 8
+     - 8
+     - 7
      - 6
      - 6
-     - 6
-     - 5
-     - 5
-     - 4
-     - 4
-     - 201.4
+     - 201.5
    * - ss_cold, 21.6 mA, 5fed467
      - 85
      - -1
@@ -2559,31 +2564,34 @@ on-resistance in both versions.
      - -664
      - -764
      - 176.6
-   * - ss_cold, 21.6 mA, f1a8f30
+   * - ss_cold, 21.6 mA, 2ef4f93
      - 85
+     - 10
+     - 9
+     - 9
+     - 8
+     - 7
      - 6
      - 6
-     - 6
-     - 5
-     - 5
-     - 4
-     - 4
-     - 201.0
+     - 201.1
 
-The ratio is the pass current over xsl's. At 1.8 V it is 200 within 0.7% at
+The ratio is the pass current over xsl's. At 1.8 V it is 200 within 0.8% at
 the three corners, against 10 to 17% low before (the sense read 11 to 21%
-high). At ff_hot isl stays 40 to 55 mV above vout. The fold's source xpfo has
+high). At ff_hot isl stays 65 to 86 mV above vout. The fold's source xpfo has
 only 0.45 V across it there, while the copies it is balanced against (xphr,
-and xpcr behind xnsg) have 3 to 5 V, so at 5.5 V xnho carries about a third
-of xnhr's current. That offset moves the ratio by about 0.3% at 1.8 V, and by
-0.5% in a short at the 10 mA setting (207.8 against 206.7). After a 20 mV step
-of vout in the same probe (vout at 0.5 and 1.8 V, VSG of 0.7 to 1.3 V, tt,
-ff_hot and ss_cold, 2 ns steps) isl overshoots its settled value by at most
-6.1 mV and then holds within 0.1 uV peak to peak.
+and xpcr behind xnsg) have 3 to 5 V, so at 5.5 V xnho carries well under
+xnhr's current. That offset moves the ratio by 0.6 to 0.8% at 1.8 V, and by
+1.2% in a short at the 10 mA setting (209.2 against 206.7). A third quarter
+in xpfo centres ff_hot (-11 to 9 mV) but puts tt 31 to 34 mV and ss_cold 24
+to 28 mV below vout, so it was not taken. After a 20 mV step of vout in the
+same probe (vout at 0.5 and 1.8 V, VSG of 0.7 to 1.3 V, tt, ff_hot and
+ss_cold, 2 ns steps) isl overshoots its settled value by at most 4.2 mV and
+then holds within 0.1 uV peak to peak. Without xchm the overshoot was up to
+10.7 mV.
 
-The benches on the schematic, commit f1a8f30:
+The benches on the schematic, commit 2ef4f93:
 
-.. list-table:: short bench, f1a8f30
+.. list-table:: short bench, 2ef4f93
    :header-rows: 1
 
    * - Corner
@@ -2593,49 +2601,51 @@ The benches on the schematic, commit f1a8f30:
      - Return peak, V
      - Return, us
    * - tt, 3.3 V
-     - 26.21
-     - 0.03
+     - 26.20
+     - 0.04
      - 582
      - 1.8043
      - 3.66
    * - ss_cold, 3.0 V
-     - 21.97
-     - 0.02
+     - 21.96
+     - 0.05
      - 502
      - 1.8002
-     - 3.84
+     - 3.85
    * - ss_hot, 3.0 V
      - 26.83
-     - 0.02
+     - 0.03
      - 395
      - 1.8041
-     - 5.12
+     - 5.13
    * - ff_cold, 5.5 V
-     - 26.28
-     - 0.49
-     - 1272
+     - 26.34
+     - 0.38
+     - 1181
      - 1.8055
      - 3.34
    * - ff_hot, 5.5 V
-     - 32.18
-     - 0.41
-     - 726
+     - 32.23
+     - 0.61
+     - 656
      - 1.8102
      - 3.79
 
 lim_high, lim_low and enabled are 1 at every corner. The limit_edge bench
-(load ramped from 5 to 45 mA with vout at its set point) raises lim at 27.15,
-23.91, 27.80, 24.85 and 29.30 mA at tt, ss_cold, ss_hot, ff_cold and ff_hot,
+(load ramped from 5 to 45 mA with vout at its set point) raises lim at 27.16,
+23.92, 27.81, 24.93 and 29.40 mA at tt, ss_cold, ss_hot, ff_cold and ff_hot,
 with vout at 1.744 to 1.803 V, against 21.2 to 25.9 mA on 5fed467. The edge
-and the short now agree within 4% at tt and 9% at ss_cold and ff_hot.
+and the short now agree within 4% at tt and within 9% at every corner.
 
 The limiter bench reads a rest current of 2.69 uA at tt (1.94 at ss_cold,
-5.48 at ff_hot) and 0.09 nA in power-down at tt, against 2.43 uA and 0.07 nA
-on 5fed467. In power-down ib_lim, vc, pq and lim_g are at vin and hr, hg, f,
-cs, cr, lf and meas at vss. The overload bench (sequencer, 15 ohm) meets its
+5.47 at ff_hot) and 0.08 nA in power-down at tt, against 2.43 uA and 0.07 nA
+on 5fed467. In power-down ib_lim, vc, f, pq and lim_g are at vin, hg, cs, cr,
+lf and meas at vss, and hr at vout, which is a fixed 1.8 V source in that
+bench (commit 209d792, the same power-down circuit). The powerdown bench reads
+0.46 nA at tt, as before. The overload bench (sequencer, 15 ohm) meets its
 rows at tt and ff_hot:
 
-.. list-table:: overload bench, f1a8f30
+.. list-table:: overload bench, 2ef4f93
    :header-rows: 1
 
    * - Corner
@@ -2643,14 +2653,13 @@ rows at tt and ff_hot:
      - Return peak, V
      - Power-good return, us
    * - tt
-     - 3.65
+     - 3.64
      - 1.8043
      - 3.13
    * - ff_hot
      - 3.78
      - 1.8102
      - 4.63
-
 The benches that the limiter could move, at tt on the schematic, against the
 staging stub:
 
@@ -2750,26 +2759,33 @@ The limiter's rest current at tt is 2.35 uA: the quiescent bench reads
   while xnh needs hg about 0.95 V. Above that xnho pulled hg up to isl, xnh
   ended diode-connected and isl sat near 0.95 V with vout at 1.8 V (hold probe,
   tt, 10 mA), so the sense read 11 to 21% high and limit_edge read 21.2 to
-  25.9 mA (5fed467) against 22.0 to 32.2 mA in a short (d9a2cfc). With
-  standard NMOS the pair also ran out of room at 3.0 V, since hr needs about
-  1.3 V above vout.
-  An NMOS follower from hg to xnh's gate held isl within 5 to 10 mV of vout at
-  10 mA but left 11.8% peak to peak in the short at ss_cold. The pair is now
-  native and folded through a cascode, so hg can sit below isl (f1a8f30).
+  25.9 mA (5fed467) against 22.0 to 32.2 mA in a short (d9a2cfc). With its
+  body at vss the pair also ran out of room at 3.0 V, since hr needs about
+  1.3 V above vout. An NMOS follower from hg to xnh's gate held isl within 5 to
+  10 mV of vout at 10 mA but left 11.8% peak to peak in the short at ss_cold.
+  The pair is now folded through a cascode, so hg can sit below isl, and its
+  p-wells are tied to its sources (2ef4f93).
+- **A native pair broke the device rule.** The first folded hold (f1a8f30)
+  used nfet_05v0_nvt for xnhr and xnho to keep hr close to vout, but every
+  block on vin must use g5v0d10v5 devices. The pair is now nfet_g5v0d10v5 in
+  isolated p-wells tied to the sources, with hr 0.69 to 0.87 V above vout
+  against 0.08 to 0.52 V with the native devices. It holds isl 6 to 10 mV
+  above vout at tt and ss_cold (4 to 7 mV native) and 65 to 86 mV at ff_hot
+  (40 to 55 mV native).
 - **The hold's Miller capacitor slowed the short.** With the folded pair and
-  xchm (200 fF) from hg to isl, isl fell from 1.8 V at 0.5 V/us after the
-  short's edge, since the fold's spare current (about 0.2 uA at tt) had to
-  slew xchm. Until isl came down xsl had less across it than the pass
-  device, so the short's current sank from 33 to 26.2 mA over 4 us (20% peak
-  to peak at tt, short bench). A 50 fF capacitor still left 15.6% at ss_cold.
-  Without xchm every short row is met at the five corners, and the hold
-  probe's step settles at tt, ff_hot and ss_cold.
+  xchm at 200 fF, isl fell from 1.8 V at 0.5 V/us after the short's edge,
+  since the fold's spare current (about 0.2 uA at tt) had to slew xchm. Until
+  isl came down xsl had less across it than the pass device, so the short's
+  current sank from 33 to 26.2 mA over 4 us (20% peak to peak at tt, short
+  bench). With 50 fF it still left 15.6% at ss_cold. xchm is now 18 fF, which
+  leaves 0.03 to 0.61% and damps the hold's step response (4.2 mV overshoot on
+  20 mV against 10.7 mV without it).
 - **The fold's source was sized from the drawn ratio.** A 2/4 source for two
   quarters of ib_lim gave 1.3 times a 1/4 copy, not 2, because of the narrow
   width, and isl sat 35 mV above vout at tt. xpfo is two 1/4 devices (m = 2).
   The cascode's diode then went from 0.42/8 to 0.42/20, which gives the source
   more room and took the offset from 15 to 18 mV at tt and 25 to 28 mV at
-  ss_cold down to 4 to 7 mV.
+  ss_cold down to 4 to 7 mV (native pair).
 - **The limiter's rest current was 4.45 uA** with a 1 uA ib_lim, two mirrors
   between xnr and lim_g and the rest clamp. ib_lim is 0.5 uA, xnr drives
   lim_g directly, and the clamp is gone (2.35 uA).
