@@ -2642,8 +2642,11 @@ The limiter bench reads a rest current of 2.69 uA at tt (1.94 at ss_cold,
 on 5fed467. In power-down ib_lim, vc, f, pq and lim_g are at vin, hg, cs, cr,
 lf and meas at vss, and hr at vout, which is a fixed 1.8 V source in that
 bench (commit 209d792, the same power-down circuit). The powerdown bench reads
-0.46 nA at tt, as before. The overload bench (sequencer, 15 ohm) meets its
-rows at tt and ff_hot:
+0.46 nA at tt, as before. At tt on the schematic the quiescent bench reads
+51.82 uA, load_step 133.09 mV and the loop bench 40.61 degrees and 12.18 dB,
+against 40.30 degrees and 12.16 dB on 5fed467 (the loop bench's 45 degree row
+is judged on the extracted core). The overload bench (sequencer, 15 ohm)
+meets its rows at tt and ff_hot:
 
 .. list-table:: overload bench, 2ef4f93
    :header-rows: 1
