@@ -23,7 +23,7 @@ xncd vc cr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 * fold sink
 xnsg hg cr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Miller capacitor, xnh is the hold loop's second stage. Keep it small: it sets how fast isl
-* follows a short's edge, and 50 fF left 15% of ripple at ss_cold.
+* follows a short's edge.
 xchm hg isl sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xnh isl hg meas vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * Measuring resistor, about 60 mV at the limit. N-diffusion rises 1.42e-3/K against 0.51e-3/K for
