@@ -1,7 +1,58 @@
 .subckt blevreg_ilim vin vss vout isl lim_g ib_lim en_h en_hb lim_h
-* STAGING ONLY: the limiter is not designed yet. lim_g rests at vin and lim_h low.
-xoffg lim_g vss vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xofflim lim_h vin vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdib ib_lim ib_lim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-rsl isl vout 1k
+
+* BIAS
+* ib_lim sinks about 0.5 uA; each copy below is a quarter of it
+xpb ib_lim ib_lim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xphr hr ib_lim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpho hg ib_lim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpcs cs ib_lim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpcr cr ib_lim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SENSE HOLD
+* Common-gate pair: xnhr sits on vout, xnho on isl, so xnho's drain rises whenever isl is above
+* vout and the hold device xnh pulls isl down into the measuring node. In a short the pair runs
+* out of room below isl, hg goes to vin and xnh is a closed switch onto meas.
+xnhr hr hr vout vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnho hg hr isl vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnh isl hg meas vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Miller capacitor, xnh is the hold loop's second stage
+xchm hg isl sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* measuring resistor, about 50 mV at the limit
+xrm meas vss vss sky130_fd_pr__res_high_po_5p73 l=7.2
+
+* REFERENCE AND LIMIT AMPLIFIER
+* Both diodes carry the same current at a fifth of each other's density, so cs and cr are equal
+* when meas is nUT ln 5 above vss, about 50 mV. The reference is PTAT and independent of the bias
+* current; a resistor drop from ib_lim followed the bias current's spread of 0.78 to 2.1 times its
+* tt value over the corners.
+* xnr copies cs and grows exponentially with the excess, pulling lim_g down against xpu, the
+* copy of cr's branch. The limiter loop is compensated by the Miller capacitor from ea to lim_g
+* in the core, so lim_g must stay a current-driven node here.
+xncs cs cs meas vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xncr cr cr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnr lim_g cs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnq pq cr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpq pq pq vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpu lim_g pq vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cs follows a fast rise of meas through this capacitor, ahead of its diode
+xccs meas cs sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* LIMIT FLAG
+* a tenth of the pull-up against about 0.5 uA, then two inverters
+xplf lf lim_g vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnlf lf cr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpi1 lfb lf vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xni1 lfb lf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpi2 lim_h lfb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xni2 lim_h lfb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* POWER-DOWN
+xoffb ib_lim en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffg lim_g en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffq pq en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffhr hr en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffhg hg en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffcs cs en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffcr cr en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xofflf lf en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends blevreg_ilim

@@ -248,19 +248,21 @@ xcss ref_ss vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xclamp ref_ss ss_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * EA SHUNT
-* to vin, 0.33 pF, so ea follows vin for supply rejection. Extraction adds about 60 fF on ea, and
-* 12.75 um brings the extracted loop near the schematic's with the limiter's pull-up on ea (13 um
-* without it): 14 um cost 5 degrees of the 10 mA crossing speed, 12 um left 43 degrees at 1 mA at
-* ss_hot.
-xc1 ea vin sky130_fd_pr__cap_mim_m3_1 w=12.75 l=12.75
+* to vin, 0.23 pF, so ea follows vin for supply rejection. Extraction adds about 68 fF on ea, and the
+* limiter's Miller capacitor adds 0.1 pF to lim_g, which rests near vin. 10.6 um keeps the MIM area on
+* ea at that of the 12.75 um shunt before it: 10.3 um took the gain margin at 1 mA to 10.8 dB at
+* ss_hot, 11 um left 46.2 degrees at no load at ff_hot (loop, extracted core).
+xc1 ea vin sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
 * CURRENT LIMIT
 * The limiter's pull-up on ea, off at rest with lim_g at vin. It must beat the OTA's boosted
 * pull-down at the short's first edge.
 xlimpu ea lim_g vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* Soft restart: a tenth of the pull-up's current discharges ref_ss, so while the limiter holds
+* Miller capacitor of the limiter loop
+xclm ea lim_g sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* Soft restart: a fortieth of the pull-up's current discharges ref_ss, so while the limiter holds
 * the pass current the reference falls to where vout is, and the output comes back through the
 * soft start when the short ends instead of from a saturated loop.
-xrscp nrs lim_g vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrscp nrs lim_g vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xrsd nrs nrs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrsk ref_ss nrs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrsk ref_ss nrs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends blevreg_ota

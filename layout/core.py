@@ -17,11 +17,12 @@ LANE_PITCH = 2.0    # local lanes of the fast nets, 1.5 um apart to keep them of
 
 # LIMITER AND EA SHUNT SIZES, w and l as in the schematic
 LIMIT_PULLUP = (10, 0.5, 2)     # xlimpu, and its fingers
-RESTART_COPY = (1, 0.5)         # xrscp
+LIMIT_MILLER = 7                # xclm, square
+RESTART_COPY = (0.5, 0.5)       # xrscp
 RESTART_DIODE = (1, 2)          # xrsd
-RESTART_SINK = (1, 2)           # xrsk
+RESTART_SINK = (1, 4)           # xrsk
 LIMIT_REFERENCE = (2, 4)        # xnlim and xnlimc
-EA_SHUNT = 12.75                # xc1, square
+EA_SHUNT = 10.6                 # xc1, square
 
 
 class Block:
@@ -222,17 +223,17 @@ class Block:
         self.extend(rpm)
         return rpm
 
-    def capacitor(self, w, l, top, bottom, gap=2.0, side=None):
+    def capacitor(self, w, l, top, bottom, gap=2.0, side=None, margin=dv.CAP_MARGIN):
         """cap_mim_m3_1 with both plates brought out on tabs above it, clear of the bottom plate.
 
         With side ("left" or "right") the top plate leaves on that side instead, level with the top of
         the last group, so that a local lane to it need not clear the capacitor.
         """
-        x = self.row["x"] + (gap if self.group["outline"] is not None else 0) + dv.CAP_MARGIN
+        x = self.row["x"] + (gap if self.group["outline"] is not None else 0) + margin
         if side == "left":
             x += 1.5
         y = self.row["y"]
-        plate, base = dv.mim(self.cell, x, y, w, l)
+        plate, base = dv.mim(self.cell, x, y, w, l, margin)
         self.extend(base)
         # 1.34 um from capm and 1.2 um from the bottom plate to the top plate's met3 landing
         level = plate.top + 2.2
@@ -591,6 +592,14 @@ def fast(block):
     block.array(p, *RESTART_COPY, ["nrs", "vin"], ["lim_g"], gap=-0.31, aside="left")
     block.array(p, 10, 5.75, ["ea", "vin", "pld", "vin", "ea"], ["pld"] * 4)
     block.close_group("n", "vin")
+
+    # limiter's Miller capacitor, top plate on ea so that the bottom plate's substrate capacitance sits
+    # on lim_g
+    # It sits right of the pull-up's gate, where lim_g's track already runs, so lim_g gains only a riser.
+    # Magic counts the top plate over the bottom plate again as met4 to met3 overlap, about 4 fF from ea
+    # to lim_g, and its fringe onto the met3 margin on top of that, so the margin is the rule's 0.14 um.
+    block.capacitor(LIMIT_MILLER, LIMIT_MILLER, "ea", "lim_g", margin=0.14)
+    block.close_plain()
 
     # rest source's cascode, in its own well on its source
     # prs joins its ring below the device, so that no prs riser runs beside ea's

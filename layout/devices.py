@@ -355,11 +355,11 @@ def resistor_string(cell, x, y, lengths, width=RES_WIDTH, pitch=None):
 
 # MIM CAPACITOR
 
-def mim(cell, x, y, w, l):
-    """cap_mim_m3_1 of w by l, capm's lower left corner at (x, y). Returns the met4 top plate
-    (the first terminal) and the met3 bottom plate."""
+def mim(cell, x, y, w, l, margin=CAP_MARGIN):
+    """cap_mim_m3_1 of w by l, capm's lower left corner at (x, y), met3 margin around capm. Returns
+    the met4 top plate (the first terminal) and the met3 bottom plate."""
     capm = rect(cell, "capm", x, y, x + w, y + l)
-    bottom = rect_box(cell, "m3", grow(capm, CAP_MARGIN))
+    bottom = rect_box(cell, "m3", grow(capm, margin))
     top = rect_box(cell, "m4", capm)
     inside = grow(capm, -CAP_VIA_MARGIN)
     for xc in cut_positions(inside.left, inside.right, 0.2, 0.4):
