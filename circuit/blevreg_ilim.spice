@@ -17,8 +17,10 @@ xnho hg hr isl vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 xnh isl hg meas vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * Miller capacitor, xnh is the hold loop's second stage
 xchm hg isl sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* measuring resistor, about 50 mV at the limit
-xrm meas vss vss sky130_fd_pr__res_high_po_5p73 l=7.2
+* Measuring resistor, about 60 mV at the limit. N-diffusion rises 1.42e-3/K against 0.51e-3/K for
+* res_high_po, which takes out part of the reference's PTAT slope: with res_high_po the limit
+* spanned 20.4 to 36.6 mA over the corners.
+xrm meas vss vss sky130_fd_pr__res_generic_nd w=4 l=16.4
 
 * REFERENCE AND LIMIT AMPLIFIER
 * Both diodes carry the same current at a fifth of each other's density, so cs and cr are equal
@@ -38,7 +40,7 @@ xpu lim_g pq vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 xccs meas cs sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * LIMIT FLAG
-* a tenth of the pull-up against about 0.5 uA, then two inverters
+* a fifth of the pull-up's current against xnlf, then two inverters
 xplf lf lim_g vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnlf lf cr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xpi1 lfb lf vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -257,12 +257,14 @@ xc1 ea vin sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
 * The limiter's pull-up on ea, off at rest with lim_g at vin. It must beat the OTA's boosted
 * pull-down at the short's first edge.
 xlimpu ea lim_g vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* Miller capacitor of the limiter loop
+* Miller capacitor of the limiter loop. In a short the OTA's pull-down grows with the sense current,
+* and it keeps ea a low-impedance node inside the limiter loop so that growth cannot run away.
 xclm ea lim_g sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* Soft restart: a fortieth of the pull-up's current discharges ref_ss, so while the limiter holds
-* the pass current the reference falls to where vout is, and the output comes back through the
-* soft start when the short ends instead of from a saturated loop.
+* Soft restart: an eightieth of the pull-up's current discharges ref_ss, so while the limiter
+* holds the pass current the reference falls toward where vout is, and the output comes back
+* through the soft start when the short ends. A tenth or a fortieth left the OTA below the limit
+* at ff_hot after the short's first edge, where it oscillated on its own for up to 3 us.
 xrscp nrs lim_g vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xrsd nrs nrs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrsk ref_ss nrs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrsk ref_ss nrs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends blevreg_ota

@@ -20,7 +20,7 @@ LIMIT_PULLUP = (10, 0.5, 2)     # xlimpu, and its fingers
 LIMIT_MILLER = 7                # xclm, square
 RESTART_COPY = (0.5, 0.5)       # xrscp
 RESTART_DIODE = (1, 2)          # xrsd
-RESTART_SINK = (1, 4)           # xrsk
+RESTART_SINK = (1, 8)           # xrsk
 LIMIT_REFERENCE = (2, 4)        # xnlim and xnlimc
 EA_SHUNT = 10.6                 # xc1, square
 
