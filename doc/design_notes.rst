@@ -1009,6 +1009,110 @@ the model bench was not rerun for the new xc1.
 - **The clamp's gate taken aside widened its well on ea** and added 0.5 fF to
   vss, so the clamp keeps its gate in place.
 
+Miller capacitor and the ea shunt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The limiter's Miller capacitor (xclm, 7 by 7 um) is a plain group of its own in
+the fast row, between the group of the pull-ups and the rest source's cascode.
+Its top plate (capm and met4) is on ea and its bottom plate (met3) on lim_g, so
+the bottom plate's capacitance to the substrate sits on lim_g. It is placed to
+the right of the pull-up's gate, where lim_g's channel track already runs to
+the block's edge, so lim_g gains only one riser, which crosses ea's lane. ea's
+lane keeps its two levels over the capacitor and gains no new one. The met3
+margin around capm is 0.14 um (the rule's minimum) instead of the 0.5 um used
+elsewhere, which keeps the top plate's fringe onto the bottom plate small. The
+soft-restart copy and sink follow the limiter's sizes (xrscp 0.5/0.5, xrsk 1/8),
+and the limiter's schematic is taken unchanged at commit 7a6cf22.
+
+At rest lim_g is held near vin, so xclm loads ea like a further 0.1 pF of
+shunt. xc1 was set again in the schematic and the layout, with xclm drawn and
+the limiter in place, from loop runs on the extracted core. A smaller xc1
+raises the no-load phase margin at ff_hot and lowers the gain margin at 1 mA at
+ss_hot, and no size keeps both at their former values:
+
+.. list-table::
+   :header-rows: 1
+
+   * - xc1
+     - ff_hot
+     - tt
+     - ss_hot
+   * - 12.75 um, no xclm, staging limiter, commit e7403a8
+     - 46.99 deg, 13.83 dB
+     - 55.06 deg, 12.44 dB
+     - 56.10 deg, 11.36 dB
+   * - 11 um
+     - 46.19 deg, 14.03 dB
+     - not run
+     - not run
+   * - 10.6 um, commit e562c6c
+     - 46.69 deg, 13.78 dB
+     - 54.62 deg, 12.19 dB
+     - 55.85 deg, 11.08 dB
+   * - 10.3 um
+     - 47.09 deg, 13.57 dB
+     - 55.31 deg, 11.96 dB
+     - 56.48 deg, 10.84 dB
+
+The 11 um and 10.3 um rows were run on the limiter of commit be976b9 (xrsk
+1/4), which gave the same figures at 10.6 um to within 0.01 degree and
+0.01 dB. We keep 10.6 um, which leaves about as many 0.1 um steps between
+the phase margin and its 45 degree limit as between the gain margin and its
+10 dB limit, and keeps the MIM area on ea (10.6 um square and 7 um square)
+at that of the former 12.75 um shunt. On commit 605497a (the limiter of
+be976b9) the loop reads 49.04 deg and 11.69 dB at ss_cold and 61.15 deg and
+13.75 dB at ff_cold. The load step at ss_hot reads 177.7 mV on commit e562c6c
+against 182.6 mV on commit e7403a8. The phase
+margin is still lowest at no load and the gain margin at 1 mA. The model bench
+was not rerun.
+
+The parasitics bench (tt) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Aim
+     - Before, commit e7403a8
+     - After, commit e562c6c
+   * - ea_other (fF)
+     - 60
+     - 61.02
+     - 68.31
+   * - x_other (fF)
+     - 40
+     - 35.06
+     - 35.06
+   * - fast_coupling (fF)
+     - 5
+     - 3.50 (ea to x)
+     - 5.14 (ea to lim_g)
+   * - rail_holds (misses)
+     - 0
+     - 2
+     - 2
+
+lim_g is held, with 12.3 fF to vin against 9.5 fF to vss, the bottom plate's
+share included. The misses are the old ones, ib_fol (17.3 against 88.2 fF) and
+the bias block's good (3.8 against 5.5 fF).
+
+- **ea to lim_g reads 5.14 fF, over the 5 fF of fast_coupling.** Magic extracts
+  the MIM as a device and also counts its met4 plate over the met3 plate as
+  overlap capacitance (84 aF/um2 in the kit's extraction rules), which the
+  parasitics bench takes as wiring. Extractions with xclm at 5, 7 and 9 um read
+  3.1, 5.1 and 8.0 fF, which is about 4.2 fF of plate overlap at 7 um and
+  0.9 fF of fringe and wiring. A 0.14 um met3 margin took the figure from 5.74
+  to 5.11 fF (xc1 11 um). A top plate drawn as met4 strips over via3 columns
+  read 6.24 fF, because each strip edge adds fringe onto the bottom plate, and
+  was dropped. The row stays pending until the plate overlap of a MIM between
+  two of its nets is left out of the count or the wiring share is cut by
+  another 0.14 fF.
+- **ea_other rose by 7.3 fF**, of which 4.8 fF is the same plate overlap from
+  ea to lim_g. ea gained 1.9 fF to vss with xclm drawn, where ea's lane is
+  about 11 um longer and the top plate's tab and via stack are added, and
+  0.6 fF to pld, which comes with the smaller xc1 (pld read 1.6 fF with xclm
+  drawn and xc1 at 12.75 um). ea_other stays pending.
+
 Bias
 ----
 
