@@ -1059,10 +1059,9 @@ The 11 um and 10.3 um rows were run on the limiter of commit be976b9 (xrsk
 0.01 dB. We keep 10.6 um, which leaves about as many 0.1 um steps between
 the phase margin and its 45 degree limit as between the gain margin and its
 10 dB limit, and keeps the MIM area on ea (10.6 um square and 7 um square)
-at that of the former 12.75 um shunt. On commit 605497a (the limiter of
-be976b9) the loop reads 49.04 deg and 11.69 dB at ss_cold and 61.15 deg and
-13.75 dB at ff_cold. The load step at ss_hot reads 177.7 mV on commit e562c6c
-against 182.6 mV on commit e7403a8. The phase
+at that of the former 12.75 um shunt. On commit e562c6c the loop reads
+49.03 deg and 11.70 dB at ss_cold and 61.07 deg and 13.75 dB at ff_cold, and
+the load step at ss_hot reads 177.7 mV against 182.6 mV on commit e7403a8. The phase
 margin is still lowest at no load and the gain margin at 1 mA. The model bench
 was not rerun.
 
