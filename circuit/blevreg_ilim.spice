@@ -11,7 +11,9 @@ xpcr cr ib_lim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2
 * SENSE HOLD
 * Common-gate pair: xnhr sits on vout, xnho on isl, so xnho's drain rises whenever isl is above
 * vout and the hold device xnh pulls isl down into the measuring node. In a short the pair runs
-* out of room below isl, hg goes to vin and xnh is a closed switch onto meas.
+* out of room below isl, hg goes to vin and xnh is a closed switch onto meas. Above about 0.95 V of
+* vout the hold cannot follow: hg would have to sit below isl, so xnh ends diode-connected, isl
+* stays near meas plus one threshold and the sense reads about a fifth high.
 xnhr hr hr vout vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnho hg hr isl vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnh isl hg meas vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
