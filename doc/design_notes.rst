@@ -1022,7 +1022,8 @@ lane keeps its two levels over the capacitor and gains no new one. The met3
 margin around capm is 0.14 um (the rule's minimum) instead of the 0.5 um used
 elsewhere, which keeps the top plate's fringe onto the bottom plate small. The
 soft-restart copy and sink follow the limiter's sizes (xrscp 0.5/0.5, xrsk 1/8),
-and the limiter's schematic is taken unchanged at commit 7a6cf22.
+and the limiter's schematic is taken unchanged at commit bf2303e, whose
+devices are those of commit 7a6cf22.
 
 At rest lim_g is held near vin, so xclm loads ea like a further 0.1 pF of
 shunt. xc1 was set again in the schematic and the layout, with xclm drawn and
