@@ -248,11 +248,11 @@ xcss ref_ss vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xclamp ref_ss ss_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * EA SHUNT
-* to vin, 0.35 pF, so ea follows vin for supply rejection. Extraction adds about 60 fF on ea, and
-* 13 um brings the extracted loop near the schematic's: 14 um cost 5 degrees of the 10 mA crossing
-* speed, 12 um left 43 degrees at 1 mA at ss_hot. The limiter's Miller capacitor xclm now sits
-* beside it, and 11.6 um keeps the tt undershoot where 13 um alone had it (schematic).
-xc1 ea vin sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
+* to vin, 0.23 pF, so ea follows vin for supply rejection. Extraction adds about 68 fF on ea, and the
+* limiter's Miller capacitor adds 0.1 pF to lim_g, which rests near vin. 10.6 um keeps the MIM area on
+* ea at that of the 12.75 um shunt before it: 10.3 um took the gain margin at 1 mA to 10.8 dB at
+* ss_hot, 11 um left 46.2 degrees at no load at ff_hot (loop, extracted core).
+xc1 ea vin sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
 * CURRENT LIMIT
 * The limiter's pull-up on ea, off at rest with lim_g at vin. It must beat the OTA's boosted
 * pull-down at the short's first edge.
