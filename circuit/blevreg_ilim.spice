@@ -41,12 +41,13 @@ xrm meas vss vss sky130_fd_pr__res_generic_nd w=4 l=16.4
 * in the core, so lim_g must stay a current-driven node here.
 xncs cs cs meas vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xncr cr cr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnr lim_g cs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xnq pq cr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnr lim_g cs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnq pq cr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpq pq pq vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpu lim_g pq vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* cs follows a fast rise of meas through this capacitor, ahead of its diode
-xccs meas cs sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* cs follows a fast rise of meas through this capacitor, ahead of its diode. With 16 um copies and
+* a 10 um capacitor the extracted core rang at 20 MHz for 3 us in a short at ff_hot.
+xccs meas cs sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * LIMIT FLAG
 * a fifth of the pull-up's current against xnlf, then two inverters

@@ -2911,13 +2911,24 @@ Three benches judge the limiter, each at every corner.
   to 0.76 V on the limiter's first cut) and the main loop saturated, and pg
   falls and returns through the sequencer.
 - The edge bench ramps a current load from 5 to 45 mA in 20 us with vout at
-  its set point and reads the supply current where lim rises. On the schematic
-  (commit after 0e44366) it read 23.9 mA at tt, 21.2 at ss_cold, 24.6 at
-  ss_hot, 21.6 at ff_cold and 25.9 at ff_hot, against 22.0 to 32.2 mA in the
-  short. The gap is the sense hold's range: above about 0.95 V of vout the
-  sense copy's drain sits below vout and the copy reads high, so the limit
-  falls at full output. It stays above the 10 mA load and the wake-up's
-  charging current.
+  its set point and reads the supply current where lim rises. With the first
+  hold, which ended near 0.95 V of vout, it read 21.2 to 25.9 mA on the
+  schematic against 22.0 to 32.2 mA in the short, because the sense copy read
+  high at full output. With the hold over the whole range it reads 25.7 to
+  30.2 mA over the corners on the extracted core (probe clones of 02ab322 with
+  the limiter of the next commit).
+
+The limiter rang in a short on the extracted core at the fast corners. In
+CI's run of 02ab322 the supply current at ff_hot swung from 9 to 70 mA at
+20 MHz from 2 us after the short and settled to 32.2 mA only after about 4 us
+(short_ripple 188%), while the schematic had settled within 2 us. We read the
+extracted wiring on ea and lim_g as the cause, but no AC run of the limiter
+loop was made. Halving xnr and xnq (16 to 8 um, the same ratio, so the limit
+does not move) and taking the lead capacitor xccs from 10 to 2.5 um square
+settled it, 0.37% at ff_hot and 1.06% at ff_cold on the extracted core.
+Halving the copies alone left 81% at ff_hot, a 5 um xccs alone 99%, and 4 um
+copies with a 5 um xccs rang at 354% at ff_cold, so too little gain fails as
+well (short bench, one run at one corner each, probe clones of 02ab322).
 
 Two findings of the short and overload benches on the limiter's staging stub
 (no limit) stand beside the fix.
