@@ -140,10 +140,8 @@ Curves
 
 Made by scripts/datasheet_plots.py, which names the commit of its runs in
 each title. The pictures below were drawn from the bench folders of CI's
-sign-off run on commit 5c24c3e at tt, ss_hot and ff_cold. ``make datasheet``
-now runs every corner, and each curve shows tt and the run that gave the worst
-figure of each of its rows, named in the legend. The line-step row's worst
-figure is at ss_cold, which the present picture leaves out.
+sign-off run on commit 8879ab4, at every corner. Each curve shows tt and the
+run that gave the worst figure of each of its rows, named in the legend.
 
 .. image:: datasheet/load_step.png
 .. image:: datasheet/wakeup.png
@@ -169,20 +167,94 @@ paths, third cut").
 
 The supply steps from its corner value to the other end of the 3.0 to 5.5 V
 range and back at 1 V/us, the fastest edge stated above, with 5 mA of load.
-The picture above is the third cut's, with en and ss_rel held high. The
-line_step bench now wakes the regulator through its sequencer first and
-draws pg below vout and vin. The bias-good flag and pg now hold through
-both edges at every corner, but at the slow and cold corner the fall to
-3.0 V takes the output to 1.712 V, below its 3% band, because the bias
-currents sag while the supply falls (line_step_low, design notes, "Supply
-edges"). Supply edges of that speed are not yet covered at that corner.
+The line_step bench wakes the regulator through its sequencer first. The
+bias-good flag and pg hold through both edges at every corner, but at the
+slow and cold corner the fall to 3.0 V takes the output to 1.704 V, below its
+3% band, because the bias currents sag while the supply falls (line_step_low,
+design notes, "Supply edges"). Supply edges of that speed are not yet covered
+at that corner.
+
+.. image:: datasheet/short.png
+
+Current limit
+-------------
+
+The pass current is limited to 22 to 33 mA. The table gives the short bench
+(vout to vss through 50 mohm for 20 us, no load, static enables), the
+overload bench (15 ohm for 20 us after a wake-up through the sequencer) and
+the edge bench (a load ramped through the limit with vout at its set point),
+all from CI's sign-off run on commit 8879ab4, extracted core. The limit is
+the supply current from 2 us after the fault to its end, and it holds within
+1.1% peak to peak at every corner. In the first 2 us the supply current
+peaks at 0.37 to 1.19 A before the limiter takes over, and no row bounds
+that peak. After the fault vout returns through the soft start and stays
+below 1.88 V. lim is high from 2 us after the fault's start to its end, and
+low after it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Short, mA
+     - First 2 us peak, mA
+     - Return, us
+     - Return peak, V
+     - Overload, vout held, V
+     - Overload return, us
+     - Edge, mA
+   * - tt, 3.3 V, 27 C
+     - 26.3
+     - 553
+     - 7.8
+     - 1.862
+     - 0.37
+     - 7.6
+     - 28.6
+   * - ss_cold, 3.0 V, -25 C
+     - 22.0 to 22.1
+     - 491
+     - 9.5
+     - 1.867
+     - 0.31
+     - 9.6
+     - 25.9
+   * - ss_hot, 3.0 V, 85 C
+     - 27.0
+     - 367
+     - 11.3
+     - 1.876
+     - see note
+     - 11.1
+     - 29.3
+   * - ff_cold, 5.5 V, -25 C
+     - 26.4 to 26.7
+     - 1188
+     - 4.2
+     - 1.805
+     - see note
+     - 4.2
+     - 25.7
+   * - ff_hot, 5.5 V, 85 C
+     - 32.5 to 32.6
+     - 747
+     - 4.2
+     - 1.815
+     - 0.45
+     - 4.1
+     - 30.2
+
+The overload's vout while limited was read at tt, ss_cold and ff_hot only.
+Before the limit, the same short drew 0.93 A at ff_hot (5 W in the pass
+device) and 54 mA at ss_cold, and vout rose to 4.50 and 2.00 V when it ended
+(extracted core, design review E3). The limiter draws 2.2 uA at tt at rest
+and under 1 nA in power-down.
 
 .. image:: layout.png
 
 Area
 ----
 
-The drawn core (OTA, bias, buffer and divider) is 629 by 328 um, 206,152 um2 (sign-off run of 347b89c).
+The drawn core (OTA, bias, buffer and divider) is 647 by 332 um, 214,882 um2 (sign-off run of 8879ab4).
 The rest of the macro is an estimate. The 1 nF load capacitor as
 cap_mim_m3_1 (500 by 1000 um) is 0.50 mm2 on met3 and met4, and can lie over
 the core and the pass device. The pass device (4000/0.5 um in 200 fingers) is
