@@ -2915,8 +2915,14 @@ Three benches judge the limiter, each at every corner.
   hold, which ended near 0.95 V of vout, it read 21.2 to 25.9 mA on the
   schematic against 22.0 to 32.2 mA in the short, because the sense copy read
   high at full output. With the hold over the whole range it reads 25.7 to
-  30.2 mA over the corners on the extracted core (probe clones of 02ab322 with
-  the limiter of the next commit).
+  30.2 mA over the corners on the extracted core, against 22.0 to 32.6 mA in
+  the short (CI's run of 8879ab4).
+
+The limiter loop's phase margin was not measured by an AC run, at the short
+or at the edge of limiting. What stands for it is the step response: in the
+short the supply current holds within 1.1% peak to peak from 2 us after the
+fault at every corner, with no ringing left, and the edge bench's ramp shows
+no oscillation at the point where lim rises (CI's run of 8879ab4).
 
 The limiter rang in a short on the extracted core at the fast corners. In
 CI's run of 02ab322 the supply current at ff_hot swung from 9 to 70 mA at

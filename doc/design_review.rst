@@ -438,10 +438,13 @@ output of the extracted core.
        pull-up of a few uA loses.
      - serious
      - The pull-up is class B (10/0.5, off at rest with lim_g within
-       25 mV of vin) and the Miller capacitor from ea to lim_g keeps ea a
+       26 mV of vin) and the Miller capacitor from ea to lim_g keeps ea a
        low-impedance node inside the limiter loop, so the OTA's share is
        divided by the pull-up's gm. The soft restart lowers the OTA's error
        while the short lasts. The pull-up's and the OTA's currents per
-       corner are tabulated in the design notes.
+       corner are tabulated in the design notes. The pull-up's peak at the
+       short's first edge is 0.40 mA at ss_hot on the schematic, short of
+       the 0.6 mA that the plan asks, and its capability with lim_g at vss
+       was not measured; the limit holds at every corner on the extraction.
      - short bench at every corner (short_current_min, short_current_max,
        short_ripple); the limiter bench (limiter_pullup_off).
