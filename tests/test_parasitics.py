@@ -3,28 +3,15 @@ from pathlib import Path
 import pytest
 
 from measure import parasitics
+from helpers import fails, run_figures
 
 CASE = "tests/cases/parasitics_core.spice"
 OPERATING_POINT = "tests/cases/parasitics_op.log"
 STATE = Path(OPERATING_POINT).read_text().split("@m.")[0]
 
 
-def figures(text):
-    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
-
-
 def run(argv, capsys):
-    assert parasitics.main(argv) == 0
-    return figures(capsys.readouterr().out)
-
-
-def fails(argv, capsys, message):
-    with pytest.raises(SystemExit) as exit_info:
-        parasitics.main(argv)
-    assert exit_info.value.code != 0
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert message in captured.err
+    return run_figures(parasitics, argv, capsys)
 
 
 def printed(name, model, values):
@@ -95,12 +82,12 @@ def test_rails_are_left_out_of_the_largest_coupling(tmp_path, capsys):
 # FAILURES
 
 def test_missing_file_fails(tmp_path, capsys):
-    fails(["--netlist", str(tmp_path / "absent.spice")], capsys, "can't read")
+    fails(parasitics, ["--netlist", str(tmp_path / "absent.spice")], capsys, "can't read")
 
 
 def test_no_netlist_fails(capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    fails([], capsys, "SIGNOFF_NETLIST is not set")
+    fails(parasitics, [], capsys, "SIGNOFF_NETLIST is not set")
 
 
 @pytest.mark.parametrize("line, message", [
@@ -111,16 +98,16 @@ def test_no_netlist_fails(capsys, monkeypatch):
 ])
 def test_garbled_capacitor_fails(tmp_path, capsys, line, message):
     argv = write(tmp_path, ["C1 xota_x vss 1e-15", line])
-    fails(argv, capsys, message)
+    fails(parasitics, argv, capsys, message)
 
 
 def test_absent_net_fails(tmp_path, capsys):
     argv = write(tmp_path, ["C0 ea vss 1e-15", "C1 x vss 1e-15"])
-    fails(argv, capsys, "no capacitor touches net xota_x")
+    fails(parasitics, argv, capsys, "no capacitor touches net xota_x")
 
 
 def test_absent_cell_fails(capsys):
-    fails(["--netlist", CASE, "--cell", "blevreg_ota"], capsys, "no subcircuit blevreg_ota")
+    fails(parasitics, ["--netlist", CASE, "--cell", "blevreg_ota"], capsys, "no subcircuit blevreg_ota")
 
 
 # RAIL HOLDS
@@ -215,7 +202,7 @@ def test_gate_of_equal_areas_fails(tmp_path, capsys):
     argv = write(tmp_path, ["C0 ea vss 1e-15", "C1 xota_x vout 1e-15",
                             "X1 a ngate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4",
                             "X2 b ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2"])
-    fails(argv, capsys, "gate net ngate has as much PMOS as NMOS gate area")
+    fails(parasitics, argv, capsys, "gate net ngate has as much PMOS as NMOS gate area")
 
 
 @pytest.mark.parametrize("line, message", [
@@ -229,7 +216,7 @@ def test_garbled_device_fails(tmp_path, capsys, line, message):
     path = tmp_path / "core.spice"
     path.write_text("\n".join([".subckt blevreg_core vin vss vout gate", "C0 ea vss 1e-15", "C1 xota_x vout 1e-15",
                                line, ".ends blevreg_core", ""]))
-    fails(["--netlist", str(path), "--operating-point", OPERATING_POINT], capsys, message)
+    fails(parasitics, ["--netlist", str(path), "--operating-point", OPERATING_POINT], capsys, message)
 
 
 # OPERATING POINT FAILURES
@@ -257,11 +244,11 @@ def edited(tmp_path, old, new):
     ("v(vaon) = 1.800000e+00\n", "v(vaon) = 1.800000e+00\nv(vaon) = 1.800000e+00\n", "printed twice"),
 ])
 def test_garbled_operating_point_fails(tmp_path, capsys, old, new, message):
-    fails(edited(tmp_path, old, new), capsys, message)
+    fails(parasitics, edited(tmp_path, old, new), capsys, message)
 
 
 def test_missing_operating_point_fails(tmp_path, capsys):
-    fails(["--netlist", CASE, "--operating-point", str(tmp_path / "absent.log")], capsys, "can't read")
+    fails(parasitics, ["--netlist", CASE, "--operating-point", str(tmp_path / "absent.log")], capsys, "can't read")
 
 
 def simulation(tmp_path, monkeypatch, ngspice):
@@ -271,22 +258,22 @@ def simulation(tmp_path, monkeypatch, ngspice):
 
 
 def test_failing_simulation_fails(tmp_path, capsys, monkeypatch):
-    fails(simulation(tmp_path, monkeypatch, "false"), capsys, "ngspice exited with status 1")
+    fails(parasitics, simulation(tmp_path, monkeypatch, "false"), capsys, "ngspice exited with status 1")
     deck = (tmp_path / "rail_holds.sp").read_text()
     assert "print @m.xdut.xcore.x1.msky130_fd_pr__pfet_g5v0d10v5[cgs]" in deck
     assert "iload vout 0 5m" in deck
 
 
 def test_absent_simulator_fails(tmp_path, capsys, monkeypatch):
-    fails(simulation(tmp_path, monkeypatch, str(tmp_path / "absent_ngspice")), capsys, "can't run")
+    fails(parasitics, simulation(tmp_path, monkeypatch, str(tmp_path / "absent_ngspice")), capsys, "can't run")
 
 
 def test_silent_simulation_fails(tmp_path, capsys, monkeypatch):
     # a run that exits cleanly but prints nothing has no operating point
-    fails(simulation(tmp_path, monkeypatch, "true"), capsys, "printed no v(vin)")
+    fails(parasitics, simulation(tmp_path, monkeypatch, "true"), capsys, "printed no v(vin)")
 
 
 def test_simulation_without_header_fails(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    fails(["--netlist", CASE], capsys, "SIGNOFF_HEADER is not set")
+    fails(parasitics, ["--netlist", CASE], capsys, "SIGNOFF_HEADER is not set")

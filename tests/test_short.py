@@ -1,9 +1,8 @@
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from measure import short
+from helpers import fails, figures, write_wrdata
 
 US = 1e-6
 MA = 1e-3
@@ -11,22 +10,6 @@ START, END = 3 * US, 23 * US
 EDGE = 1e-9
 SHORT_ARGS = ["--start-us", "3", "--end-us", "23", "--vaon", "1.8"]
 OVERLOAD_ARGS = ["--file", "overload.txt", "--pg", "--start-us", "3", "--end-us", "23", "--vaon", "1.8"]
-
-
-def write_wrdata(path, x, *vectors):
-    rows = np.column_stack([column for vector in vectors for column in (x, vector)])
-    Path(path).write_text("".join(" " + "  ".join(f"{value:.8e}" for value in row) + " \n" for row in rows))
-
-
-def figures(text):
-    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
-
-
-@pytest.fixture
-def folder(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.delenv("SIGNOFF_VAON", raising=False)
-    return tmp_path
 
 
 def uneven_time(stop, step=5e-9, seed=3, breakpoints=(START, END)):
@@ -73,15 +56,6 @@ def overload_pg(t, fall=START + 2 * US, rise=END + 3 * US):
 def run(argv, capsys):
     status = short.main(argv)
     return status, figures(capsys.readouterr().out)
-
-
-def fails(argv, capsys, message):
-    with pytest.raises(SystemExit) as exit_info:
-        short.main(argv)
-    assert exit_info.value.code != 0
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert message in captured.err
 
 
 # KNOWN ANSWER
@@ -248,7 +222,7 @@ def test_short_vout_that_never_returns(folder, capsys):
 
 
 def test_short_missing_file_fails(folder, capsys):
-    fails(SHORT_ARGS, capsys, "can't read")
+    fails(short, SHORT_ARGS, capsys, "can't read")
 
 
 def test_short_garbled_file_fails(folder, capsys):
@@ -257,48 +231,48 @@ def test_short_garbled_file_fails(folder, capsys):
     lines = (folder / "short.txt").read_text().splitlines()
     lines[100] = lines[100].replace("e-", "x-", 1)
     (folder / "short.txt").write_text("\n".join(lines) + "\n")
-    fails(SHORT_ARGS, capsys, "garbled")
+    fails(short, SHORT_ARGS, capsys, "garbled")
 
 
 def test_short_missing_column_fails(folder, capsys):
     t = uneven_time(43.1 * US)
     write_wrdata(folder / "short.txt", t, *short_waves(t)[:2])
-    fails(SHORT_ARGS, capsys, "not 6")
+    fails(short, SHORT_ARGS, capsys, "not 6")
 
 
 def test_overload_without_pg_column_fails(folder, capsys):
     t = uneven_time(43.1 * US)
     write_wrdata(folder / "overload.txt", t, *short_waves(t))
-    fails(OVERLOAD_ARGS, capsys, "not 8")
+    fails(short, OVERLOAD_ARGS, capsys, "not 8")
 
 
 def test_short_record_ending_early_fails(folder, capsys):
     t = uneven_time(35 * US)
     write_wrdata(folder / "short.txt", t, *short_waves(t))
-    fails(SHORT_ARGS, capsys, "outside the data")
+    fails(short, SHORT_ARGS, capsys, "outside the data")
 
 
 def test_short_release_before_the_window_fails(folder, capsys):
     t = uneven_time(43.1 * US)
     write_wrdata(folder / "short.txt", t, *short_waves(t))
-    fails(["--start-us", "3", "--end-us", "4", "--vaon", "1.8"], capsys, "not before the release")
+    fails(short, ["--start-us", "3", "--end-us", "4", "--vaon", "1.8"], capsys, "not before the release")
 
 
 def test_short_current_of_the_wrong_sign_fails(folder, capsys):
     t = uneven_time(43.1 * US)
     vout, current, lim = short_waves(t)
     write_wrdata(folder / "short.txt", t, vout, -current, lim)
-    fails(SHORT_ARGS, capsys, "did not load vout")
+    fails(short, SHORT_ARGS, capsys, "did not load vout")
 
 
 def test_short_that_draws_nothing_fails(folder, capsys):
     t = uneven_time(43.1 * US)
     vout, _, lim = short_waves(t)
     write_wrdata(folder / "short.txt", t, vout, np.full_like(t, 50e-6), lim)
-    fails(SHORT_ARGS, capsys, "did not load vout")
+    fails(short, SHORT_ARGS, capsys, "did not load vout")
 
 
 def test_short_without_vaon_fails(folder, capsys):
     t = uneven_time(43.1 * US)
     write_wrdata(folder / "short.txt", t, *short_waves(t))
-    fails(SHORT_ARGS[:4], capsys, "SIGNOFF_VAON")
+    fails(short, SHORT_ARGS[:4], capsys, "SIGNOFF_VAON")
