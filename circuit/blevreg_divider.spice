@@ -7,8 +7,11 @@ xrtop vout pgtap vss sky130_fd_pr__res_high_po_1p41 l=119.57
 xrmid pgtap fb vss sky130_fd_pr__res_high_po_1p41 l=23.46
 xrbot fb t3 vss sky130_fd_pr__res_high_po_1p41 l=270.58
 
-* TRIM, about 1% of vout a step, code 100 nominal
-* Each segment is shorted while its bit is high, so a higher code raises vout.
+* TRIM, code 100 nominal
+* Each segment is shorted while its bit is high, so a higher code raises vout. A shorted
+* segment leaves the whole string as well as the lower leg, so a bit moves vout by about a
+* third of its segment's share of the lower leg, and the heads and the switches' on-resistance
+* keep the bits from being binary.
 xr0 t3 t2 vss sky130_fd_pr__res_high_po_1p41 l=2.6
 xr1 t2 t1 vss sky130_fd_pr__res_high_po_1p41 l=5.2
 xr2 t1 vss vss sky130_fd_pr__res_high_po_1p41 l=10.4

@@ -4,6 +4,9 @@ Crossings of the ranges
 The five corners of the specification pair slow transistors with high resistors
 and capacitors at 3.0 V, and fast ones with low at 5.5 V. We ran the shortest
 bench of each block once more at the four crossings those pairings leave out.
+These runs were made on the circuits of commit cb83c24, before the third and
+fourth cuts and the current limiter, and have not been repeated on the current
+circuits.
 
 .. list-table::
    :header-rows: 1
@@ -42,8 +45,9 @@ bench of each block once more at the four crossings those pairings leave out.
 The configuration is signoff/crossings/crossings.toml, run by ``make crossings``
 (``signoff sim`` of the regulation, load_step, loop, buffer, ota, startup,
 shifters and pgcomp benches) on commit cf81215, whose circuits are those of
-cb83c24. It judges no rows, so each figure below was read against its row by
-hand. The whole-regulator benches simulate the extracted core.
+cb83c24. It judges no rows, so the table below sets each figure beside its
+row and limit, and bold figures missed it. The whole-regulator benches simulate
+the extracted core.
 
 Results
 -------
@@ -112,25 +116,24 @@ Results
      - 5.9, -8.4
      - 9.2, -9.9
 
-Every block works at every crossing: the regulator regulates, the bias starts,
-the shifters switch and the comparator trips within 10 mV. The misses are the
-rows already pending at the five corners, and one new case of them:
+On those circuits every block worked at every crossing: the regulator
+regulated, the bias started, the shifters switched and the comparator tripped
+within 10 mV. The misses were:
 
-- The undershoot misses at the two fast crossings, as it does at ff_hot on the
-  extracted core. Its pending reason covers them.
-- The loop margin at no load falls to 40.7 degrees at ss_lowrc_cold. Low
+- The undershoot missed at the two fast crossings, as it then did at ff_hot on
+  the extracted core.
+- The loop margin at no load fell to 40.7 degrees at ss_lowrc_cold. Low
   capacitors shrink Cc and the ea capacitor together, and the main loop's zero
   then sits closer to the local crossover. This is the no-load side of the
-  trade recorded in doc/attempts/loop_phase_margin.md, and its pending reason
-  now names this crossing.
-- The dip detector's rest current and restore time miss at three crossings,
-  for the reason given in their pending rows (a long PMOS copy of a short
-  diode sets the replica bias).
+  trade recorded in doc/attempts/loop_phase_margin.md.
+- The dip detector's rest current and restore time missed at three crossings.
+  Both rows also miss at the five corners and stand in signoff/pending with
+  their reasons.
 
 The bias start-up first read 3.995 us at ss_5v5_cold, as it had at ff_cold.
 The bias itself had settled by 1.2 us. The trapezoidal rule rang in the load
 diode's current until the next breakpoint of the deck, and the bench took the
 last 95% crossing from that ringing. With Gear integration in the startup bench
-the same case reads 0.20 us (hand run of the crossing's deck), and
+the same case reads 0.20 us (one run of the crossing's deck), and
 ``signoff sim signoff/blevreg.toml startup --corner tt,ff_cold`` then read
 0.42 us at tt and 0.16 us at ff_cold, so the locked row bias_startup is met.

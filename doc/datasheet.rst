@@ -131,9 +131,8 @@ undershoot_extracted on the extracted core, with the same figures as the
 undershoot row above.
 
 Rows that are missed stand in signoff/pending with their reasons and
-measured worst figures. The attempts on the missed rows of the specification
-(undershoot, loop margin and the two mismatch rows) are recorded in
-doc/attempts/.
+measured worst figures. The attempts made on rows that missed are recorded in
+doc/attempts/, one file a row.
 
 Curves
 ------

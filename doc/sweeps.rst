@@ -139,9 +139,9 @@ commit 76c45be, whose circuits and layout are those of c431230, took
 The low side still misses at 3.0 V with 300 samples (1.7403 against at least
 1.746 V, 1.7402 on the third cut), so the 30-sample pass comes from that
 run's draws: with 300 samples the fourth cut reads what the third cut read.
-The rows are met as the specification states them (30
-samples) and have left the pending list, which signoff requires of a row with
-nothing failing under it. The state check read 1 in all 600 samples, where
+vout_low_mismatch has since missed again with 30 samples
+(1.7453 V at ss_cold, 3.0 V, CI run of 02ab322) and stands in signoff/pending.
+The state check read 1 in all 600 samples, where
 15 of 299 failed at 5.5 V on the third cut.
 
 Wake-up, 300 samples at ss_cold, 5.5 V
