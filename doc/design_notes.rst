@@ -521,6 +521,13 @@ signoff's DRC, LVS and extraction.
   Gaps under 0.7 um are filled once a cell is drawn.
 - **Short gates.** A 0.15 um gate's poly head must be 0.27 um wide and reach
   0.08 um past the contact at both ends (Magic licon.8a).
+- **npc short of a short gate's contact.** The npc over a row of gate
+  contacts spanned the gates and 0.1 um more, so round a 0.15 um gate's
+  0.27 um head it reached only 0.09 um past the licon, under the 0.1 um of the
+  kit's periphery rule licon.15 (the three trim switches). Neither the kit's
+  KLayout deck nor Magic's rules check licon.15, so signoff's drc passed it.
+  The npc follows the heads, and tests/test_layout.py holds the devices and
+  the drawn core to the rule.
 
 - **Divider ratio moved in the drawing.** Each res_high_po_0p35 device adds
   about 964 ohm of head resistance, so drawing the 27 and 62 um segments as

@@ -211,11 +211,14 @@ def mos(cell, kind, w, l, gates, x=0.0, y=0.0, well=True, thick=True, bare=()):
         else:
             rect(cell, "poly", x1, bottom - 0.08, x1 + l, y + w + 0.13)
             pads.append(gate_contact(cell, x1, x1 + l, bottom))
+    # npc encloses the poly heads by 0.1 um; a gate under 0.27 um gets a head of 0.27 um (gate_contact),
+    # so the npc follows the head and not the gate, to keep 0.1 um round its licon
+    head = max(l, CONTACT + 0.1)
     for side, y_row in (("t", top), ("b", bottom)):
         used = [i for i, s in enumerate(gates) if s == side]
         if used:
-            rect(cell, "npc", x + SD + used[0] * pitch - 0.1, y_row - 0.1,
-                 x + SD + used[-1] * pitch + l + 0.1, y_row + CONTACT + 0.1)
+            first, last = (x + SD + i * pitch + l / 2 for i in (used[0], used[-1]))
+            rect(cell, "npc", first - head / 2 - 0.1, y_row - 0.1, last + head / 2 + 0.1, y_row + CONTACT + 0.1)
 
     outline = db.DBox(diff)
     for box in columns + pads:
