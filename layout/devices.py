@@ -160,11 +160,19 @@ def contact_column(cell, x, y1, y2, bare=False):
     return rect(cell, "m1", x - 0.115, bottom, x + 0.115, top)
 
 
-def gate_contact(cell, x1, x2, y):
-    """Poly licons along a gate from x1 to x2 at height y (bottom of the licons). Returns the met1 pad."""
+def head_span(x1, x2):
+    """The x extent of the poly head of a gate from x1 to x2: the gate, or 0.27 um centred on it
+    where the gate is shorter, to hold a licon with 0.05 um to spare on each side."""
     if x2 - x1 < CONTACT + 0.1:
         middle = (x1 + x2) / 2
-        x1, x2 = middle - 0.135, middle + 0.135
+        return middle - 0.135, middle + 0.135
+    return x1, x2
+
+
+def gate_contact(cell, x1, x2, y):
+    """Poly licons along a gate from x1 to x2 at height y (bottom of the licons). Returns the met1 pad."""
+    if head_span(x1, x2) != (x1, x2):
+        x1, x2 = head_span(x1, x2)
         rect(cell, "poly", x1, y - 0.08, x2, y + CONTACT + 0.08)
     licons = cut_positions(x1 + 0.05, x2 - 0.05, CONTACT, LICON_PITCH)
     for x in licons:
@@ -211,14 +219,13 @@ def mos(cell, kind, w, l, gates, x=0.0, y=0.0, well=True, thick=True, bare=()):
         else:
             rect(cell, "poly", x1, bottom - 0.08, x1 + l, y + w + 0.13)
             pads.append(gate_contact(cell, x1, x1 + l, bottom))
-    # npc encloses the poly heads by 0.1 um; a gate under 0.27 um gets a head of 0.27 um (gate_contact),
-    # so the npc follows the head and not the gate, to keep 0.1 um round its licon
-    head = max(l, CONTACT + 0.1)
+    # npc encloses the poly heads, which are wider than a gate under 0.27 um, by 0.1 um (licon.15)
     for side, y_row in (("t", top), ("b", bottom)):
         used = [i for i, s in enumerate(gates) if s == side]
         if used:
-            first, last = (x + SD + i * pitch + l / 2 for i in (used[0], used[-1]))
-            rect(cell, "npc", first - head / 2 - 0.1, y_row - 0.1, last + head / 2 + 0.1, y_row + CONTACT + 0.1)
+            left = head_span(x + SD + used[0] * pitch, x + SD + used[0] * pitch + l)[0]
+            right = head_span(x + SD + used[-1] * pitch, x + SD + used[-1] * pitch + l)[1]
+            rect(cell, "npc", left - 0.1, y_row - 0.1, right + 0.1, y_row + CONTACT + 0.1)
 
     outline = db.DBox(diff)
     for box in columns + pads:

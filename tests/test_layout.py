@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "layout"))
 import devices as dv  # noqa: E402
+from test_cells import new  # noqa: E402
 
 CORE_GDS = "build/gds/blevreg_core.gds"
 ENCLOSURE_NM = 100
@@ -38,16 +39,10 @@ def npc_misses(layout):
     return sorted((p.x / 1000, p.y / 1000) for p in places)
 
 
-def new():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return layout, layout.create_cell("case")
-
-
 def contact(left, right, bottom, top):
     """A 0.17 um licon on a 0.27 um poly head at the origin, with npc reaching the given distances
     past the licon on each side."""
-    layout, cell = new()
+    layout, cell = new("case")
     dv.rect(cell, "poly", -0.05, -0.05, 0.22, 0.22)
     dv.rect(cell, "licon", 0.0, 0.0, 0.17, 0.17)
     dv.rect(cell, "npc", -left, -bottom, 0.17 + right, 0.17 + top)
@@ -71,7 +66,7 @@ def test_short_enclosure_is_found_on_its_side(sides, place):
 
 
 def test_licon_outside_npc_is_found():
-    layout, cell = new()
+    layout, cell = new("case")
     dv.rect(cell, "poly", -0.05, -0.05, 0.22, 0.22)
     dv.rect(cell, "licon", 0.0, 0.0, 0.17, 0.17)
     dv.rect(cell, "npc", 2.0, 2.0, 3.0, 3.0)
@@ -79,7 +74,7 @@ def test_licon_outside_npc_is_found():
 
 
 def test_cell_without_poly_licons_fails():
-    layout, cell = new()
+    layout, cell = new("case")
     dv.rect(cell, "npc", 0.0, 0.0, 1.0, 1.0)
     with pytest.raises(ValueError):
         npc_misses(layout)
@@ -93,7 +88,7 @@ def test_cell_without_poly_licons_fails():
     ("n", 1.0, ["t"], True),
 ])
 def test_drawn_mosfets_keep_npc_round_their_gate_contacts(kind, l, gates, thick):
-    layout, cell = new()
+    layout, cell = new("case")
     dv.mos(cell, kind, 2.0, l, gates, thick=thick)
     dv.finish(cell)
     assert npc_misses(layout) == []
